@@ -1,0 +1,147 @@
+rein-tank hold and comparator offset, bisected in one input order
+.include ip/hold_cmp.sp
+
+* The held levels sit at 1.45 V, the detector output with the -30 dBm tone near
+* the best code at ss_cold (and at tt), where the search makes its decisions.
+* They are driven through the detector's output resistance at ss_cold.
+.param dmv=0
+.param vcm=1.45
+.param rsrc=5.1k
+.param mode=0
+.param level=1.05
+
+* supplies
+vsup vdd 0 {vdd}
+
+* detector stand-in: V1 = vcm - d/2 in clock 1, V2 = vcm + d/2 from the clock 2 edge
+vtrial trial 0 pwl(0 {vcm-dmv*0.5e-3} 50n {vcm-dmv*0.5e-3} 50.2n {vcm+dmv*0.5e-3})
+vstep stepped 0 pwl(0 {level} 10n {level} 10.2n {level+0.01} 35n {level+0.01} 35.2n {level+0.02}
++ 60n {level+0.02} 60.2n {level+0.03} 85n {level+0.03} 85.2n {level+0.04})
+bdet detsrc 0 v = {mode} > 0.5 ? v(stepped) : v(trial)
+rdet detsrc det_out {mode > 0.5 ? 50 : rsrc}
+cdet det_out 0 60f
+
+* controls, 40 MHz with 200 ps edges
+* Search timing: clock 1 [25, 50) ns tracks hold 1, clock 2 [50, 75) ns tracks
+* hold 2, clock 3 [75, 100) ns holds both and evaluates in its low half. Hold 2
+* first tracks in clock 0, as it would have in the step before.
+vs1a s1a 0 pwl(0 0 25n 0 25.2n {vdd} 50n {vdd} 50.2n 0)
+vs2a s2a 0 pwl(0 {vdd} 20n {vdd} 20.2n 0 50n 0 50.2n {vdd} 75n {vdd} 75.2n 0)
+vswa swa 0 0
+vcka cka 0 pwl(0 0 87.5n 0 87.7n {vdd} 100n {vdd} 100.2n 0)
+
+* settling check: each switch tracks a 10 mV step, swap low then high
+vs1b s1b 0 pwl(0 0 2n 0 2.2n {vdd} 25n {vdd} 25.2n 0 50n 0 50.2n {vdd} 75n {vdd} 75.2n 0)
+vs2b s2b 0 pwl(0 0 25n 0 25.2n {vdd} 50n {vdd} 50.2n 0 75n 0 75.2n {vdd})
+vswb swb 0 pwl(0 0 50n 0 50.2n {vdd})
+
+bs1 s1src 0 v = {mode} > 0.5 ? v(s1b) : v(s1a)
+bs2 s2src 0 v = {mode} > 0.5 ? v(s2b) : v(s2a)
+bsw swsrc 0 v = {mode} > 0.5 ? v(swb) : v(swa)
+bck cksrc 0 v = {mode} > 0.5 ? 0 : v(cka)
+rs1 s1src smp1 50
+rs2 s2src smp2 50
+rsw swsrc swap 50
+rck cksrc cmp_clk 50
+
+xdut det_out smp1 smp2 swap cmp_clk vdd 0 cmp_out hold_cmp
+cout cmp_out 0 5f
+
+.control
+set wr_singlescale
+set wr_vecnames
+op
+let vddv = v(vdd)
+set vsup = "$&vddv"
+
+* bisection over 12 trials, one order (swap low)
+set lo = -40
+set hi = 40
+echo "level_mv decision" > offset.dat
+repeat 12
+  let mid = ($lo + $hi) / 2
+  set mid = "$&mid"
+  alterparam dmv = $mid
+  reset
+  tran 20p 105n
+  meas tran vq find v(cmp_out) at=104n > /dev/null
+  if vq > $vsup / 2
+    set hi = $mid
+    echo "$mid 1" >> offset.dat
+  else
+    set lo = $mid
+    echo "$mid 0" >> offset.dat
+  end
+end
+let offset = ($lo + $hi) / 2
+set offset = "$&offset"
+
+* the final bracket again, after another reset
+alterparam dmv = $lo
+reset
+tran 20p 105n
+meas tran vlo find v(cmp_out) at=104n > /dev/null
+set declo = 0
+if vlo > $vsup / 2
+  set declo = 1
+end
+alterparam dmv = $hi
+reset
+tran 20p 105n
+meas tran vhi find v(cmp_out) at=104n > /dev/null
+set dechi = 0
+if vhi > $vsup / 2
+  set dechi = 1
+end
+set bracket = 0
+if $declo = 0
+  if $dechi = 1
+    set bracket = 1
+  end
+end
+
+* switch settling at both ends of the det_out window: tone off at ss_cold and
+* 0.1 V below vdd, driven through 50 ohm so that only the switch is timed
+alterparam mode = 1
+let top = $vsup - 0.1
+set top = "$&top"
+set worst = 0
+set worstplot = none
+set worstnode = none
+foreach lvl 1.05 $top
+  alterparam level = $lvl
+  reset
+  tran 20p 100n
+  set run = $curplot
+  set case = 0
+  foreach node xdut.hold1 xdut.in_n xdut.hold2 xdut.in_p xdut.hold1 xdut.in_p xdut.hold2 xdut.in_n
+    let tstep = 10n + 25n * floor($case / 2)
+    let tpre = tstep - 0.1n
+    let tpost = tstep + 12n
+    set tstep = "$&tstep"
+    set tpre = "$&tpre"
+    set tpost = "$&tpost"
+    meas tran vpre find v($node) at=$tpre > /dev/null
+    meas tran vpost find v($node) at=$tpost > /dev/null
+    let v63 = vpre + 0.632 * (vpost - vpre)
+    set v63 = "$&v63"
+    meas tran t63 when v($node)=$v63 rise=1 from=$tstep > /dev/null
+    let tau = (t63 - $tstep) * 1e9
+    if tau > $worst
+      set worst = "$&tau"
+      set worstplot = $run
+      set worstnode = $node
+    end
+    let case = $case + 1
+    set case = "$&case"
+  end
+end
+setplot $worstplot
+linearize v($worstnode)
+wrdata settle.dat v($worstnode)
+
+echo "offset_mv = $offset"
+echo "offset_bracket_ok = $bracket"
+echo "settle_tau_ns = $worst"
+.endc
+.end
