@@ -73,8 +73,6 @@ repeat 12
     echo "$mid 0" >> offset.dat
   end
 end
-let offset = ($lo + $hi) / 2
-set offset = "$&offset"
 
 * the final bracket again, after another reset
 alterparam dmv = $lo
@@ -101,47 +99,24 @@ if $declo = 0
 end
 
 * switch settling at both ends of the det_out window: tone off at ss_cold and
-* 0.1 V below vdd, driven through 50 ohm so that only the switch is timed
+* 0.1 V below vdd, driven through 50 ohm so that only the switch is timed.
+* Steps of 10 mV at 10, 35, 60 and 85 ns reach hold 1 and in_n, hold 2 and
+* in_p, hold 1 and in_p, hold 2 and in_n.
 alterparam mode = 1
 let top = $vsup - 0.1
 set top = "$&top"
-set worst = 0
-set worstplot = none
-set worstnode = none
+set index = 0
 foreach lvl 1.05 $top
   alterparam level = $lvl
   reset
   tran 20p 100n
-  set run = $curplot
-  set case = 0
-  foreach node xdut.hold1 xdut.in_n xdut.hold2 xdut.in_p xdut.hold1 xdut.in_p xdut.hold2 xdut.in_n
-    let tstep = 10n + 25n * floor($case / 2)
-    let tpre = tstep - 0.1n
-    let tpost = tstep + 12n
-    set tstep = "$&tstep"
-    set tpre = "$&tpre"
-    set tpost = "$&tpost"
-    meas tran vpre find v($node) at=$tpre > /dev/null
-    meas tran vpost find v($node) at=$tpost > /dev/null
-    let v63 = vpre + 0.632 * (vpost - vpre)
-    set v63 = "$&v63"
-    meas tran t63 when v($node)=$v63 rise=1 from=$tstep > /dev/null
-    let tau = (t63 - $tstep) * 1e9
-    if tau > $worst
-      set worst = "$&tau"
-      set worstplot = $run
-      set worstnode = $node
-    end
-    let case = $case + 1
-    set case = "$&case"
-  end
+  linearize v(xdut.hold1) v(xdut.hold2) v(xdut.in_p) v(xdut.in_n)
+  wrdata settle_{$index}.dat v(xdut.hold1) v(xdut.hold2) v(xdut.in_p) v(xdut.in_n)
+  destroy $curplot
+  let index = $index + 1
+  set index = "$&index"
 end
-setplot $worstplot
-linearize v($worstnode)
-wrdata settle.dat v($worstnode)
 
-echo "offset_mv = $offset"
 echo "offset_bracket_ok = $bracket"
-echo "settle_tau_ns = $worst"
 .endc
 .end

@@ -430,10 +430,10 @@ proc measure::trip_point {levels decisions} {
 }
 
 # Time constant of a step response: time from t0 until the signal has
-# covered 63.2% of its move from the value at t0 to the final value.
-proc measure::time_constant {times values t0} {
+# covered 63.2% of its move from the value at t0 to the value at t_final.
+proc measure::time_constant {times values t0 t_final} {
     set start [interpolate $times $values $t0]
-    set final [lindex $values end]
+    set final [interpolate $times $values $t_final]
     set move [expr {$final - $start}]
     if {$move == 0.0} {
         error "measure: no step to time"

@@ -26,20 +26,7 @@ proc best_code_of_files {folder pattern} {
     lindex [measure::best_code $codes $gains] 0
 }
 
-# Best code from the deck's 32-code table, and a check that the deck ran
-# its analysis at that code
-proc best_code_of {folder} {
-    set table [measure::read_table [file join $folder best.dat]]
-    set codes {}
-    foreach code [measure::column $table code] {
-        lappend codes [expr {int(round($code))}]
-    }
-    if {[llength $codes] != 32} {
-        error "post: best.dat has [llength $codes] codes, 32 expected"
-    }
-    lindex [measure::best_code $codes [measure::column $table gain_db]] 0
-}
-
+# Every row of a data file must come from the best code
 proc check_code {table best source} {
     foreach code [measure::column $table code] {
         if {int(round($code)) != $best} {

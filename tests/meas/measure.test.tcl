@@ -286,14 +286,14 @@ proc exponential {tau t0 start final} {
 }
 test time_constant_rising {
     lassign [exponential 2e-9 1e-9 0.5 0.6] times values
-    near [measure::time_constant $times $values 1e-9] 2e-9 0.02e-9
+    near [measure::time_constant $times $values 1e-9 30e-9] 2e-9 0.02e-9
 }
 test time_constant_falling {
     lassign [exponential 4e-9 1e-9 0.6 0.5] times values
-    near [measure::time_constant $times $values 1e-9] 4e-9 0.04e-9
+    near [measure::time_constant $times $values 1e-9 30e-9] 4e-9 0.04e-9
 }
 test time_constant_no_step {
-    fails {measure::time_constant {0 1 2} {1 1 1} 0.5} "*no step*"
+    fails {measure::time_constant {0 1 2} {1 1 1} 0.5 2} "*no step*"
 }
 
 # Fundamental: 50 mV at 2.44 GHz over 10 periods, with an offset and a
@@ -320,4 +320,13 @@ test fundamental_scales {
 test fundamental_window_outside {
     lassign [tone 0.05] times values
     fails {measure::fundamental_peak $times $values 2.44e9 6e-9 20e-9} "*do not cover*"
+}
+test time_constant_second_step_ignored {
+    # a later step of twice the size must not move the reading
+    lassign [exponential 2e-9 1e-9 0.5 0.6] times values
+    set shifted {}
+    foreach t $times v $values {
+        lappend shifted [expr {$t >= 20e-9 ? $v + 0.2 * (1 - exp(-($t - 20e-9) / 2e-9)) : $v}]
+    }
+    near [measure::time_constant $times $shifted 1e-9 19e-9] 2e-9 0.03e-9
 }
