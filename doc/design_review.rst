@@ -36,7 +36,7 @@ First review
      - Input stack at ss_cold, 1.62 V. With nfet_01v8 the cascode gate needs more than the
        rail, and a mirror-fed gate pushes the CG device and the sink into triode.
      - CG and cascode are nfet_01v8_lvt, the cascode gate sits near vdd through a
-       bypassed resistor, and the pins sit near 0.42 V.
+       bypassed resistor, and the pins sit at 0.42 to 0.44 V.
      - The s11 bench prints every stack node and each device's margin over vdsat
        (``op_*`` figures) at every corner; S11, gain and NF rows at ss_cold.
    * - DR-3
@@ -56,7 +56,7 @@ First review
      - A softly compressing detector load and a per-corner level from the detector's own
        corner run.
      - det_level at every corner; cal_err at ss_cold and ff_cold; ``make det-sweep``
-       prints the detector level against code at each corner.
+       prints the detector level against code at each corner (not run yet for this cut).
    * - DR-5
      - medium
      - Reading det_out after done gives the level with the detector off, so the row fails
@@ -109,3 +109,61 @@ Second review
        search, whatever the pulse length.
      - Logic bench cases ``rtl_wake_held_past_done``, ``rtl_wake_one_clock_pulse`` and
        ``rtl_wake_high_then_low``.
+
+Review of the built first cut
+-----------------------------
+
+The plan as changed by the first cut (the design description, sections on calibration, the
+departures from the plan and the open issues) was reviewed against the specification alone,
+by hand calculation and two operating-point runs of the kit's devices. Findings:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 34 26 26
+
+   * - id
+     - severity
+     - failing case
+     - fix or reason for none
+     - test or run that covers it
+   * - R3-1
+     - high
+     - Detector mismatch. The tone-off level spreads from 0.58 to 1.62 V over eight seeds at
+       tt. A seed with det_mv of 39 mV gives a held difference of about 6.6 mV at the
+       steepest point, below the comparator offset, so the search stops at 16 (2.1 dB lost
+       at ss_hot). A seed near 0.6 V gives hold switches of 65 kohm to 1.4 Mohm at ss_cold
+       and a comparator input that barely conducts.
+     - Open. A null of the detector level before the search (gates shorted to their bias
+       during the wait, a small trim of the replica, or an auto-zeroed hold) is needed.
+       It stands in the pending list as ``detector_trim``.
+     - None yet. The calib rows run without mismatch; the offset bench drives the hold at
+       the nominal level.
+   * - R3-2
+     - medium
+     - The best code is 1 at ss_hot and 31 at ff_cold, outside the search's 2 to 29, and
+       the clamp costs up to 0.3 dB. About 11 fF per side of extracted wiring would move
+       ss_hot to code 0.
+     - Open for the corner work: centre tt near 15 or 16 by trimming the fixed capacitor,
+       and let the search reach the end codes.
+     - calib cal_err at ss_hot (0.065 dB) and ff_cold (0.296 dB).
+   * - R3-3
+     - medium
+     - mu is lowest at the top of the 0.1 to 10 GHz scan and still falling there, and
+       common-mode stability is not checked.
+     - Open. The row's range is the specification's. A wider scan and a common-mode check
+       stand in the pending list as ``stability_margin``.
+     - stab bench (mu_min at every corner).
+   * - R3-4
+     - low
+     - A wake pulse shorter than a clock can fall between two edges and be missed. Wake
+       already high at rst_n release restarts the search about 3 clocks in (done near 41
+       clocks).
+     - Open. wake must stay high for at least one clock period, as the port table in the
+       README says. A set/reset capture of short pulses is left for the logic work.
+     - Logic bench cases ``rtl_wake_one_clock_pulse`` and ``rtl_wake_held_past_done``.
+   * - R3-5
+     - low
+     - The cold corners run the detector in its compressing part, so the held difference
+       near the best code is smaller than square law gives, which may cost about 0.3 dB.
+     - None needed for the binding row now. Recheck with the detector trim.
+     - calib cal_err at ss_cold (0.054 dB) and ``make det-sweep``.

@@ -46,12 +46,12 @@ of 2 to 3 um2, with a weak tail, and an SR latch of our own transistors follows 
 
 | plan | built | reason |
 |---|---|---|
-| best code 5 to 26 at every corner | 1 at ss_hot, 3 at ss_cold, 13 at tt, 31 at ff_cold (calib runs) | MIM capacitance moves about 11.5% and the coil 5%, so f0 at one code spans about 8.6% each way. A bank with 31 steps of at most 0.8% covers about 10% each way, so the corners reach both ends. The search clamp at 2 and 29 costs 0.05 to 0.3 dB of cal_err (calib at ss_hot, ss_cold and ff_cold). |
+| best code 5 to 26 at every corner | 1 at ss_hot, 3 at ss_cold, 13 at tt, 31 at ff_cold (calib bench in CI) | MIM capacitance moves about 11.5% and the coil 5%, so f0 at one code spans about 8.6% each way. A bank with 31 steps of at most 0.8% covers about 10% each way, so the corners reach both ends. The search clamp at 2 and 29 costs 0.05 to 0.3 dB of cal_err (calib bench in CI at ss_hot, ss_cold and ff_cold). |
 | gain at the peak 17 dB at tt | 20 dB at tt, 23 dB at ss_cold | The input is overmatched on purpose for noise, and the detector is sized for the higher swing. |
-| NF 3.5 dB at tt | 4.7 dB at tt, 5.6 dB at ss_hot (noise bench) | The kit's short LVT device has a noise factor near 1.5. The terms are about 0.75 from the CG device, 0.43 from the coil loss and 0.5 from the sink. |
+| NF 3.5 dB at tt | 4.7 dB at tt, 5.6 dB at ss_hot (noise bench in CI) | The kit's short LVT device has a noise factor near 1.5. The terms are about 0.75 from the CG device, 0.43 from the coil loss and 0.5 from the sink. |
 | LVT Vth about 0.55 V at ss_cold, CG gate near 1.2 V | Vth with body effect about 0.72 V, CG gate at 1.35 V | The margin over vdsat is tightest at ss_hot (0.10 V for the CG device and the sink), not at ss_cold (s11 bench op figures). |
-| 0.3 V of switch overdrive over the det_out window | time constant of at most 5 ns | The time constant is what the 25 ns track needs. It is 1.2 ns at ss_cold (offset bench), also where the overdrive falls below 0.3 V. |
-| detector 180 mV at ss_hot | 221 mV at ss_hot, 453 mV at ss_cold, 664 mV at ff_cold (calib) | The conversion follows mobility and the swing squared, so the cold corners see 2 to 3 times the hot level and run in the compressing part of the load. |
+| 0.3 V of switch overdrive over the det_out window | time constant of at most 5 ns | The time constant is what the 25 ns track needs. It is 1.2 ns at ss_cold (offset bench in CI), also where the overdrive falls below 0.3 V. |
+| detector 180 mV at ss_hot | 221 mV at ss_hot, 453 mV at ss_cold, 664 mV at ff_cold (calib bench in CI) | The conversion follows mobility and the swing squared, so the cold corners see 2 to 3 times the hot level and run in the compressing part of the load. |
 
 ## Open design issues
 
@@ -64,7 +64,6 @@ with little overdrive and a high one compresses the slope near the best code. A 
 auto-zero of the detector level before the search is needed and is not in the plan yet. The
 calib rows run without mismatch, so they do not show this.
 
-mu is only just above 1 (1.006 to 1.009 over the corners with the core blocks alone, hand runs
-of the stab bench; 1.009 at tt with the whole circuit). Near 10 GHz the
+mu is only just above 1 (1.007 to 1.009 over the corners, stab bench in CI). Near 10 GHz the
 output becomes nearly lossless and mu tends to 1/|S22|. Extraction may take the margin, and
 common-mode stability is not checked yet.

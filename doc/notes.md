@@ -11,14 +11,15 @@ and the core lost about 10% of its current. The master and its copies are now
 pfet_01v8_lvt, which leaves 0.5 V on that NMOS at ss_cold.
 
 **Noise figure over budget.** With a 28 um common-gate device and a sink at 0.3 V of overdrive,
-the s11/noise benches read 5.15 dB at tt and 6.23 dB at ss_hot. The kit's short LVT device has a
+hand runs of the noise bench on the core blocks read 5.15 dB at tt and 6.23 dB at ss_hot. The kit's short LVT device has a
 noise factor near 1.5, and the sink's 8.3 mS added its own noise at the source. The CG device is
 now 40 um, so 2 gm is above 1/(50 ohm) and the input is a little overmatched, and the sink runs
-at about 0.37 V of overdrive with L = 0.5 um. NF is now 4.7 dB at tt.
+at about 0.37 V of overdrive with L = 0.5 um. NF is now 4.7 dB at tt and 5.6 dB at ss_hot (noise
+bench in CI).
 
 **Uneven bank steps.** Switches drawn as one device with shared fingers gave steps of 0.48 to
 0.86% of f0. Each bit's switch is now m copies of the unit switch, so the off capacitance scales
-with the bit weight, and the largest step is 0.72%.
+with the bit weight, and the largest step is 0.72% (hand runs of the bank at tt).
 
 **Hold switches disturbing each other.** Clock 2 opens hold 1 and closes hold 2 at the same
 edge. The charge kick of hold 2's switch on det_out landed on hold 1 before it was open. Each
@@ -61,3 +62,10 @@ from X to 0 at 1 ns.
 
 **Constant selects in always blocks.** Icarus reported "sorry: constant selects in always_*".
 The midpoint of two centres is now a continuous assignment.
+
+## Checks made by hand
+
+**One mismatch draw a run.** The offset bench bisects by alterparam and reset. Two runs of
+`signoff sim` with the same three samples at ss_cold gave the same offsets sample by sample
+(-0.049, 0.010 and 0.244 mV with the hold block of that time). The bench also repeats its final
+bracket after a reset on every sample, which the project's own row `offset_one_draw` holds to 1.
