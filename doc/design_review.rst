@@ -56,7 +56,9 @@ First review
      - A softly compressing detector load and a per-corner level from the detector's own
        corner run.
      - det_level at every corner; cal_err at ss_cold and ff_cold; ``make det-sweep``
-       prints the detector level against code at each corner (not run yet for this cut).
+       prints the detector level against code at each corner. Run at tt only so far: the
+       level peaks at code 11 (414 mV) and stays within 4 mV of it from code 10 to 13,
+       while the gain peaks at code 13.
    * - DR-5
      - medium
      - Reading det_out after done gives the level with the detector off, so the row fails

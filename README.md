@@ -89,7 +89,7 @@ the analog nodes. Digital inputs are 0/vdd levels from the search logic.
 |---|---|
 | `make calib` | the main job: calibration from power-up at tt, whole circuit on transistors with the search in d_cosim; prints cal_code, cal_clocks, cal_err_db, gain_2405_db and gain_2480_db |
 | `make test` | builds the search logic, runs the project's own tests (measurement code, post scripts, logic bench, Yosys check), then `signoff run` on every configuration in `signoff/`, and fails on SIGNOFF FAIL |
-| `make det-sweep` | detector level against code at each corner (a design record, not part of CI) |
+| `make det-sweep` | detector level against code at each corner, about 33 minutes a corner (a design record, not part of CI) |
 
 ## Tools
 

@@ -55,6 +55,12 @@ of 2 to 3 um2, with a weak tail, and an SR latch of our own transistors follows 
 
 ## Open design issues
 
+The detector level against code at tt (``make det-sweep``, tt only) peaks at code 11 with
+414 mV and stays within 4 mV of that from code 10 to 13, while the .ac gain peaks at code 13.
+The flat top comes from the compressing load, and the search lands at 11 (calib at tt), which
+costs 0.075 dB. The held difference near the peak is only a few mV a code, so a comparator
+offset near the row's 12 mV could stop the search two or three codes away.
+
 The detector's replica cancels the quiescent current only as well as the pair and replica
 match. Across eight mismatch seeds at tt the tone-off level of det_out spread from 0.58 to 1.62 V
 and det_mv from 39 to 368 mV (hand runs of a detector block bench that is not kept in the
