@@ -58,13 +58,15 @@ set vsup = "$&vddv"
 set lo = -40
 set hi = 40
 echo "level_mv decision" > offset.dat
+* The decision is the latched output at the end of the run, read directly
+* because a failed meas would keep the previous trial's value.
 repeat 12
   let mid = ($lo + $hi) / 2
   set mid = "$&mid"
   alterparam dmv = $mid
   reset
   tran 20p 105n
-  meas tran vq find v(cmp_out) at=104n > /dev/null
+  let vq = v(cmp_out)[length(v(cmp_out)) - 1]
   if vq > $vsup / 2
     set hi = $mid
     echo "$mid 1" >> offset.dat
@@ -78,7 +80,7 @@ end
 alterparam dmv = $lo
 reset
 tran 20p 105n
-meas tran vlo find v(cmp_out) at=104n > /dev/null
+let vlo = v(cmp_out)[length(v(cmp_out)) - 1]
 set declo = 0
 if vlo > $vsup / 2
   set declo = 1
@@ -86,7 +88,7 @@ end
 alterparam dmv = $hi
 reset
 tran 20p 105n
-meas tran vhi find v(cmp_out) at=104n > /dev/null
+let vhi = v(cmp_out)[length(v(cmp_out)) - 1]
 set dechi = 0
 if vhi > $vsup / 2
   set dechi = 1

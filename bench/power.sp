@@ -3,7 +3,7 @@ rein-tank supply power, high mode, detector and comparator off
 .include bench/load/source.sp
 
 * source terminated, no tone
-rterm ep en 0
+vterm ep en 0
 rref en 0 1G
 xsrc ep en inp inn 0 source_net
 

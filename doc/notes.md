@@ -38,7 +38,8 @@ figures. The benches write data with `wrdata` and our Tcl scripts compute the fi
 **Calibration transient stalled.** With a 10 ps step limit, the whole-circuit transient stopped
 at 62.5 ns, the first clock edge during the supply ramp, with "timestep too small" on the rst_n
 source. Without the limit it runs through (about 55k points over 1.5 us, set by the tone), so
-the calib bench gives no step limit.
+the calib bench gives no step limit. Why the limit stalls the solver there was not found, so
+this is a workaround, not a fix at the cause.
 
 **Gain of -60 dB in the code sweep.** The first .ac deck of the calib bench shared the ramped
 supply and reference of the transient, whose value at time zero is 0 V, so the operating point
@@ -48,6 +49,10 @@ had no supply. The .ac deck now has steady sources.
 that includes it after the corner's header, the last `.param` wins, so every corner would have
 seen the nominal coil. The file now sets no default, and the calib bench repeats the corner's
 parameters at the end of each deck, as signoff does.
+
+**Offset decisions read by meas.** The offset bench first read each decision with `meas ...
+find ... at=104n`. A failed meas keeps its old value, so a failure would have repeated the
+previous trial's decision silently. The decision is now the last point of the latched output.
 
 ## Logic and co-simulation
 
