@@ -6,9 +6,9 @@ CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNERS := tt ss_cold ss_hot ff_cold
 
-.PHONY: build rtl rtl-test synth-check calib own-tests signoff test det-sweep clean
+.PHONY: build rtl rtl-test synth-check layout calib own-tests signoff test det-sweep clean
 
-build: rtl
+build: rtl layout
 
 # search logic for d_cosim, and its bench
 rtl: build/rtl/cal_fsm.vvp build/rtl/tb_cal_fsm.vvp
@@ -25,6 +25,18 @@ build/rtl/tb_cal_fsm.vvp: rtl/cal_fsm.sv tests/rtl/tb_cal_fsm.sv
 rtl-test: build/rtl/tb_cal_fsm.vvp
 	vvp -n $< | tee build/rtl/tb_cal_fsm.log
 	grep -q '^[0-9]* passed, 0 failed$$' build/rtl/tb_cal_fsm.log
+
+# drawn core: one Magic script a cell, run in build/layout so that its
+# scratch files stay there
+LAYOUT_CELLS := lna_core tank_bank
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: $(LAYOUT_CELLS:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl
+	mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl > $*.log 2>&1 < /dev/null
+	test -s $@
 
 synth-check:
 	mkdir -p build/rtl
