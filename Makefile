@@ -8,7 +8,7 @@ CORNERS := tt ss_cold ss_hot ff_cold
 
 .PHONY: build rtl rtl-test synth-check layout calib own-tests signoff test det-sweep clean
 
-build: rtl layout
+build: rtl
 
 # search logic for d_cosim, and its bench
 rtl: build/rtl/cal_fsm.vvp build/rtl/tb_cal_fsm.vvp
@@ -53,7 +53,7 @@ own-tests: build synth-check
 signoff: build
 	for config in $(SIGNOFF_CONFIGS); do signoff run $$config; done
 
-test: build own-tests signoff
+test: build layout own-tests signoff
 
 # detector level against code at each corner
 det-sweep: build
