@@ -236,16 +236,23 @@ proc measure::mu {smatrix} {
     expr {$numerator / $denominator}
 }
 
-# Least mu over a stability table, with its frequency.
-proc measure::mu_min {table z0} {
+# Least mu over a stability table, with its frequency, over the rows from
+# fmin to fmax (the whole table when no band is given)
+proc measure::mu_min {table z0 {fmin ""} {fmax ""}} {
     set least {}
     foreach f [column $table frequency] \
             v1a [complex_column $table v1a] v2a [complex_column $table v2a] \
             v1b [complex_column $table v1b] v2b [complex_column $table v2b] {
+        if {($fmin ne "" && $f < $fmin) || ($fmax ne "" && $f > $fmax)} {
+            continue
+        }
         set value [mu [s_from_z [z_from_currents $v1a $v2a $v1b $v2b] $z0]]
         if {$least eq "" || $value < [lindex $least 0]} {
             set least [list $value $f]
         }
+    }
+    if {$least eq ""} {
+        error "measure: no stability row between $fmin and $fmax Hz"
     }
     return $least
 }

@@ -142,6 +142,21 @@ test mu_min_worst_first {
     near $value 0.5 1e-9
     near $frequency 1.0e9 1
 }
+test mu_min_band_skips_worst {
+    set table [measure::read_table [file join $cases table stab_two_rows.dat]]
+    lassign [measure::mu_min $table 100.0 0.5e9 1.5e9] value frequency
+    near $value 1.0 1e-9
+    near $frequency 1.0e9 1
+}
+test mu_min_band_keeps_worst {
+    set table [measure::read_table [file join $cases table stab_two_rows_swapped.dat]]
+    lassign [measure::mu_min $table 100.0 0.5e9 1.5e9] value frequency
+    near $value 0.5 1e-9
+}
+test mu_min_empty_band {
+    set table [measure::read_table [file join $cases table stab_two_rows.dat]]
+    fails {measure::mu_min $table 100.0 3e9 4e9} "*no stability row*"
+}
 
 # Compression: flat 10 dB, then 0.5 dB less per dB above -20 dBm, so the
 # input P1dB is -18 dBm

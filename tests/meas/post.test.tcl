@@ -102,39 +102,63 @@ test post_noise_garbled {
     fails {run_post_script noise.tcl $folder} "*not a number*"
 }
 
-# Stability: the worst mu lies in one of the four files
-proc stab_folder {name unstable} {
+# Stability: the worst mu lies in one of the four files of a kind, at 1 GHz
+# or at 15 GHz, outside the locked row's band
+proc stab_folder {name unstable {where 1e9}} {
     set folder [case_folder $name]
-    foreach mode {high low} {
-        foreach code {0 31} {
-            set rows {}
-            foreach f {0.1e9 1e9 10e9} {
-                if {"${mode}_$code" eq $unstable && $f == 1e9} {
-                    lappend rows "$f 100 0 100 0 0 0 -300 0"
-                } else {
-                    lappend rows "$f 50 0 50 0 50 0 50 0"
+    foreach prefix {stab cm} {
+        foreach mode {high low} {
+            foreach code {0 31} {
+                set rows {}
+                foreach f {0.01e9 0.1e9 1e9 10e9 15e9 20e9} {
+                    if {"${prefix}_${mode}_$code" eq $unstable && $f == $where} {
+                        lappend rows "$f 100 0 100 0 0 0 -300 0"
+                    } else {
+                        lappend rows "$f 50 0 50 0 50 0 50 0"
+                    }
                 }
+                write_rows [file join $folder ${prefix}_${mode}_$code.dat] \
+                    "frequency v1a v1a v2a v2a v1b v1b v2b v2b" $rows
             }
-            write_rows [file join $folder stab_${mode}_$code.dat] \
-                "frequency v1a v1a v2a v2a v1b v1b v2b v2b" $rows
         }
     }
     return $folder
 }
 test post_stab_worst_in_low_31 {
-    near [dict get [run_post_script stab.tcl [stab_folder stab_low_31 low_31]] mu_min] 0.5 1e-3
+    set figures [run_post_script stab.tcl [stab_folder stab_low_31 stab_low_31]]
+    near [dict get $figures mu_min] 0.5 1e-3
+    near [dict get $figures mu_cm_min] 1.0 1e-3
 }
 test post_stab_worst_in_high_0 {
-    near [dict get [run_post_script stab.tcl [stab_folder stab_high_0 high_0]] mu_min] 0.5 1e-3
+    near [dict get [run_post_script stab.tcl [stab_folder stab_high_0 stab_high_0]] mu_min] 0.5 1e-3
 }
 test post_stab_all_passive {
-    near [dict get [run_post_script stab.tcl [stab_folder stab_passive none]] mu_min] 1.0 1e-3
+    set figures [run_post_script stab.tcl [stab_folder stab_passive none]]
+    near [dict get $figures mu_min] 1.0 1e-3
+    near [dict get $figures mu_wide_min] 1.0 1e-3
+    near [dict get $figures mu_cm_min] 1.0 1e-3
+}
+test post_stab_outside_row_band {
+    set figures [run_post_script stab.tcl [stab_folder stab_wide stab_high_31 15e9]]
+    near [dict get $figures mu_min] 1.0 1e-3
+    near [dict get $figures mu_wide_min] 0.5 1e-3
+}
+test post_stab_common_mode {
+    # unilateral, so mu is 1/|S22|; against 25 ohm S22 is -325/-275
+    set figures [run_post_script stab.tcl [stab_folder stab_cm cm_low_0]]
+    near [dict get $figures mu_min] 1.0 1e-3
+    near [dict get $figures mu_cm_min] [expr {275.0 / 325.0}] 1e-3
 }
 test post_stab_short_span {
     set folder [stab_folder stab_short none]
     write_rows [file join $folder stab_high_0.dat] "frequency v1a v1a v2a v2a v1b v1b v2b v2b" \
         {"0.1e9 50 0 50 0 50 0 50 0" "5e9 50 0 50 0 50 0 50 0"}
     fails {run_post_script stab.tcl $folder} "*does not span*"
+}
+test post_stab_missing_common_mode {
+    set folder [stab_folder stab_no_cm none]
+    file delete [file join $folder cm_low_31.dat]
+    fails {run_post_script stab.tcl $folder} "*no file*"
 }
 
 # Power: 3.5 mA from 1.8 V is 6.3 mW; a settling spike before 40 ns is ignored
