@@ -50,8 +50,17 @@ calib: build
 own-tests: build synth-check
 	tclsh tests/run_tests.tcl
 
-signoff: build
-	for config in $(SIGNOFF_CONFIGS); do signoff run $$config; done
+# Both configurations run side by side, each into its own log, printed whole
+# when both have ended. Either failing fails the target.
+signoff: build layout
+	mkdir -p build/logs
+	pids=""; \
+	for config in $(SIGNOFF_CONFIGS); do \
+		signoff run $$config > build/logs/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(SIGNOFF_CONFIGS); do cat build/logs/$$(basename $$config .toml).log; echo; done; \
+	exit $$status
 
 test: build layout own-tests signoff
 
