@@ -6,7 +6,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNERS := tt ss_cold ss_hot ff_cold
 
-.PHONY: build rtl rtl-test synth-check layout calib own-tests signoff test det-sweep clean
+.PHONY: build rtl rtl-test synth-check layout layout-png calib own-tests signoff test det-sweep clean
 
 build: rtl
 
@@ -36,6 +36,13 @@ layout: $(LAYOUT_CELLS:%=build/layout/%.gds)
 build/layout/%.gds: layout/%.tcl
 	mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl > $*.log 2>&1 < /dev/null
+	test -s $@
+
+# pictures of the drawn cells, committed beside their scripts
+layout-png: $(LAYOUT_CELLS:%=layout/%.png)
+
+layout/%.png: build/layout/%.gds layout/png.tcl
+	cd build/layout && GDS=$*.gds CELL=$* PNG=../../$@ magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/png.tcl > $*.png.log 2>&1 < /dev/null
 	test -s $@
 
 synth-check:

@@ -36,13 +36,4 @@ XMskn inn gsk vss vss sky130_fd_pr__nfet_01v8 w=48 l=0.5 nf=12 ad=6.96 as=8.12 p
 XRsk vb_sink gsk vss sky130_fd_pr__res_high_po w=0.35 l=20
 XCsk gsk vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
-* wire estimates
-cwip inp vss 5f
-cwin inn vss 5f
-cwcp csp vss 3f
-cwcn csn vss 3f
-cwgp gp vss 3f
-cwgn gn vss 3f
-cwop outp vss 6f
-cwon outn vss 6f
 .ends lna_core
