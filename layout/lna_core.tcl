@@ -1,4 +1,4 @@
-# lna_core from the kit's device generators, written to lna_core.gds
+# lna_core drawn from the kit's device generators, written to lna_core.gds
 
 load lna_core -silent
 
@@ -27,23 +27,12 @@ proc pin {name layer x0 y0 x1 y1} {
     port make
 }
 
-# Buses run in m2 across the diffusion, one 0.8 um band a net. A strip gets
-# a via1 on its own band only.
-set band {0.49 1.29 1.49 2.29 2.49 3.29 3.49 4.29}
-proc via_on_band {xc y k} {
-    global band
-    rect via1 [expr {$xc - 0.13}] [expr {$y + [lindex $band [expr {2*$k}]]}] \
-        [expr {$xc + 0.13}] [expr {$y + [lindex $band [expr {2*$k+1}]]}]
-}
-proc bus {y k x0 x1 {overlay {}}} {
-    global band
-    set y0 [expr {$y + [lindex $band [expr {2*$k}]]}]
-    set y1 [expr {$y + [lindex $band [expr {2*$k+1}]]}]
-    rect m2 $x0 $y0 $x1 $y1
-    if {$overlay ne ""} {
-        lassign $overlay o0 o1
-        rect m3 $o0 $y0 $o1 $y1
-        rect via2 [expr {$o0 + 0.1}] [expr {$y0 + 0.1}] [expr {$o1 - 0.1}] [expr {$y1 - 0.1}]
+# via stack between two metals, 0.9 um pads
+proc stack {xc yc from to} {
+    set levels {m1 via1 m2 via2 m3 via3 m4}
+    for {set i [lsearch $levels $from]} {$i <= [lsearch $levels $to]} {incr i} {
+        set h [expr {$i % 2 ? 0.25 : 0.45}]
+        rect [lindex $levels $i] [expr {$xc - $h}] [expr {$yc - $h}] [expr {$xc + $h}] [expr {$yc + $h}]
     }
 }
 
@@ -55,6 +44,31 @@ set ycas 16.8
 set ring_x 15.9
 set trunk0 16.6
 set trunk1 18.6
+
+# Buses run in m2 over the diffusion, one band a net, and a strip has a via1
+# on its own band only. In the island rows the p bands sit at 0 and 2 and the
+# n bands at 1 and 3. The gap between bands 1 and 2 is wide because that pair
+# couples the two sides.
+set bands {0.49 1.19 1.39 2.09 2.79 3.49 3.69 4.29}
+set sink_bands {0.49 1.25 1.55 2.35 2.55 3.35 3.65 4.29}
+
+proc band {list y k} {
+    list [expr {$y + [lindex $list [expr {2*$k}]]}] [expr {$y + [lindex $list [expr {2*$k + 1}]]}]
+}
+
+proc strip_via {xc list y k} {
+    lassign [band $list $y $k] y0 y1
+    rect m1 [expr {$xc - 0.13}] [expr {$y0 - 0.05}] [expr {$xc + 0.13}] [expr {$y1 + 0.05}]
+    rect via1 [expr {$xc - 0.13}] $y0 [expr {$xc + 0.13}] $y1
+}
+
+# m2 bus from x0 to x1, doubled in m3 from o0 to o1 on the half next to its exit
+proc bus {list y k x0 x1 o0 o1} {
+    lassign [band $list $y $k] y0 y1
+    rect m2 $x0 $y0 $x1 $y1
+    rect m3 $o0 $y0 $o1 $y1
+    rect via2 [expr {$o0 + 0.1}] [expr {$y0 + 0.1}] [expr {$o1 - 0.1}] [expr {$y1 - 0.1}]
+}
 
 # tap frame around the three rows, m1 over the li ring
 foreach {y0 y1} [list [expr {$ysink - 1.0}] [expr {$ycg - 2.5}] \
@@ -68,46 +82,52 @@ foreach {y0 y1} [list [expr {$ysink - 1.0}] [expr {$ycg - 2.5}] \
     }
 }
 
-# sinks: one 26-finger device, drains alternate inp and inn, end fingers are dummies
+# sinks
+# One 26-finger device: drains alternate inp and inn, sources are vss on a band
+# below and a band above the drains, and the end fingers are dummies.
 set skw [expr {26*0.79 + 0.29}]
 set skx [expr {-$skw/2}]
-place sky130_fd_pr__nfet_01v8 sink $skx $ysink 0 w 4 l 0.5 nf 26 guard 0
+place sky130_fd_pr__nfet_01v8 sink $skx $ysink 0 w 4 l 0.5 nf 26 guard 0 viadrn 50
 for {set c 0} {$c <= 26} {incr c} {
     set xc [expr {$skx + 0.145 + 0.79*$c}]
     if {$c % 2 == 1 || $c == 0 || $c == 26} {
-        set k 0
+        strip_via $xc $sink_bands $ysink 0
+        strip_via $xc $sink_bands $ysink 3
     } elseif {$c % 4 == 2} {
-        set k 1
+        strip_via $xc $sink_bands $ysink 1
     } else {
-        set k 2
+        strip_via $xc $sink_bands $ysink 2
     }
-    rect via1 [expr {$xc - 0.13}] [expr {$ysink + [lindex {0.49 1.79 3.09} $k]}] \
-        [expr {$xc + 0.13}] [expr {$ysink + [lindex {1.59 2.89 4.19} $k]}]
 }
+
+# dummy gates tied to the end strips
 foreach {x0 x1} [list $skx [expr {$skx + 0.77}] [expr {$skx + $skw - 0.77}] [expr {$skx + $skw}]] {
     rect m1 [expr {$x0 + 0.03}] [expr {$ysink + 0.05}] [expr {$x1 - 0.03}] [expr {$ysink + 0.28}]
     rect m1 [expr {$x0 + 0.03}] [expr {$ysink + 4.60}] [expr {$x1 - 0.03}] [expr {$ysink + 4.83}]
 }
 rect m1 [expr {$skx + 0.03}] [expr {$ysink + 0.05}] [expr {$skx + 0.26}] [expr {$ysink + 4.83}]
 rect m1 [expr {$skx + $skw - 0.26}] [expr {$ysink + 0.05}] [expr {$skx + $skw - 0.03}] [expr {$ysink + 4.83}]
+
+# gsk rails, both ends of every finger
 set gsk0 [expr {$skx + 0.79 + 0.31}]
 set gsk1 [expr {$skx + $skw - 0.79 - 0.31}]
 rect m1 $gsk0 [expr {$ysink - 0.22}] $gsk1 [expr {$ysink + 0.28}]
 rect m1 $gsk0 [expr {$ysink + 4.60}] $gsk1 [expr {$ysink + 5.10}]
-rect m2 [expr {-$ring_x - 0.2}] [expr {$ysink + 0.49}] [expr {$ring_x + 0.2}] [expr {$ysink + 1.59}]
-foreach side {-1 1} {
-    set xr [expr {$side*$ring_x}]
-    rect via1 [expr {$xr - 0.13}] [expr {$ysink + 0.59}] [expr {$xr + 0.13}] [expr {$ysink + 1.49}]
-}
-rect m2 -$trunk1 [expr {$ysink + 1.79}] [expr {$skx + $skw}] [expr {$ysink + 2.89}]
-rect m2 $skx [expr {$ysink + 3.09}] $trunk1 [expr {$ysink + 4.19}]
-rect m3 -$trunk1 [expr {$ysink + 1.79}] -0.3 [expr {$ysink + 2.89}]
-rect via2 [expr {-$trunk1 + 0.1}] [expr {$ysink + 1.89}] -0.4 [expr {$ysink + 2.79}]
-rect m3 0.3 [expr {$ysink + 3.09}] $trunk1 [expr {$ysink + 4.19}]
-rect via2 0.4 [expr {$ysink + 3.19}] [expr {$trunk1 - 0.1}] [expr {$ysink + 4.09}]
 
-# common-gate and cascode rows: nf=2 islands, A (p side) and B (n side)
-# alternate, the right half is the mirror image of the left, dummies at the ends
+# vss bands end on the frame, inp and inn go to the trunks
+foreach k {0 3} {
+    lassign [band $sink_bands $ysink $k] y0 y1
+    rect m2 [expr {-$ring_x - 0.2}] $y0 [expr {$ring_x + 0.2}] $y1
+    foreach xr [list -$ring_x $ring_x] {
+        rect via1 [expr {$xr - 0.13}] [expr {$y0 + 0.1}] [expr {$xr + 0.13}] [expr {$y1 - 0.1}]
+    }
+}
+bus $sink_bands $ysink 1 -$trunk1 [expr {$skx + $skw}] -$trunk1 -0.3
+bus $sink_bands $ysink 2 $skx $trunk1 0.3 $trunk1
+
+# common-gate and cascode rows
+# nf=2 islands, p side (A) and n side (B) alternate, the right half is the
+# mirror image of the left, and a dummy island closes each end.
 proc island_row {name y count} {
     global pitch
     set x0 [expr {-(($count - 1)*$pitch + 1.25)/2}]
@@ -115,7 +135,8 @@ proc island_row {name y count} {
     for {set i 0} {$i < $count} {incr i} {
         set x [expr {$x0 + $i*$pitch}]
         set flip [expr {$i >= $count/2}]
-        place sky130_fd_pr__nfet_01v8_lvt $name$i $x $y $flip w 4 l 0.15 nf 2 guard 0
+        place sky130_fd_pr__nfet_01v8_lvt $name$i $x $y $flip w 4 l 0.15 nf 2 guard 0 \
+            viadrn +50 viasrc -50
         if {$i == 0 || $i == $count - 1} {
             set role dummy
         } elseif {$i % 2} {
@@ -128,24 +149,27 @@ proc island_row {name y count} {
     return $islands
 }
 
-# strips of an island: outer on band kout, middle on band kmid
-proc island_vias {x y kout kmid} {
-    via_on_band [expr {$x + 0.145}] $y $kout
-    via_on_band [expr {$x + 0.625}] $y $kmid
-    via_on_band [expr {$x + 1.105}] $y $kout
+# The generator puts the outer strips of an island (drain side) in the lower
+# half and the middle strip in the upper half, so the two barely face.
+proc island_vias {x y role} {
+    global bands
+    set k [expr {$role eq "A" ? 0 : 1}]
+    strip_via [expr {$x + 0.145}] $bands $y $k
+    strip_via [expr {$x + 0.625}] $bands $y [expr {$k + 2}]
+    strip_via [expr {$x + 1.105}] $bands $y $k
 }
 
-proc dummy_plate {x y side} {
+proc dummy_plate {x y} {
     global ring_x
     rect m1 [expr {$x + 0.03}] [expr {$y - 0.22}] [expr {$x + 1.22}] [expr {$y + 5.10}]
-    if {$side < 0} {
-        rect m1 [expr {-$ring_x}] [expr {$y + 2.0}] [expr {$x + 0.1}] [expr {$y + 2.9}]
+    if {$x < 0} {
+        rect m1 -$ring_x [expr {$y + 2.0}] [expr {$x + 0.1}] [expr {$y + 2.9}]
     } else {
         rect m1 [expr {$x + 1.1}] [expr {$y + 2.0}] $ring_x [expr {$y + 2.9}]
     }
 }
 
-# pads of an island: {bottom top} x centres
+# x centres of the bottom and top gate pads of an island
 proc pads {x flip} {
     if {$flip} {
         return [list [expr {$x + 0.865}] [expr {$x + 0.385}]]
@@ -161,23 +185,16 @@ set rails {gp_top 5.3 gn_top 6.2 gn_bot -0.9 gp_bot -1.8}
 foreach island $cg {
     lassign $island x flip role
     if {$role eq "dummy"} {
-        dummy_plate $x $ycg [expr {$x < 0 ? -1 : 1}]
+        dummy_plate $x $ycg
         continue
     }
-    if {$role eq "A"} {
-        island_vias $x $ycg 0 2
-        set top gp_top
-        set bot gp_bot
-    } else {
-        island_vias $x $ycg 1 3
-        set top gn_top
-        set bot gn_bot
-    }
+    island_vias $x $ycg $role
+    set net [expr {$role eq "A" ? "gp" : "gn"}]
     lassign [pads $x $flip] xb xt
-    set r1 [expr {$ycg + [dict get $rails $top]}]
+    set r1 [expr {$ycg + [dict get $rails ${net}_top]}]
     rect m1 [expr {$xt - 0.145}] [expr {$ycg + 4.60}] [expr {$xt + 0.145}] [expr {$r1 + 0.5}]
     rect via1 [expr {$xt - 0.13}] [expr {$r1 + 0.05}] [expr {$xt + 0.13}] [expr {$r1 + 0.45}]
-    set r0 [expr {$ycg + [dict get $rails $bot]}]
+    set r0 [expr {$ycg + [dict get $rails ${net}_bot]}]
     rect m1 [expr {$xb - 0.145}] $r0 [expr {$xb + 0.145}] [expr {$ycg + 0.28}]
     rect via1 [expr {$xb - 0.13}] [expr {$r0 + 0.05}] [expr {$xb + 0.13}] [expr {$r0 + 0.45}]
 }
@@ -190,32 +207,30 @@ foreach {rail x0 x1} [list gp_top $cgx0 $cgx1 gn_top $cgx0 $cgx1 \
     rect m2 $x0 $r0 $x1 [expr {$r0 + 0.5}]
 }
 
-# gp and gn straps in the gaps between islands join the top and bottom rails
-foreach {gap top bot} {2 gp_top gp_bot 4 gp_top gp_bot 6 gn_top gn_bot 8 gn_top gn_bot} {
+# m1 straps in the gaps between islands join the top and bottom rails
+foreach {gap net} {2 gp 4 gp 6 gn 8 gn} {
     set xc [expr {[lindex $cg $gap 0] + 1.575}]
-    set ya [expr {$ycg + [dict get $rails $bot]}]
-    set yb [expr {$ycg + [dict get $rails $top] + 0.5}]
+    set ya [expr {$ycg + [dict get $rails ${net}_bot]}]
+    set yb [expr {$ycg + [dict get $rails ${net}_top] + 0.5}]
     rect m1 [expr {$xc - 0.15}] $ya [expr {$xc + 0.15}] $yb
     rect via1 [expr {$xc - 0.13}] [expr {$ya + 0.05}] [expr {$xc + 0.13}] [expr {$ya + 0.45}]
     rect via1 [expr {$xc - 0.13}] [expr {$yb - 0.45}] [expr {$xc + 0.13}] [expr {$yb - 0.05}]
 }
 
-# inp csp exit left, inn csn exit right
-bus $ycg 0 -$trunk1 $cgx1 [list -$trunk1 -0.3]
-bus $ycg 2 -$trunk1 $cgx1 [list -$trunk1 -0.3]
-bus $ycg 1 $cgx0 $trunk1 [list 0.3 $trunk1]
-bus $ycg 3 $cgx0 $trunk1 [list 0.3 $trunk1]
+# inp and csp leave to the left, inn and csn to the right
+foreach k {0 2} {
+    bus $bands $ycg $k -$trunk1 $cgx1 -$trunk1 -0.3
+    bus $bands $ycg [expr {$k + 1}] $cgx0 $trunk1 0.3 $trunk1
+}
 
-# cascode row, gcas rails in m1 above and below
+# cascode row, gcas rails in m1 above and below, joined in three gaps
 set cas [island_row cas $ycas 16]
 foreach island $cas {
     lassign $island x flip role
     if {$role eq "dummy"} {
-        dummy_plate $x $ycas [expr {$x < 0 ? -1 : 1}]
-    } elseif {$role eq "A"} {
-        island_vias $x $ycas 0 2
+        dummy_plate $x $ycas
     } else {
-        island_vias $x $ycas 1 3
+        island_vias $x $ycas $role
     }
 }
 set casx0 [expr {[lindex $cas 1 0] + 0.24}]
@@ -226,29 +241,20 @@ foreach gap {3 7 11} {
     set xc [expr {[lindex $cas $gap 0] + 1.575}]
     rect m1 [expr {$xc - 0.15}] [expr {$ycas - 0.22}] [expr {$xc + 0.15}] [expr {$ycas + 5.10}]
 }
-bus $ycas 0 -$trunk1 $casx1 [list -$trunk1 -0.3]
-bus $ycas 2 -$trunk1 $casx1 [list -$trunk1 -0.3]
-bus $ycas 1 $casx0 $trunk1 [list 0.3 $trunk1]
-bus $ycas 3 $casx0 $trunk1 [list 0.3 $trunk1]
-
-# via stack between two metals, 0.9 um pads
-proc stack {xc yc from to} {
-    set levels {m1 via1 m2 via2 m3 via3 m4}
-    for {set i [lsearch $levels $from]} {$i <= [lsearch $levels $to]} {incr i} {
-        set h [expr {$i % 2 ? 0.25 : 0.45}]
-        rect [lindex $levels $i] [expr {$xc - $h}] [expr {$yc - $h}] [expr {$xc + $h}] [expr {$yc + $h}]
-    }
+foreach k {0 2} {
+    bus $bands $ycas $k -$trunk1 $casx1 -$trunk1 -0.3
+    bus $bands $ycas [expr {$k + 1}] $casx0 $trunk1 0.3 $trunk1
 }
 
-# trunks: p side on the left, n side on the right, one m3 column a side
-foreach {net x0 x1 y0 y1} [list \
-        inp -$trunk1 -$trunk0 -3.0 [expr {$ycg + 1.29}] \
-        csp -$trunk1 -$trunk0 [expr {$ycg + 2.49}] [expr {$ycas + 1.29}] \
-        outp -$trunk1 -$trunk0 [expr {$ycas + 2.49}] 24.0 \
-        inn $trunk0 $trunk1 -3.0 [expr {$ycg + 2.29}] \
-        csn $trunk0 $trunk1 [expr {$ycg + 3.49}] [expr {$ycas + 2.29}] \
-        outn $trunk0 $trunk1 [expr {$ycas + 3.49}] 24.0] {
-    rect m3 $x0 $y0 $x1 $y1
+# trunks, one m3 column a side
+proc top {list y k} {lindex [band $list $y $k] 1}
+proc bottom {list y k} {lindex [band $list $y $k] 0}
+foreach {side k} {-1 0 1 1} {
+    set x0 [expr {$side*$trunk0}]
+    set x1 [expr {$side*$trunk1}]
+    rect m3 $x0 -3.0 $x1 [top $bands $ycg $k]
+    rect m3 $x0 [bottom $bands $ycg [expr {$k + 2}]] $x1 [top $bands $ycas $k]
+    rect m3 $x0 [bottom $bands $ycas [expr {$k + 2}]] $x1 24.0
 }
 
 # gm boost capacitors, bottom plate on the trunk of the opposite pin
@@ -263,7 +269,8 @@ rect m4 -20.0 [expr {$ycg - 1.1}] -$stub [expr {$ycg - 0.2}]
 stack $stub [expr {$ycg - 1.55}] m2 m4
 rect m4 $stub [expr {$ycg - 2.0}] 20.0 [expr {$ycg - 1.1}]
 
-# gate feeds, reached from above the capacitors
+# Gate feeds sit above the capacitors and reach the top plates from there,
+# clear of the bottom plate contact.
 foreach {side name} {-1 rgn 1 rgp} {
     set x [expr {$side > 0 ? 33.72 : -35.2}]
     set xt [expr {$x + 0.74}]
@@ -276,7 +283,7 @@ foreach {side name} {-1 rgn 1 rgp} {
 }
 rect m2 -34.9 48.6 34.9 49.2
 
-# sink gate: filter capacitor below the rows, resistor beside it
+# sink gate filter below the rows, resistor beside it
 place sky130_fd_pr__cap_mim_m3_1 csk -11.2 -26.2 0 w 22 l 22
 rect via1 -0.13 [expr {$ysink - 0.17}] 0.13 [expr {$ysink + 0.23}]
 rect m2 -0.25 -2.45 0.25 [expr {$ysink + 0.28}]
@@ -289,13 +296,14 @@ rect via1 -13.99 -2.3 -13.73 -1.9
 rect m1 -14.06 -27.6 -13.66 -25.0
 
 # sink sources to the capacitor's bottom plate
+lassign [band $sink_bands $ysink 0] y0 y1
 foreach x0 {-8.5 -4.0 2.5 7.0} {
-    rect m3 $x0 -3.8 [expr {$x0 + 1.5}] [expr {$ysink + 1.29}]
-    rect via2 [expr {$x0 + 0.1}] [expr {$ysink + 0.59}] [expr {$x0 + 1.4}] [expr {$ysink + 1.19}]
+    rect m3 $x0 -3.8 [expr {$x0 + 1.5}] $y1
+    rect via2 [expr {$x0 + 0.1}] [expr {$y0 + 0.1}] [expr {$x0 + 1.4}] [expr {$y1 - 0.1}]
 }
 rect m3 -1.0 -27.6 1.0 -26.2
 
-# cascode gate: capacitor above the rows, resistor beside it
+# cascode gate filter above the rows, resistor beside it
 place sky130_fd_pr__cap_mim_m3_1 ccas -11.2 25.8 0 w 22 l 22
 set yrail [expr {$ycas + 5.10}]
 rect via1 -0.13 [expr {$yrail - 0.4}] 0.13 [expr {$yrail - 0.1}]
@@ -308,8 +316,7 @@ rect m1 -14.06 23.6 -13.66 25.0
 rect via1 -13.99 23.7 -13.73 24.1
 rect m1 -14.06 38.0 -13.66 49.2
 foreach x0 {-4.5 3.0} {
-    set xc [expr {$x0 + 0.75}]
-    stack $xc [expr {$ycas + 5.9}] m1 m3
+    stack [expr {$x0 + 0.75}] [expr {$ycas + 5.9}] m1 m3
     rect m3 $x0 [expr {$ycas + 5.9}] [expr {$x0 + 1.5}] 25.8
 }
 
