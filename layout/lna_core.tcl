@@ -1,5 +1,7 @@
 # lna_core drawn from the kit's device generators, written to lna_core.gds
 
+# A failed run must leave no GDS behind for make to take as fresh.
+file delete -force lna_core.gds
 load lna_core -silent
 
 proc um {v} {format %.3fum $v}
@@ -46,10 +48,11 @@ set trunk0 16.6
 set trunk1 18.6
 
 # Buses run in m2 over the diffusion, one band a net, and a strip has a via1
-# on its own band only. In the island rows the p bands sit at 0 and 2 and the
-# n bands at 1 and 3. The gap between bands 1 and 2 is wide because that pair
-# couples the two sides.
-set bands {0.49 1.19 1.39 2.09 2.79 3.49 3.69 4.29}
+# on its own band only. In the island rows the p bands are 0 and 2 and the n
+# bands 1 and 3, so every neighbouring pair couples the two sides. We keep the
+# middle gap widest because only that pair (inn-csp, csn-outp) has no mirror
+# partner.
+set bands {0.49 1.09 1.49 2.09 2.69 3.29 3.69 4.29}
 set sink_bands {0.49 1.25 1.55 2.35 2.55 3.35 3.65 4.29}
 
 proc band {list y k} {
@@ -149,8 +152,9 @@ proc island_row {name y count} {
     return $islands
 }
 
-# The generator puts the outer strips of an island (drain side) in the lower
-# half and the middle strip in the upper half, so the two barely face.
+# We ask the generator for half-height m1 on the contacts, the outer strips in
+# the lower half and the middle strip in the upper half, so that they barely
+# face. This halved the coupling from outp to csp.
 proc island_vias {x y role} {
     global bands
     set k [expr {$role eq "A" ? 0 : 1}]

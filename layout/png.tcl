@@ -1,9 +1,9 @@
-# One cell of a GDS drawn to a small PNG. Run in Magic with GDS, CELL and PNG
-# (and optionally WIDTH in pixels) in the environment.
+# one cell of a GDS to a small PNG, named by GDS CELL PNG (WIDTH) in the environment
 
 set gds $env(GDS)
 set cell $env(CELL)
 set png $env(PNG)
+file delete -force $png
 set width 900
 if {[info exists env(WIDTH)]} {
     set width $env(WIDTH)
