@@ -46,26 +46,33 @@ set ycas 16.8
 set ring_x 15.9
 set trunk0 16.6
 set trunk1 18.6
+set quarter 5.0
 
-# Buses run in m2 over the diffusion, one band a net, and a strip has a via1
-# on its own band only. In the island rows the p bands are 0 and 2 and the n
-# bands 1 and 3, so every neighbouring pair couples the two sides. We keep the
-# middle gap widest because only that pair (inn-csp, csn-outp) has no mirror
-# partner.
-set bands {0.49 1.09 1.49 2.09 2.69 3.29 3.69 4.29}
-set sink_bands {0.49 1.25 1.55 2.35 2.55 3.35 3.65 4.29}
+# Buses run in m2 and m3 over the rows, one band a net, and a strip has a
+# via1 on its own band only. A band carries a whole side's 1.65 mA at its exit.
+# SkyWater gives no electromigration rule, so we size to the usual estimate for
+# its aluminium (0.65 mA/um in m2, 1.5 mA/um in m3), which needs about 1 um.
+# In the island rows the p bands are 0 and 2 and the n bands 1 and 3, so every
+# neighbouring pair couples the two sides. We keep the middle gap widest
+# because only that pair (inn-csp, csn-outp) has no mirror partner.
+set bands {-0.2 0.825 1.175 2.2 2.65 3.65 4.0 5.1}
+set sink_bands {0.49 1.1 1.4 2.4 2.8 3.8 4.1 5.1}
 
 proc band {list y k} {
     list [expr {$y + [lindex $list [expr {2*$k}]]}] [expr {$y + [lindex $list [expr {2*$k + 1}]]}]
 }
 
-proc strip_via {xc list y k} {
+# via on a strip, kept to the part of the band over the strip's own m1
+proc strip_via {xc list y k lo hi} {
     lassign [band $list $y $k] y0 y1
+    set y0 [expr {max($y0, $y + $lo)}]
+    set y1 [expr {min($y1, $y + $hi)}]
     rect m1 [expr {$xc - 0.13}] [expr {$y0 - 0.05}] [expr {$xc + 0.13}] [expr {$y1 + 0.05}]
     rect via1 [expr {$xc - 0.13}] $y0 [expr {$xc + 0.13}] $y1
 }
 
-# m2 bus from x0 to x1, doubled in m3 from o0 to o1 on the half next to its exit
+# m2 band from x0 to x1, doubled in m3 from o0 to o1, which leaves m2 alone
+# only at the far end, where little current is left
 proc bus {list y k x0 x1 o0 o1} {
     lassign [band $list $y $k] y0 y1
     rect m2 $x0 $y0 $x1 $y1
@@ -94,12 +101,12 @@ place sky130_fd_pr__nfet_01v8 sink $skx $ysink 0 w 4 l 0.5 nf 26 guard 0 viadrn 
 for {set c 0} {$c <= 26} {incr c} {
     set xc [expr {$skx + 0.145 + 0.79*$c}]
     if {$c % 2 == 1 || $c == 0 || $c == 26} {
-        strip_via $xc $sink_bands $ysink 0
-        strip_via $xc $sink_bands $ysink 3
+        strip_via $xc $sink_bands $ysink 0 0.49 4.39
+        strip_via $xc $sink_bands $ysink 3 0.49 4.39
     } elseif {$c % 4 == 2} {
-        strip_via $xc $sink_bands $ysink 1
+        strip_via $xc $sink_bands $ysink 1 1.45 3.42
     } else {
-        strip_via $xc $sink_bands $ysink 2
+        strip_via $xc $sink_bands $ysink 2 1.45 3.42
     }
 }
 
@@ -117,16 +124,17 @@ set gsk1 [expr {$skx + $skw - 0.79 - 0.31}]
 rect m1 $gsk0 [expr {$ysink - 0.22}] $gsk1 [expr {$ysink + 0.28}]
 rect m1 $gsk0 [expr {$ysink + 4.60}] $gsk1 [expr {$ysink + 5.10}]
 
-# vss bands end on the frame, inp and inn go to the trunks
-foreach k {0 3} {
-    lassign [band $sink_bands $ysink $k] y0 y1
-    rect m2 [expr {-$ring_x - 0.2}] $y0 [expr {$ring_x + 0.2}] $y1
-    foreach xr [list -$ring_x $ring_x] {
-        rect via1 [expr {$xr - 0.13}] [expr {$y0 + 0.1}] [expr {$xr + 0.13}] [expr {$y1 - 0.1}]
-    }
+# The lower vss band ties the frame. The upper one only mirrors it for inn,
+# since the source strips already join the two.
+lassign [band $sink_bands $ysink 0] y0 y1
+rect m2 [expr {-$ring_x - 0.2}] $y0 [expr {$ring_x + 0.2}] $y1
+foreach xr [list -$ring_x $ring_x] {
+    rect via1 [expr {$xr - 0.13}] [expr {$y0 + 0.1}] [expr {$xr + 0.13}] [expr {$y1 - 0.1}]
 }
-bus $sink_bands $ysink 1 -$trunk1 [expr {$skx + $skw}] -$trunk1 -0.3
-bus $sink_bands $ysink 2 $skx $trunk1 0.3 $trunk1
+lassign [band $sink_bands $ysink 3] y0 y1
+rect m2 [expr {$skx - 0.2}] $y0 [expr {$skx + $skw + 0.2}] $y1
+bus $sink_bands $ysink 1 -$trunk1 [expr {$skx + $skw - 0.79}] -$trunk1 $quarter
+bus $sink_bands $ysink 2 [expr {$skx + 0.79}] $trunk1 -$quarter $trunk1
 
 # common-gate and cascode rows
 # nf=2 islands, p side (A) and n side (B) alternate, the right half is the
@@ -158,9 +166,9 @@ proc island_row {name y count} {
 proc island_vias {x y role} {
     global bands
     set k [expr {$role eq "A" ? 0 : 1}]
-    strip_via [expr {$x + 0.145}] $bands $y $k
-    strip_via [expr {$x + 0.625}] $bands $y [expr {$k + 2}]
-    strip_via [expr {$x + 1.105}] $bands $y $k
+    strip_via [expr {$x + 0.145}] $bands $y $k 0.49 2.5
+    strip_via [expr {$x + 0.625}] $bands $y [expr {$k + 2}] 2.35 4.3
+    strip_via [expr {$x + 1.105}] $bands $y $k 0.49 2.5
 }
 
 proc dummy_plate {x y} {
@@ -205,8 +213,8 @@ foreach island $cg {
 set cgx0 [lindex $cg 1 0]
 set cgx1 [expr {[lindex $cg end-1 0] + 1.25}]
 set stub 14.6
-foreach {rail x0 x1} [list gp_top $cgx0 $cgx1 gn_top $cgx0 $cgx1 \
-        gn_bot -$stub $cgx1 gp_bot $cgx0 $stub] {
+foreach {rail x0 x1} [list gp_top $cgx0 $stub gn_top -$stub $cgx1 \
+        gn_bot $cgx0 $cgx1 gp_bot $cgx0 $cgx1] {
     set r0 [expr {$ycg + [dict get $rails $rail]}]
     rect m2 $x0 $r0 $x1 [expr {$r0 + 0.5}]
 }
@@ -223,8 +231,8 @@ foreach {gap net} {2 gp 4 gp 6 gn 8 gn} {
 
 # inp and csp leave to the left, inn and csn to the right
 foreach k {0 2} {
-    bus $bands $ycg $k -$trunk1 $cgx1 -$trunk1 -0.3
-    bus $bands $ycg [expr {$k + 1}] $cgx0 $trunk1 0.3 $trunk1
+    bus $bands $ycg $k -$trunk1 $cgx1 -$trunk1 $quarter
+    bus $bands $ycg [expr {$k + 1}] $cgx0 $trunk1 -$quarter $trunk1
 }
 
 # cascode row, gcas rails in m1 above and below, joined in three gaps
@@ -246,8 +254,8 @@ foreach gap {3 7 11} {
     rect m1 [expr {$xc - 0.15}] [expr {$ycas - 0.22}] [expr {$xc + 0.15}] [expr {$ycas + 5.10}]
 }
 foreach k {0 2} {
-    bus $bands $ycas $k -$trunk1 $casx1 -$trunk1 -0.3
-    bus $bands $ycas [expr {$k + 1}] $casx0 $trunk1 0.3 $trunk1
+    bus $bands $ycas $k -$trunk1 $casx1 -$trunk1 $quarter
+    bus $bands $ycas [expr {$k + 1}] $casx0 $trunk1 -$quarter $trunk1
 }
 
 # trunks, one m3 column a side
@@ -267,11 +275,16 @@ rect m3 -19.2 -3.0 -$trunk1 9.4
 place sky130_fd_pr__cap_mim_m3_1 ccp 19.2 -3.0 0 w 12 l 12
 rect m3 $trunk1 -3.0 19.2 9.4
 
-# gn and gp from the rail ends to the top plates
-stack -$stub [expr {$ycg - 0.65}] m2 m4
-rect m4 -20.0 [expr {$ycg - 1.1}] -$stub [expr {$ycg - 0.2}]
-stack $stub [expr {$ycg - 1.55}] m2 m4
-rect m4 $stub [expr {$ycg - 2.0}] 20.0 [expr {$ycg - 1.1}]
+# gn and gp leave from the top rails, clear of the bands, and join the gate
+# feeds' wires above the capacitors
+set ygate [expr {$ycg + 6.45}]
+rect m2 [expr {$stub - 0.25}] [expr {$ycg + 5.3}] [expr {$stub + 0.25}] $ygate
+foreach side {-1 1} {
+    set xs [expr {$side*$stub}]
+    stack $xs $ygate m2 m4
+    rect m4 $xs [expr {$ygate - 0.45}] [expr {21.0*$side}] [expr {$ygate + 0.45}]
+    rect m4 [expr {20.0*$side}] 8.5 [expr {21.0*$side}] [expr {$ygate + 0.45}]
+}
 
 # Gate feeds sit above the capacitors and reach the top plates from there,
 # clear of the bottom plate contact.
@@ -281,7 +294,6 @@ foreach {side name} {-1 rgn 1 rgp} {
     place sky130_fd_pr__res_high_po_0p35 $name $x 10.0 0 l 20
     stack $xt 11.2 m1 m4
     rect m4 [expr {$xt - 0.45*$side}] 10.8 [expr {20.0*$side}] 11.6
-    rect m4 [expr {26.0*$side}] 8.5 [expr {20.0*$side}] 11.6
     rect m1 [expr {$xt - 0.2}] 34.0 [expr {$xt + 0.2}] 49.2
     rect via1 [expr {$xt - 0.13}] 48.7 [expr {$xt + 0.13}] 49.1
 }
@@ -305,13 +317,15 @@ foreach x0 {-8.5 -4.0 2.5 7.0} {
     rect m3 $x0 -3.8 [expr {$x0 + 1.5}] $y1
     rect via2 [expr {$x0 + 0.1}] [expr {$y0 + 0.1}] [expr {$x0 + 1.4}] [expr {$y1 - 0.1}]
 }
-rect m3 -1.0 -27.6 1.0 -26.2
+rect m3 -1.5 -27.6 1.5 -26.2
 
 # cascode gate filter above the rows, resistor beside it
 place sky130_fd_pr__cap_mim_m3_1 ccas -11.2 25.8 0 w 22 l 22
-set yrail [expr {$ycas + 5.10}]
-rect via1 -0.13 [expr {$yrail - 0.4}] 0.13 [expr {$yrail - 0.1}]
-rect m2 -0.25 [expr {$yrail - 0.5}] 0.25 24.45
+# gcas leaves from the left end of its top rail, where no n band runs
+set xr [expr {$casx0 - 0.45}]
+rect m1 [expr {$casx0 - 0.7}] [expr {$ycas + 4.60}] $casx0 [expr {$ycas + 5.10}]
+rect via1 [expr {$xr - 0.13}] [expr {$ycas + 4.70}] [expr {$xr + 0.13}] [expr {$ycas + 5.00}]
+rect m2 [expr {$xr - 0.25}] [expr {$ycas + 4.60}] [expr {$xr + 0.25}] 24.2
 stack 0 24.0 m2 m4
 rect m4 -0.45 24.0 0.45 26.6
 place sky130_fd_pr__res_high_po_0p35 rcas -14.6 24.0 0 l 10
