@@ -82,12 +82,17 @@ renders the committed picture. The sinks, the common-gate pair and the cascodes 
 one substrate tap frame, centred on the axis of symmetry. The common-gate and cascode devices are
 nf=2 islands of 4/0.15 um fingers, p and n islands alternating, with the right half drawn as the
 mirror image of the left and a dummy island at each end. The sinks are one 26-finger device whose
-drains alternate between inp and inn, with a dummy finger at each end. Each net has its own m2
-band over the diffusion. The p bands leave to the left and the n bands to the right, each into one
-2 um m3 trunk, and each band is doubled in m3 on the half next to its exit. The boost capacitors
-sit outside the trunks, with their bottom plate on the trunk of the opposite pin, and the gate
-filters of the sinks and cascodes sit below and above the rows. Device sizes are those of the
-schematic, and only its wire estimates were removed.
+drains alternate between inp and inn, with a dummy finger at each end. Each net has its own band
+of m2 and m3 over its row. The p bands leave to the left and the n bands to the right, each into
+one 2 um m3 trunk. The boost capacitors sit outside the trunks, with their bottom plate on the
+trunk of the opposite pin, and the gate filters of the sinks and cascodes sit below and above the
+rows. Device sizes are those of the schematic, and only its wire estimates were removed.
+
+A band carries a whole side's current at its exit, 1.65 mA at ff_cold and 1.61 mA at tt (operating
+point of the schematic). SkyWater gives no electromigration rule, so the bands are sized to the
+usual estimate for its aluminium, 0.65 mA/um in m1 and m2 and 1.5 mA/um in m3 and m4. A band is
+about 1 um of m2 and m3 (2.2 mA), and m2 runs alone only at the far end, where at most 2/7 of the
+current is left.
 
 The kit's MIM generator always draws an m4 contact to the bottom plate beside the capacitor. A
 wire that crosses the capacitor towards the top plate from that side shorts the plates, so Ccn is
@@ -95,28 +100,27 @@ mirrored and the gate feeds reach the top plates from above.
 
 DRC (KLayout's deck and Magic's full rules), LVS and extraction pass for lna_core (`signoff run
 signoff/rein_tank_core.toml --only drc,lvs,pex`, with tank_bank not yet drawn). LVS matches 14
-devices and 9 ports. The extracted wiring is 309 fF and the cell is 5439 um2.
+devices and 9 ports. The extracted wiring is 329 fF and the cell is 5439 um2.
 
 | net | to vss (fF) | to its partner (fF) | all wiring (fF) |
 |---|---|---|---|
-| outp | 2.43 | 3.95 | 16.65 |
-| outn | 3.00 | 3.95 | 16.05 |
-| inp | 17.78 | 8.66 | 52.01 |
-| inn | 18.00 | 8.66 | 52.35 |
+| outp | 2.59 | 5.17 | 19.45 |
+| outn | 3.97 | 5.17 | 19.60 |
+| inp | 18.60 | 9.97 | 55.05 |
+| inn | 18.32 | 9.97 | 54.21 |
 
-Most of the rest of outp and outn is to csp and csn (about 6 fF on the same side) and to gcas.
-Most of the rest of inp and inn is the boost capacitor's own fringe to the gate it drives (16 to
-17 fF).
+Most of the rest of outp and outn is to csp and csn and to gcas. Most of the rest of inp and inn is
+the boost capacitor's own fringe to the gate it drives (15 to 17 fF).
 
 | figure | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| noise.nf_db, lna_core extracted | 4.78 | 3.88 | 5.78 | 3.83 |
+| noise.nf_db, lna_core extracted | 4.80 | 3.90 | 5.81 | 3.85 |
 | noise.nf_db, schematic | 4.65 | 3.79 | 5.60 | 3.76 |
-| s11_high_db, lna_core extracted | -14.70 | -14.23 | -14.56 | -13.21 |
+| s11_high_db, lna_core extracted | -14.57 | -14.09 | -14.45 | -13.24 |
 | s11_high_db, schematic | -15.36 | -14.83 | -15.90 | -13.86 |
-| mu_min, lna_core extracted | 1.008 | 1.006 | 1.007 | 1.009 |
+| mu_min, lna_core extracted | 1.009 | 1.006 | 1.007 | 1.009 |
 | mu_min, schematic | 1.009 | 1.007 | 1.008 | 1.009 |
-| best code of the noise bench, extracted and schematic | 11 and 15 | 1 and 3 | 0 and 1 | 31 and 31 |
+| best code of the noise bench, extracted and schematic | 11 and 15 | 1 and 3 | 0 and 1 | 29 and 31 |
 
 The extracted noise figures are from `signoff sim signoff/rein_tank_core.toml noise`, and the
 schematic ones from `signoff sim signoff/rein_tank.toml` with the noise, s11 and stab benches, where
@@ -124,15 +128,16 @@ the schematic has no wire estimates. The extracted S11 and mu come from a local 
 to the drawn-core one with the s11 and stab benches added, and with the s11 deck's vdsat lines
 left out, because they read device instances by their schematic names. Only lna_core is extracted
 in these runs, and no mismatch was simulated. Extraction costs 0.1 to 0.2 dB of noise figure and
-0.6 to 1.3 dB of S11, and moves the best code down by up to 4 codes. At ss_hot the bank is at its
+0.6 to 1.5 dB of S11, and moves the best code down by up to 4 codes. At ss_hot the bank is at its
 lowest code. The capacitances in the notes below are from `signoff extract` of each drawing.
 
 **Bottom plate spacing.** The via stacks feeding the filter capacitors' top plates first sat
 0.6 um from the bottom plate. The kit needs 1.2 um from a bottom plate to other m3 (capm.2b_a) and
 Magic 1.34 um from the MIM (capm.11). Both capacitors moved 0.8 um away.
 
-**m3 at the axis.** The m3 doubling of the p bands and that of the n bands met at the axis 0.2 um
-apart, under the m3 spacing of 0.3 um. They now stop 0.3 um short of the axis.
+**m3 at the axis.** When the m3 of a band covered only the half next to its exit, the p and n
+halves met at the axis 0.2 um apart, under the m3 spacing of 0.3 um. The gaps between bands are
+now at least 0.35 um.
 
 **Via1 on the generator's strips.** A via1 on a 0.23 um m1 strip lacked the 0.03 um end enclosure
 at its corners (Magic via.5a). Each via now sits on a 0.26 um m1 patch 0.05 um longer than the
@@ -140,14 +145,25 @@ via.
 
 **Strip coupling.** With full-height m1 on every contact, outp coupled 11.4 fF to csp and the two
 sides were uneven (outp to csn 5.0 fF, outn to csp 1.6 fF). We asked the generator for half-height
-m1, low on the outer strips and high on the middle one, which took outp to csp to 6.2 fF. Band gaps
-of 0.4, 0.6 and 0.4 um in place of 0.2 um then took outp to outn from 5.2 to 4.0 fF, csp to csn from
-12.1 to 9.8 fF and outp to csn to 2.4 fF.
+m1, low on the outer strips and high on the middle one, which took outp to csp to 6.2 fF. Wider
+gaps between the bands then took outp to csn to 2.4 fF.
 
 **Input to ground uneven.** inp had 17.7 fF to vss and inn 14.0 fF, because only the inp band lay
-next to the sinks' vss band. A second vss band above the inn band evens them (17.8 and 18.0 fF).
+next to the sinks' vss band. A second vss band above the inn band evens them.
 
-**Still open.** The band order cannot be mirrored, so csn couples 2.4 fF to outp while csp couples
-0.4 fF to outn. Wire resistance is not extracted and the kit's models have no gate resistance,
-while the generator contacts each short finger at one end only, so the common-gate gate
-resistance is not in any run. Nothing in the core uses vdd, which is a labelled m1 tab.
+**Bands too narrow for the current.** The bands were first 0.6 to 0.8 um of m2, with m3 on the half
+next to the exit, which by the estimate above carries about 1.3 mA at the exit and 0.4 mA at the
+axis. They now reach over the gate rails to about 1 um, and the gate taps moved to rail ends that
+no band crosses. The cross-side coupling rose with them (outp to outn from 4.0 to 5.2 fF), which
+cost 0.02 to 0.03 dB of noise figure.
+
+**A via too small to draw.** Clipped to the sink's strips, the vias of the upper vss band were
+0.24 um tall, under the 0.26 um of a via1, so no cut was written and the band floated. DRC and LVS
+passed, because the loose metal joined no device, and only a stray net in the extracted netlist
+showed it. The vias now reach the strips' full length.
+
+**Still open.** The band order cannot be mirrored, so csn couples 3.8 fF to outp while csp couples
+0.3 fF to outn, and outn sits closer to the gcas rail. The totals on outp and outn agree within
+0.2 fF. Wire resistance is not extracted and the kit's models have no gate resistance, while the
+generator contacts each short finger at one end only, so the common-gate gate resistance is in no
+run. Nothing in the core uses vdd, which is a labelled m1 tab.
