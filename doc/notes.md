@@ -89,7 +89,7 @@ trunk of the opposite pin, and the gate filters of the sinks and cascodes sit be
 rows. Device sizes are those of the schematic, and only its wire estimates were removed.
 
 A band carries a whole side's current at its exit, 1.65 mA at ff_cold and 1.61 mA at tt (operating
-point of the schematic). SkyWater gives no electromigration rule, so the bands are sized to the
+point of the schematic, hand runs). SkyWater gives no electromigration rule, so the bands are sized to the
 usual estimate for its aluminium, 0.65 mA/um in m1 and m2 and 1.5 mA/um in m3 and m4. A band is
 about 1 um of m2 and m3 (2.2 mA), and m2 runs alone only at the far end, where at most 2/7 of the
 current is left.
@@ -137,7 +137,7 @@ Magic 1.34 um from the MIM (capm.11). Both capacitors moved 0.8 um away.
 
 **m3 at the axis.** When the m3 of a band covered only the half next to its exit, the p and n
 halves met at the axis 0.2 um apart, under the m3 spacing of 0.3 um. The gaps between bands are
-now at least 0.35 um.
+now at least 0.3 um.
 
 **Via1 on the generator's strips.** A via1 on a 0.23 um m1 strip lacked the 0.03 um end enclosure
 at its corners (Magic via.5a). Each via now sits on a 0.26 um m1 patch 0.05 um longer than the
