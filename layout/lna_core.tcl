@@ -46,7 +46,7 @@ set ycas 16.8
 set ring_x 15.9
 set trunk0 16.6
 set trunk1 18.6
-set quarter 5.0
+set far_end 5.0
 
 # Buses run in m2 and m3 over the rows, one band a net, and a strip has a
 # via1 on its own band only. A band carries a whole side's 1.65 mA at its exit.
@@ -67,6 +67,9 @@ proc strip_via {xc list y k lo hi} {
     lassign [band $list $y $k] y0 y1
     set y0 [expr {max($y0, $y + $lo)}]
     set y1 [expr {min($y1, $y + $hi)}]
+    if {$y1 - $y0 < 0.26} {
+        error "via1 at x = $xc is under 0.26 um and would get no cut"
+    }
     rect m1 [expr {$xc - 0.13}] [expr {$y0 - 0.05}] [expr {$xc + 0.13}] [expr {$y1 + 0.05}]
     rect via1 [expr {$xc - 0.13}] $y0 [expr {$xc + 0.13}] $y1
 }
@@ -133,8 +136,8 @@ foreach xr [list -$ring_x $ring_x] {
 }
 lassign [band $sink_bands $ysink 3] y0 y1
 rect m2 [expr {$skx - 0.2}] $y0 [expr {$skx + $skw + 0.2}] $y1
-bus $sink_bands $ysink 1 -$trunk1 [expr {$skx + $skw - 0.79}] -$trunk1 $quarter
-bus $sink_bands $ysink 2 [expr {$skx + 0.79}] $trunk1 -$quarter $trunk1
+bus $sink_bands $ysink 1 -$trunk1 [expr {$skx + $skw - 0.79}] -$trunk1 $far_end
+bus $sink_bands $ysink 2 [expr {$skx + 0.79}] $trunk1 -$far_end $trunk1
 
 # common-gate and cascode rows
 # nf=2 islands, p side (A) and n side (B) alternate, the right half is the
@@ -231,8 +234,8 @@ foreach {gap net} {2 gp 4 gp 6 gn 8 gn} {
 
 # inp and csp leave to the left, inn and csn to the right
 foreach k {0 2} {
-    bus $bands $ycg $k -$trunk1 $cgx1 -$trunk1 $quarter
-    bus $bands $ycg [expr {$k + 1}] $cgx0 $trunk1 -$quarter $trunk1
+    bus $bands $ycg $k -$trunk1 $cgx1 -$trunk1 $far_end
+    bus $bands $ycg [expr {$k + 1}] $cgx0 $trunk1 -$far_end $trunk1
 }
 
 # cascode row, gcas rails in m1 above and below, joined in three gaps
@@ -254,8 +257,8 @@ foreach gap {3 7 11} {
     rect m1 [expr {$xc - 0.15}] [expr {$ycas - 0.22}] [expr {$xc + 0.15}] [expr {$ycas + 5.10}]
 }
 foreach k {0 2} {
-    bus $bands $ycas $k -$trunk1 $casx1 -$trunk1 $quarter
-    bus $bands $ycas [expr {$k + 1}] $casx0 $trunk1 -$quarter $trunk1
+    bus $bands $ycas $k -$trunk1 $casx1 -$trunk1 $far_end
+    bus $bands $ycas [expr {$k + 1}] $casx0 $trunk1 -$far_end $trunk1
 }
 
 # trunks, one m3 column a side

@@ -160,7 +160,8 @@ cost 0.02 to 0.03 dB of noise figure.
 **A via too small to draw.** Clipped to the sink's strips, the vias of the upper vss band were
 0.24 um tall, under the 0.26 um of a via1, so no cut was written and the band floated. DRC and LVS
 passed, because the loose metal joined no device, and only a stray net in the extracted netlist
-showed it. The vias now reach the strips' full length.
+showed it. The vias now reach the strips' full length, and the script stops on any strip via under
+0.26 um.
 
 **Still open.** The band order cannot be mirrored, so csn couples 3.8 fF to outp while csp couples
 0.3 fF to outn, and outn sits closer to the gcas rail. The totals on outp and outn agree within
