@@ -16,7 +16,8 @@ op
 let vddv = v(vdd)
 set vddval = $&vddv
 
-* input stack at the operating point, in volts
+* input stack at the operating point, in volts. Device parameters such as
+* vdsat are not read because the extracted core renumbers its devices.
 let op_pin_v = v(inp)
 let op_cas_src_v = v(xdut.xcore.csp)
 let op_cg_gate_v = v(xdut.xcore.gp)
@@ -26,12 +27,8 @@ let op_sink_gate_v = v(xdut.xcore.gsk)
 let op_cgdev_vds_v = v(xdut.xcore.csp) - v(inp)
 let op_casdev_vds_v = v(outp) - v(xdut.xcore.csp)
 let op_sink_vds_v = v(inp)
-let op_cgdev_margin_v = op_cgdev_vds_v - @m.xdut.xcore.xmcgp.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-let op_casdev_margin_v = op_casdev_vds_v - @m.xdut.xcore.xmcasp.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-let op_sink_margin_v = op_sink_vds_v - @m.xdut.xcore.xmskp.msky130_fd_pr__nfet_01v8[vdsat]
 print op_pin_v op_cas_src_v op_cg_gate_v op_cas_gate_v op_tank_v op_sink_gate_v
 print op_cgdev_vds_v op_casdev_vds_v op_sink_vds_v
-print op_cgdev_margin_v op_casdev_margin_v op_sink_margin_v
 
 * port voltage, port current and gain for each code and mode
 foreach lo 0 1
