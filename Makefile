@@ -6,7 +6,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNERS := tt ss_cold ss_hot ff_cold
 
-.PHONY: build rtl rtl-test synth-check layout calib own-tests signoff test det-sweep clean
+.PHONY: build rtl rtl-test synth-check layout calib own-tests signoff test det-sweep crossed clean
 
 build: rtl
 
@@ -58,6 +58,22 @@ test: build layout own-tests signoff
 # detector level against code at each corner
 det-sweep: build
 	for corner in $(CORNERS); do signoff sim bench/sweep/det_sweep.toml detsweep --corner $$corner; done
+
+# Corners crossed beyond the locked four, outside CI. The short benches run
+# by default; CROSSED_BENCHES="calib offset" adds the long ones. A bench that
+# fails is logged and the sweep goes on.
+CROSSED_CORNERS := ss_cold_hv ss_cold_lowpass ss_hot_lowpass ff_hot_lv_lowpass \
+	ff_hot_lv_highpass ff_cold_highpass ff_hot_highpass sf_hot fs_cold
+CROSSED_BENCHES := tune bank_q s11 noise lowmode power stab
+
+crossed: build
+	mkdir -p build/crossed
+	for corner in $(CROSSED_CORNERS); do \
+		for bench in $(CROSSED_BENCHES); do \
+			signoff sim bench/sweep/crossed.toml $$bench --corner $$corner \
+				|| echo "$$bench $$corner: signoff sim exited with $$?"; \
+		done; \
+	done 2>&1 | tee build/crossed/results.log
 
 clean:
 	rm -rf build
