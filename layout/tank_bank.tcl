@@ -1,0 +1,193 @@
+# tank_bank layout from the kit's device generators
+
+proc rect {layer x1 y1 x2 y2} {
+    box values ${x1}um ${y1}um ${x2}um ${y2}um
+    paint $layer
+}
+
+# a rectangle on the outp side and its mirror image on the outn side
+proc pair {layer x1 y1 x2 y2} {
+    rect $layer $x1 $y1 $x2 $y2
+    rect $layer [expr {-$x2}] $y1 [expr {-$x1}] $y2
+}
+
+proc place {cell x y {orient 0}} {
+    box values ${x}um ${y}um ${x}um ${y}um
+    getcell $cell $orient child 0 0
+}
+
+proc pin {name layer x1 y1 x2 y2} {
+    box values ${x1}um ${y1}um ${x2}um ${y2}um
+    label $name c $layer
+    port make
+}
+
+# unit devices
+# Five 10.73 um segments give the 50 um of the schematic once the bends
+# are counted.
+set hold_length 10.73
+set hold_end [expr {$hold_length / 2}]
+
+set unit_cap [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 3.35 l 3.35]
+# Metal1 covers the left strip in its upper half only and the right strip in
+# its lower half only, because full strips side by side add about 3 fF
+# across every switch.
+set unit_switch [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 \
+    w 10 l 0.15 nf 1 viagt 100 viadrn -45 viasrc +45]
+set hold [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p35 \
+    w 0.35 l $hold_length nx 5 snake 1 viagt 100 viagb 100]
+set low_switch [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8 \
+    w 4 l 0.15 nf 4 viagt 100]
+
+cellname create tank_bank
+load tank_bank
+snap internal
+
+# Grid. Unit caps sit in up to four columns a side, inner met3 edge 14 um
+# from the centre line, and the switches of a bit sit in one row between
+# the two sides.
+set switch_pitch 1.58
+set column_pitch 5.81
+set row_pitch 4.55
+set inner 14.0
+proc column_x {c} {
+    global inner column_pitch
+    expr {-($inner + 2.605 + $c * $column_pitch)}
+}
+set hold_x -41.2
+set spine_x -45.4
+
+# slice centres, bit 4 at the bottom
+set centre(4) 0.0
+set half(4) 8.7
+set below 4
+foreach bit {3 2 1 0} {
+    set half($bit) 6.1
+    set centre($bit) [expr {$centre($below) + $half($below) + $half($bit) + 1.0}]
+    set below $bit
+}
+
+foreach bit {4 3 2 1 0} {
+    set yc $centre($bit)
+    set units [expr {1 << $bit}]
+    set columns [expr {min($units, 4)}]
+    set rows [expr {$units / $columns}]
+
+    # unit caps on both sides over one bottom plate a side
+    for {set r 0} {$r < $rows} {incr r} {
+        set y [expr {$yc + ($r - ($rows - 1) / 2.0) * $row_pitch}]
+        for {set c 0} {$c < $columns} {incr c} {
+            set x [column_x $c]
+            place $unit_cap $x $y
+            place $unit_cap [expr {-$x}] $y h
+        }
+    }
+    set top [expr {$yc + (($rows - 1) / 2.0) * $row_pitch + 1.875}]
+    set bottom [expr {2 * $yc - $top}]
+    set outer [expr {[column_x [expr {$columns - 1}]] - 3.605}]
+    pair metal3 $outer $bottom -$inner $top
+
+    # switches, source pads in the upper half, drain pads in the lower half
+    set first [expr {-($units - 1) / 2.0 * $switch_pitch}]
+    for {set i 0} {$i < $units} {incr i} {
+        set x [expr {$first + $i * $switch_pitch}]
+        place $unit_switch $x $yc
+        rect metal1 [expr {$x - 0.25}] [expr {$yc + 5.16}] [expr {$x + 0.25}] [expr {$yc + 5.39}]
+        rect metal1 [expr {$x - 0.6}] [expr {$yc + 0.4}] [expr {$x - 0.105}] [expr {$yc + 4.6}]
+        rect via1 [expr {$x - 0.49}] [expr {$yc + 0.5}] [expr {$x - 0.23}] [expr {$yc + 4.5}]
+        rect metal1 [expr {$x + 0.105}] [expr {$yc - 4.6}] [expr {$x + 0.6}] [expr {$yc - 0.4}]
+        rect via1 [expr {$x + 0.23}] [expr {$yc - 4.5}] [expr {$x + 0.49}] [expr {$yc - 0.5}]
+    }
+    set last [expr {-$first}]
+
+    # source and drain bars onto the bottom plates
+    rect metal2 -14.2 [expr {$yc + 0.4}] [expr {$last - 0.105}] [expr {$yc + 4.6}]
+    rect metal3 -14.2 [expr {$yc + 0.3}] -12.9 [expr {$yc + 4.7}]
+    rect via2 -14.0 [expr {$yc + 0.5}] -13.1 [expr {$yc + 4.5}]
+    rect metal2 [expr {$first + 0.105}] [expr {$yc - 4.6}] 14.2 [expr {$yc - 0.4}]
+    rect metal3 12.9 [expr {$yc - 4.7}] 14.2 [expr {$yc - 0.3}]
+    rect via2 13.1 [expr {$yc - 4.5}] 14.0 [expr {$yc - 0.5}]
+
+    # gate line, out to the port on metal2
+    rect metal1 [expr {$first - 1.7}] [expr {$yc - 5.39}] [expr {$last + 0.145}] [expr {$yc - 5.16}]
+    rect metal1 [expr {$first - 1.7}] [expr {$yc - 5.55}] [expr {$first - 0.6}] [expr {$yc - 5.0}]
+    rect via1 [expr {$first - 1.5}] [expr {$yc - 5.405}] [expr {$first - 1.24}] [expr {$yc - 5.145}]
+    rect metal2 [expr {$hold_x - 3.0}] [expr {$yc - 5.45}] [expr {$first - 1.1}] [expr {$yc - 5.1}]
+    pin b$bit metal2 [expr {$hold_x - 3.0}] [expr {$yc - 5.45}] [expr {$hold_x - 2.6}] [expr {$yc - 5.1}]
+
+    # hold resistors, one a side, from the outer edge of each plate to vss
+    place $hold $hold_x $yc
+    place $hold [expr {-$hold_x}] $yc h
+    pair metal1 [expr {$hold_x + 1.5}] [expr {$yc + $hold_end - 2.1}] [expr {$hold_x + 1.82}] [expr {$yc + $hold_end - 0.1}]
+    pair mcon [expr {$hold_x + 1.55}] [expr {$yc + $hold_end - 2.0}] [expr {$hold_x + 1.77}] [expr {$yc + $hold_end - 0.2}]
+    pair via1 [expr {$hold_x + 1.53}] [expr {$yc + $hold_end - 1.4}] [expr {$hold_x + 1.79}] [expr {$yc + $hold_end - 0.8}]
+    pair metal2 [expr {$hold_x + 1.4}] [expr {$yc + 0.5}] [expr {$hold_x + 1.92}] [expr {$yc + $hold_end - 0.6}]
+    pair metal2 [expr {$hold_x + 1.4}] [expr {$yc + 0.5}] [expr {$outer + 0.8}] [expr {$yc + 1.5}]
+    pair via2 [expr {$outer + 0.1}] [expr {$yc + 0.6}] [expr {$outer + 0.7}] [expr {$yc + 1.4}]
+    pair metal1 [expr {$hold_x - 1.82}] [expr {$yc - $hold_end - 0.5}] [expr {$hold_x - 1.5}] [expr {$yc - $hold_end + 2.1}]
+    pair mcon [expr {$hold_x - 1.77}] [expr {$yc - $hold_end + 0.2}] [expr {$hold_x - 1.55}] [expr {$yc - $hold_end + 2.0}]
+
+    # vss along the switch and resistor guard rings, to the spine
+    rect metal1 [expr {$spine_x - 0.5}] [expr {$yc + 5.67}] [expr {-$hold_x + 2.375}] [expr {$yc + 5.9}]
+    pair metal1 [expr {$hold_x - 2.375}] [expr {$yc + 5.67}] [expr {$hold_x + 2.375}] [expr {$yc + $hold_end + 0.68}]
+    rect metal1 [expr {$spine_x - 0.5}] [expr {$yc + 5.45}] [expr {$spine_x + 0.5}] [expr {$yc + 6.1}]
+    rect via1 [expr {$spine_x - 0.4}] [expr {$yc + 5.5}] [expr {$spine_x + 0.4}] [expr {$yc + 6.05}]
+    rect metal2 [expr {$spine_x - 0.5}] [expr {$yc + 5.45}] [expr {$spine_x + 0.5}] [expr {$yc + 6.1}]
+    rect via2 [expr {$spine_x - 0.4}] [expr {$yc + 5.5}] [expr {$spine_x + 0.4}] [expr {$yc + 6.05}]
+}
+
+rect metal3 [expr {$spine_x - 0.5}] [expr {$centre(4) + 5.45}] [expr {$spine_x + 0.5}] [expr {$centre(0) + 6.1}]
+pin vss metal3 [expr {$spine_x - 0.5}] [expr {$centre(4) + 5.45}] [expr {$spine_x + 0.5}] [expr {$centre(4) + 6.1}]
+
+# fixed capacitors, one each way across the tank, stacked so that their
+# crossing links stay on metal4
+set fixed_p [expr {$centre(0) + $half(0) + 2.9}]
+set fixed_n [expr {$fixed_p + 4.6}]
+place $unit_cap -16.2 $fixed_p
+rect metal4 -14.095 [expr {$fixed_p - 1.7}] 16.0 [expr {$fixed_p + 1.7}]
+place $unit_cap 16.2 $fixed_n h
+rect metal4 -16.0 [expr {$fixed_n - 1.7}] 14.095 [expr {$fixed_n + 1.7}]
+
+# low-gain switch, drain strips to outp above the centre, source strips to
+# outn below it, every gate finger joined on the left
+set low_y [expr {$fixed_n + 6.0}]
+place $low_switch 0 $low_y
+foreach x {-0.48 0.48} {
+    rect metal1 [expr {$x - 0.165}] [expr {$low_y + 0.3}] [expr {$x + 0.165}] [expr {$low_y + 1.8}]
+    rect via1 [expr {$x - 0.13}] [expr {$low_y + 0.4}] [expr {$x + 0.13}] [expr {$low_y + 1.7}]
+}
+foreach x {-0.96 0 0.96} {
+    rect metal1 [expr {$x - 0.165}] [expr {$low_y - 1.8}] [expr {$x + 0.165}] [expr {$low_y - 0.3}]
+    rect via1 [expr {$x - 0.13}] [expr {$low_y - 1.7}] [expr {$x + 0.13}] [expr {$low_y - 0.4}]
+}
+rect metal2 -17.85 [expr {$low_y + 0.3}] 0.68 [expr {$low_y + 1.8}]
+rect metal2 -1.16 [expr {$low_y - 1.8}] 17.85 [expr {$low_y - 0.3}]
+foreach {x1 x2 y1 y2} [list -17.85 -16.75 [expr {$low_y + 0.25}] [expr {$low_y + 1.85}] \
+        16.75 17.85 [expr {$low_y - 1.85}] [expr {$low_y - 0.25}]] {
+    rect metal3 $x1 $y1 $x2 $y2
+    rect via2 [expr {$x1 + 0.15}] [expr {$y1 + 0.2}] [expr {$x2 - 0.15}] [expr {$y2 - 0.2}]
+    rect via3 [expr {$x1 + 0.15}] [expr {$y1 + 0.2}] [expr {$x2 - 0.15}] [expr {$y2 - 0.2}]
+}
+rect metal1 -2.3 [expr {$low_y + 2.205}] 0.865 [expr {$low_y + 2.435}]
+rect metal1 -2.3 [expr {$low_y - 2.435}] 0.385 [expr {$low_y - 2.205}]
+rect metal1 -2.3 [expr {$low_y - 2.435}] -2.0 [expr {$low_y + 2.435}]
+pin lo_n metal1 -2.3 [expr {$low_y - 0.5}] -2.0 [expr {$low_y + 0.5}]
+rect metal1 -1.5 [expr {$low_y + 2.715}] 1.5 [expr {$low_y + 3.6}]
+pin vdd metal1 -1.5 [expr {$low_y + 3.1}] 1.5 [expr {$low_y + 3.6}]
+
+# top plates: one metal4 strip a column, joined above the bank
+set strip_bottom [expr {$centre(4) - 1.5 * $row_pitch - 1.48}]
+set strip_top [expr {$low_y + 5.0}]
+for {set c 0} {$c < 4} {incr c} {
+    set x [column_x $c]
+    pair metal4 [expr {$x - 2.21}] $strip_bottom [expr {$x + 0.75}] [expr {$strip_top + 1.5}]
+}
+set far [expr {[column_x 3] - 2.21}]
+set near [expr {[column_x 0] + 0.75}]
+pair metal4 $far $strip_top $near [expr {$strip_top + 1.5}]
+pin outp metal4 $far $strip_top $near [expr {$strip_top + 1.5}]
+pin outn metal4 [expr {-$near}] $strip_top [expr {-$far}] [expr {$strip_top + 1.5}]
+
+save tank_bank
+gds write tank_bank.gds
+quit -noprompt
