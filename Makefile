@@ -59,21 +59,15 @@ test: build layout own-tests signoff
 det-sweep: build
 	for corner in $(CORNERS); do signoff sim bench/sweep/det_sweep.toml detsweep --corner $$corner; done
 
-# Corners crossed beyond the locked four, outside CI. The short benches run
-# by default; CROSSED_BENCHES="calib offset" adds the long ones. A bench that
-# fails is logged and the sweep goes on.
-CROSSED_CORNERS := ss_cold_hv ss_cold_lowpass ss_hot_lowpass ff_hot_lv_lowpass \
-	ff_hot_lv_highpass ff_cold_highpass ff_hot_highpass sf_hot fs_cold
+# Corners crossed beyond the locked four, outside CI, three runs at a time.
+# The short benches run by default; CROSSED_BENCHES="calib offset" runs the
+# long ones.
+CROSSED_CORNERS := ss_cold_hv,ss_cold_lowpass,ss_hot_lowpass,ff_hot_lv_lowpass,ff_hot_lv_highpass,ff_cold_highpass,ff_hot_highpass,sf_hot,fs_cold
 CROSSED_BENCHES := tune bank_q s11 noise lowmode power stab
 
-crossed: build
-	mkdir -p build/crossed
-	for corner in $(CROSSED_CORNERS); do \
-		for bench in $(CROSSED_BENCHES); do \
-			signoff sim bench/sweep/crossed.toml $$bench --corner $$corner \
-				|| echo "$$bench $$corner: signoff sim exited with $$?"; \
-		done; \
-	done 2>&1 | tee build/crossed/results.log
+crossed: build build/layout/tank_bank.gds
+	signoff sim bench/sweep/crossed.toml $(CROSSED_BENCHES) --corner $(CROSSED_CORNERS) \
+		-j 3 --out build/crossed 2>&1 | tee build/crossed.log
 
 clean:
 	rm -rf build

@@ -22,18 +22,23 @@ proc pin {name layer x1 y1 x2 y2} {
     port make
 }
 
-# unit devices
-# Five 10.73 um segments give the 50 um of the schematic once the bends
+# sizes, as in the schematic
+set cap_side 3.6
+set switch_width 12.8
+
+# Five segments of 10.73 um give the 50 um of the schematic once the bends
 # are counted.
 set hold_length 10.73
-set hold_end [expr {$hold_length / 2}]
 
-set unit_cap [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 3.35 l 3.35]
+# unit devices
+set unit_cap [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 \
+    w $cap_side l $cap_side]
+
 # Metal1 covers the left strip in its upper half only and the right strip in
 # its lower half only, because full strips side by side add about 3 fF
 # across every switch.
 set unit_switch [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 \
-    w 10 l 0.15 nf 1 viagt 100 viadrn -45 viasrc +45]
+    w $switch_width l 0.15 nf 1 viagt 100 viadrn -45 viasrc +45]
 set hold [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p35 \
     w 0.35 l $hold_length nx 5 snake 1 viagt 100 viagb 100]
 set low_switch [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8 \
@@ -43,27 +48,45 @@ cellname create tank_bank
 load tank_bank
 snap internal
 
+# Generator geometry about each cell's origin. A MIM cell's bottom plate
+# runs 0.93 um past its capacitor on the right for the plate contact.
+proc mim {side} {
+    set half [expr {($side + 1.86) / 2}]
+    dict create half $half height [expr {$side / 2 + 0.2}] \
+        plate_left [expr {-$half + 0.395}] plate_right [expr {-$half + $side + 0.005}] \
+        plate_height [expr {$side / 2 - 0.195}] \
+        contact_left [expr {$half - 0.5}] contact_right [expr {$half - 0.02}]
+}
+set unit [mim $cap_side]
+set cap_half [dict get $unit half]
+set switch_half [expr {$switch_width / 2}]
+set hold_end [expr {$hold_length / 2}]
+
 # Grid. Unit caps sit in up to four columns a side, inner met3 edge 14 um
 # from the centre line, and the switches of a bit sit in one row between
 # the two sides.
 set switch_pitch 1.58
-set column_pitch 5.81
-set row_pitch 4.55
+set column_pitch [expr {2 * $cap_half + 0.6}]
+set row_pitch [expr {$cap_side + 1.2}]
 set inner 14.0
 proc column_x {c} {
-    global inner column_pitch
-    expr {-($inner + 2.605 + $c * $column_pitch)}
+    global inner column_pitch cap_half
+    expr {-($inner + $cap_half + $c * $column_pitch)}
 }
-set hold_x -41.2
-set spine_x -45.4
+set hold_x [expr {[column_x 3] - $cap_half - 4.5}]
+set spine_x [expr {$hold_x - 4.2}]
 
 # slice centres, bit 4 at the bottom
-set centre(4) 0.0
-set half(4) 8.7
-set below 4
-foreach bit {3 2 1 0} {
-    set half($bit) 6.1
-    set centre($bit) [expr {$centre($below) + $half($below) + $half($bit) + 1.0}]
+set ring_half [expr {max($switch_half + 1.1, $hold_end + 0.85)}]
+set below {}
+foreach bit {4 3 2 1 0} {
+    set rows [expr {max((1 << $bit) / 4, 1)}]
+    set half($bit) [expr {max($ring_half, ($rows - 1) / 2.0 * $row_pitch + [dict get $unit height])}]
+    if {$below eq ""} {
+        set centre($bit) 0.0
+    } else {
+        set centre($bit) [expr {$centre($below) + $half($below) + $half($bit) + 1.0}]
+    }
     set below $bit
 }
 
@@ -82,38 +105,40 @@ foreach bit {4 3 2 1 0} {
             place $unit_cap [expr {-$x}] $y h
         }
     }
-    set top [expr {$yc + (($rows - 1) / 2.0) * $row_pitch + 1.875}]
+    set top [expr {$yc + ($rows - 1) / 2.0 * $row_pitch + [dict get $unit height]}]
     set bottom [expr {2 * $yc - $top}]
-    set outer [expr {[column_x [expr {$columns - 1}]] - 3.605}]
+    set outer [expr {[column_x [expr {$columns - 1}]] - $cap_half - 1.0}]
     pair metal3 $outer $bottom -$inner $top
 
     # switches, source pads in the upper half, drain pads in the lower half
+    set pad [expr {$switch_half - 0.4}]
     set first [expr {-($units - 1) / 2.0 * $switch_pitch}]
     for {set i 0} {$i < $units} {incr i} {
         set x [expr {$first + $i * $switch_pitch}]
         place $unit_switch $x $yc
-        rect metal1 [expr {$x - 0.25}] [expr {$yc + 5.16}] [expr {$x + 0.25}] [expr {$yc + 5.39}]
-        rect metal1 [expr {$x - 0.6}] [expr {$yc + 0.4}] [expr {$x - 0.105}] [expr {$yc + 4.6}]
-        rect via1 [expr {$x - 0.49}] [expr {$yc + 0.5}] [expr {$x - 0.23}] [expr {$yc + 4.5}]
-        rect metal1 [expr {$x + 0.105}] [expr {$yc - 4.6}] [expr {$x + 0.6}] [expr {$yc - 0.4}]
-        rect via1 [expr {$x + 0.23}] [expr {$yc - 4.5}] [expr {$x + 0.49}] [expr {$yc - 0.5}]
+        rect metal1 [expr {$x - 0.25}] [expr {$yc + $switch_half + 0.16}] [expr {$x + 0.25}] [expr {$yc + $switch_half + 0.39}]
+        rect metal1 [expr {$x - 0.6}] [expr {$yc + 0.4}] [expr {$x - 0.105}] [expr {$yc + $pad}]
+        rect via1 [expr {$x - 0.49}] [expr {$yc + 0.5}] [expr {$x - 0.23}] [expr {$yc + $pad - 0.1}]
+        rect metal1 [expr {$x + 0.105}] [expr {$yc - $pad}] [expr {$x + 0.6}] [expr {$yc - 0.4}]
+        rect via1 [expr {$x + 0.23}] [expr {$yc - $pad + 0.1}] [expr {$x + 0.49}] [expr {$yc - 0.5}]
     }
     set last [expr {-$first}]
 
     # source and drain bars onto the bottom plates
-    rect metal2 -14.2 [expr {$yc + 0.4}] [expr {$last - 0.105}] [expr {$yc + 4.6}]
-    rect metal3 -14.2 [expr {$yc + 0.3}] -12.9 [expr {$yc + 4.7}]
-    rect via2 -14.0 [expr {$yc + 0.5}] -13.1 [expr {$yc + 4.5}]
-    rect metal2 [expr {$first + 0.105}] [expr {$yc - 4.6}] 14.2 [expr {$yc - 0.4}]
-    rect metal3 12.9 [expr {$yc - 4.7}] 14.2 [expr {$yc - 0.3}]
-    rect via2 13.1 [expr {$yc - 4.5}] 14.0 [expr {$yc - 0.5}]
+    rect metal2 -14.2 [expr {$yc + 0.4}] [expr {$last - 0.105}] [expr {$yc + $pad}]
+    rect metal3 -14.2 [expr {$yc + 0.3}] -12.9 [expr {$yc + $pad + 0.1}]
+    rect via2 -14.0 [expr {$yc + 0.5}] -13.1 [expr {$yc + $pad - 0.1}]
+    rect metal2 [expr {$first + 0.105}] [expr {$yc - $pad}] 14.2 [expr {$yc - 0.4}]
+    rect metal3 12.9 [expr {$yc - $pad - 0.1}] 14.2 [expr {$yc - 0.3}]
+    rect via2 13.1 [expr {$yc - $pad + 0.1}] 14.0 [expr {$yc - 0.5}]
 
     # gate line, out to the port on metal2
-    rect metal1 [expr {$first - 1.7}] [expr {$yc - 5.39}] [expr {$last + 0.145}] [expr {$yc - 5.16}]
-    rect metal1 [expr {$first - 1.7}] [expr {$yc - 5.55}] [expr {$first - 0.6}] [expr {$yc - 5.0}]
-    rect via1 [expr {$first - 1.5}] [expr {$yc - 5.405}] [expr {$first - 1.24}] [expr {$yc - 5.145}]
-    rect metal2 [expr {$hold_x - 3.0}] [expr {$yc - 5.45}] [expr {$first - 1.1}] [expr {$yc - 5.1}]
-    pin b$bit metal2 [expr {$hold_x - 3.0}] [expr {$yc - 5.45}] [expr {$hold_x - 2.6}] [expr {$yc - 5.1}]
+    set gate [expr {$yc - $switch_half}]
+    rect metal1 [expr {$first - 1.7}] [expr {$gate - 0.39}] [expr {$last + 0.145}] [expr {$gate - 0.16}]
+    rect metal1 [expr {$first - 1.7}] [expr {$gate - 0.55}] [expr {$first - 0.6}] $gate
+    rect via1 [expr {$first - 1.5}] [expr {$gate - 0.405}] [expr {$first - 1.24}] [expr {$gate - 0.145}]
+    rect metal2 [expr {$hold_x - 3.0}] [expr {$gate - 0.45}] [expr {$first - 1.1}] [expr {$gate - 0.1}]
+    pin b$bit metal2 [expr {$hold_x - 3.0}] [expr {$gate - 0.45}] [expr {$hold_x - 2.6}] [expr {$gate - 0.1}]
 
     # hold resistors, one a side, from the outer edge of each plate to vss
     place $hold $hold_x $yc
@@ -128,29 +153,27 @@ foreach bit {4 3 2 1 0} {
     pair mcon [expr {$hold_x - 1.77}] [expr {$yc - $hold_end + 0.2}] [expr {$hold_x - 1.55}] [expr {$yc - $hold_end + 2.0}]
 
     # vss along the switch and resistor guard rings, to the spine
-    rect metal1 [expr {$spine_x - 0.5}] [expr {$yc + 5.67}] [expr {-$hold_x + 2.375}] [expr {$yc + 5.9}]
-    pair metal1 [expr {$hold_x - 2.375}] [expr {$yc + 5.67}] [expr {$hold_x + 2.375}] [expr {$yc + $hold_end + 0.68}]
-    rect metal1 [expr {$spine_x - 0.5}] [expr {$yc + 5.45}] [expr {$spine_x + 0.5}] [expr {$yc + 6.1}]
-    rect via1 [expr {$spine_x - 0.4}] [expr {$yc + 5.5}] [expr {$spine_x + 0.4}] [expr {$yc + 6.05}]
-    rect metal2 [expr {$spine_x - 0.5}] [expr {$yc + 5.45}] [expr {$spine_x + 0.5}] [expr {$yc + 6.1}]
-    rect via2 [expr {$spine_x - 0.4}] [expr {$yc + 5.5}] [expr {$spine_x + 0.4}] [expr {$yc + 6.05}]
+    set ring [expr {$yc + $switch_half + 0.67}]
+    set hold_ring [expr {$yc + $hold_end + 0.45}]
+    set low [expr {min($ring, $hold_ring)}]
+    set high [expr {max($ring, $hold_ring) + 0.23}]
+    rect metal1 [expr {$spine_x - 0.5}] $ring [expr {-$hold_x + 2.375}] [expr {$ring + 0.23}]
+    pair metal1 [expr {$hold_x - 2.375}] $low [expr {$hold_x + 2.375}] $high
+    rect metal1 [expr {$spine_x - 0.5}] [expr {$ring - 0.22}] [expr {$spine_x + 0.5}] [expr {$ring + 0.43}]
+    rect via1 [expr {$spine_x - 0.4}] [expr {$ring - 0.17}] [expr {$spine_x + 0.4}] [expr {$ring + 0.38}]
+    rect metal2 [expr {$spine_x - 0.5}] [expr {$ring - 0.22}] [expr {$spine_x + 0.5}] [expr {$ring + 0.43}]
+    rect via2 [expr {$spine_x - 0.4}] [expr {$ring - 0.17}] [expr {$spine_x + 0.4}] [expr {$ring + 0.38}]
+    set spine_top [expr {$ring + 0.43}]
+    if {$bit == 4} {
+        set spine_bottom [expr {$ring - 0.22}]
+    }
 }
-
-rect metal3 [expr {$spine_x - 0.5}] [expr {$centre(4) + 5.45}] [expr {$spine_x + 0.5}] [expr {$centre(0) + 6.1}]
-pin vss metal3 [expr {$spine_x - 0.5}] [expr {$centre(4) + 5.45}] [expr {$spine_x + 0.5}] [expr {$centre(4) + 6.1}]
-
-# fixed capacitors, one each way across the tank, stacked so that their
-# crossing links stay on metal4
-set fixed_p [expr {$centre(0) + $half(0) + 2.9}]
-set fixed_n [expr {$fixed_p + 4.6}]
-place $unit_cap -16.2 $fixed_p
-rect metal4 -14.095 [expr {$fixed_p - 1.7}] 16.0 [expr {$fixed_p + 1.7}]
-place $unit_cap 16.2 $fixed_n h
-rect metal4 -16.0 [expr {$fixed_n - 1.7}] 14.095 [expr {$fixed_n + 1.7}]
+rect metal3 [expr {$spine_x - 0.5}] $spine_bottom [expr {$spine_x + 0.5}] $spine_top
+pin vss metal3 [expr {$spine_x - 0.5}] $spine_bottom [expr {$spine_x + 0.5}] [expr {$spine_bottom + 0.65}]
 
 # low-gain switch, drain strips to outp above the centre, source strips to
 # outn below it, every gate finger joined on the left
-set low_y [expr {$fixed_n + 6.0}]
+set low_y [expr {$centre(0) + $half(0) + 4.2}]
 place $low_switch 0 $low_y
 foreach x {-0.48 0.48} {
     rect metal1 [expr {$x - 0.165}] [expr {$low_y + 0.3}] [expr {$x + 0.165}] [expr {$low_y + 1.8}]
@@ -160,10 +183,11 @@ foreach x {-0.96 0 0.96} {
     rect metal1 [expr {$x - 0.165}] [expr {$low_y - 1.8}] [expr {$x + 0.165}] [expr {$low_y - 0.3}]
     rect via1 [expr {$x - 0.13}] [expr {$low_y - 1.7}] [expr {$x + 0.13}] [expr {$low_y - 0.4}]
 }
-rect metal2 -17.85 [expr {$low_y + 0.3}] 0.68 [expr {$low_y + 1.8}]
-rect metal2 -1.16 [expr {$low_y - 1.8}] 17.85 [expr {$low_y - 0.3}]
-foreach {x1 x2 y1 y2} [list -17.85 -16.75 [expr {$low_y + 0.25}] [expr {$low_y + 1.85}] \
-        16.75 17.85 [expr {$low_y - 1.85}] [expr {$low_y - 0.25}]] {
+set stack [expr {[column_x 0] - 0.6}]
+rect metal2 [expr {$stack - 0.55}] [expr {$low_y + 0.3}] 0.68 [expr {$low_y + 1.8}]
+rect metal2 -1.16 [expr {$low_y - 1.8}] [expr {-$stack + 0.55}] [expr {$low_y - 0.3}]
+foreach {x1 x2 y1 y2} [list [expr {$stack - 0.55}] [expr {$stack + 0.55}] [expr {$low_y + 0.25}] [expr {$low_y + 1.85}] \
+        [expr {-$stack - 0.55}] [expr {-$stack + 0.55}] [expr {$low_y - 1.85}] [expr {$low_y - 0.25}]] {
     rect metal3 $x1 $y1 $x2 $y2
     rect via2 [expr {$x1 + 0.15}] [expr {$y1 + 0.2}] [expr {$x2 - 0.15}] [expr {$y2 - 0.2}]
     rect via3 [expr {$x1 + 0.15}] [expr {$y1 + 0.2}] [expr {$x2 - 0.15}] [expr {$y2 - 0.2}]
@@ -176,14 +200,15 @@ rect metal1 -1.5 [expr {$low_y + 2.715}] 1.5 [expr {$low_y + 3.6}]
 pin vdd metal1 -1.5 [expr {$low_y + 3.1}] 1.5 [expr {$low_y + 3.6}]
 
 # top plates: one metal4 strip a column, joined above the bank
-set strip_bottom [expr {$centre(4) - 1.5 * $row_pitch - 1.48}]
+set strip_bottom [expr {$centre(4) - 1.5 * $row_pitch - [dict get $unit plate_height]}]
 set strip_top [expr {$low_y + 5.0}]
 for {set c 0} {$c < 4} {incr c} {
     set x [column_x $c]
-    pair metal4 [expr {$x - 2.21}] $strip_bottom [expr {$x + 0.75}] [expr {$strip_top + 1.5}]
+    pair metal4 [expr {$x + [dict get $unit plate_left]}] $strip_bottom \
+        [expr {$x + [dict get $unit plate_right]}] [expr {$strip_top + 1.5}]
 }
-set far [expr {[column_x 3] - 2.21}]
-set near [expr {[column_x 0] + 0.75}]
+set far [expr {[column_x 3] + [dict get $unit plate_left]}]
+set near [expr {[column_x 0] + [dict get $unit plate_right]}]
 pair metal4 $far $strip_top $near [expr {$strip_top + 1.5}]
 pin outp metal4 $far $strip_top $near [expr {$strip_top + 1.5}]
 pin outn metal4 [expr {-$near}] $strip_top [expr {-$far}] [expr {$strip_top + 1.5}]
