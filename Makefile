@@ -61,13 +61,14 @@ det-sweep: build
 
 # Corners crossed beyond the locked four, outside CI, three runs at a time.
 # The short benches run by default; CROSSED_BENCHES="calib offset" runs the
-# long ones.
+# long ones, and CROSSED_FLAGS="--samples 8" sets the offset bench's samples.
 CROSSED_CORNERS := ss_cold_hv,ss_cold_lowpass,ss_hot_lowpass,ff_hot_lv_lowpass,ff_hot_lv_highpass,ff_cold_highpass,ff_hot_highpass,sf_hot,fs_cold
 CROSSED_BENCHES := tune bank_q s11 noise lowmode power stab
+CROSSED_FLAGS :=
 
 crossed: build build/layout/tank_bank.gds
 	signoff sim bench/sweep/crossed.toml $(CROSSED_BENCHES) --corner $(CROSSED_CORNERS) \
-		-j 3 --out build/crossed 2>&1 | tee build/crossed.log
+		-j 3 $(CROSSED_FLAGS) --out build/crossed 2>&1 | tee build/crossed.log
 
 clean:
 	rm -rf build
