@@ -74,3 +74,47 @@ The midpoint of two centres is now a continuous assignment.
 `signoff sim` with the same three samples at ss_cold gave the same offsets sample by sample
 (-0.049, 0.010 and 0.244 mV with the hold block of that time). The bench also repeats its final
 bracket after a reset on every sample, which the project's own row `offset_one_draw` holds to 1.
+
+## Tank range and bank layout
+
+Figures in this section come from `signoff sim bench/sweep/crossed.toml BENCH --corner X` with
+the bank as named in each note. "Extracted" means tank_bank from its Magic layout with wiring
+capacitance only, and every other block on its schematic.
+
+**Tuning range too narrow.** The first-cut bank (13 fF units, 3.5 um switches, 0.22 pF fixed)
+gave a C(27)/C(4) of 1.33 at tt and best codes from 1 at ss_hot to 31 at ff_cold (tune bench,
+schematic). The off capacitance of each unit is about a third of its on capacitance, so the
+fixed part left too little room for the steps. The units are now 28.7 fF with 12.8 um switches
+and there is no fixed capacitor, because the core, coil, load, detector and wiring give the tank
+more than enough fixed capacitance. C(27)/C(4) is now 1.59 to 1.91 and the best code 9 to 23 over
+the locked and crossed corners (tune bench, extracted).
+
+**Switch Q below 30 at ss_hot.** Each bit's Q, taken as the capacitance it adds over the loss it
+adds, was 23.5 at ss_hot with the first-cut switch (bank_q bench, schematic) and 29.0 with
+25 fF units and 10 um switches (bank_q, extracted). Ron is highest at 1.62 V and 85 C. The
+switch is now 0.45 um of width per fF of unit, which gives 31.7 at ss_hot (bank_q, extracted).
+
+**Small bits lose less when they turn on.** Bits 0 and 1 lower the bank's loss when switched on
+at most corners (g_step0_us of -2.2 uS at ff_cold, bank_q, extracted). An off node sits on its
+46 kohm hold with a few fF of junction, so the hold dissipates most near the middle of its RC
+corner, and turning the switch on puts that node at the differential virtual ground. The bank_q
+bench therefore takes a Q only for steps that add loss, and also prints the whole bank's B/G in
+every state, which is at least 46 (ss_hot).
+
+**Drain-source coupling in the drawn switches.** With metal1 over the full length of both strips,
+the extraction put 46.6 fF between a4 and c4, about 2.9 fF across every switch, which adds to the
+off capacitance. The generator now puts the left strip's vias and metal1 in its upper half and the
+right strip's in its lower half (viadrn -45, viasrc +45), and the source and drain bars sit in
+those halves. The coupling fell to 1.05 fF a switch (first layout, 10 um switches).
+
+**Best code moved by the extraction.** The first drawn bank moved the best code at tt from 14 to 7
+(tune, schematic against extracted). Each unit's bottom plate and its wiring add about 1.9 fF to
+vss, the top-plate strips couple about 2 fF to the bottom plates, and outp and outn carry 20 fF
+each to vss. The fixed capacitors were cut from 107 fF to 50 fF and then removed.
+
+**Hold resistor length.** The kit's snake generator with five 10 um segments extracts as 46.36 um
+against the schematic's 50 um, which fails LVS at 1%. The segments are now 10.73 um (50.01 um
+extracted).
+
+**Unused gate contacts.** The second gate contact of each switch, left unconnected, is under the
+metal1 minimum area (met1.6). Its metal1 is widened to 0.5 um.
