@@ -54,6 +54,21 @@ loss (bank_q bench, the bank alone).
 | ss_hot (locked) | 9 | 1.80 | 16.9 | 17.4 | 31.7 |
 | ff_cold (locked) | 25 | 1.68 | 23.0 | 23.1 | 139 |
 
+At the locked corners the whole calibration was also run on the drawn bank, by
+`signoff sim signoff/rein_tank_core.toml calib --corner X` (tank_bank extracted, the other
+blocks on their schematics, the current detector).
+
+| corner | calibrated code | best code | cal_err (dB) | clocks | gain 2.405 GHz (dB) | gain 2.480 GHz (dB) | det_mv |
+|---|---|---|---|---|---|---|---|
+| tt | 13 | 15 | 0.42 | 17 | 19.04 | 20.23 | 400 |
+| ss_cold | 9 | 10 | 0.29 | 25 | 22.09 | 23.37 | 449 |
+| ss_hot | 7 | 9 | 0.29 | 29 | 16.42 | 17.42 | 215 |
+| ff_cold | 23 | 25 | 0.12 | 25 | 22.44 | 23.51 | 668 |
+
+The search still stops up to two codes below the gain's peak, because the detector's peak lies
+below it. With steps of about 1.2% of f0 near the middle of the range, two codes cost 0.42 dB at
+tt, against 0.5 dB allowed.
+
 ## Other blocks
 
 | corner | S11 high (dB) | S11 low (dB) | NF (dB) | low step (dB) | low P1dB (dBm) | power (mW) | mu |

@@ -86,8 +86,9 @@ gave a C(27)/C(4) of 1.33 at tt and best codes from 1 at ss_hot to 31 at ff_cold
 schematic). The off capacitance of each unit is about a third of its on capacitance, so the
 fixed part left too little room for the steps. The units are now 28.7 fF with 12.8 um switches
 and there is no fixed capacitor, because the core, coil, load, detector and wiring give the tank
-more than enough fixed capacitance. C(27)/C(4) is now 1.59 to 1.91 and the best code 9 to 23 over
-the locked and crossed corners (tune bench, extracted).
+more than enough fixed capacitance. Over the locked and crossed corners C(27)/C(4) is now 1.59 to
+1.91 and the best code 9 to 25 (tune bench, extracted), and 9 to 23 with the drawn core's
+capacitance added (the record of crossed corners, last section).
 
 **Switch Q below 30 at ss_hot.** Each bit's Q, taken as the capacitance it adds over the loss it
 adds, was 23.5 at ss_hot with the first-cut switch (bank_q bench, schematic) and 29.0 with
