@@ -31,6 +31,9 @@ set switch_width 12.8
 set hold_length 10.73
 
 # unit devices
+units internal
+snap internal
+box values 0 0 0 0
 set unit_cap [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 \
     w $cap_side l $cap_side]
 
@@ -46,7 +49,6 @@ set low_switch [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8 \
 
 cellname create tank_bank
 load tank_bank
-snap internal
 
 # Generator geometry about each cell's origin. A MIM cell's bottom plate
 # runs 0.93 um past its capacitor on the right for the plate contact.
