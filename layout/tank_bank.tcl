@@ -51,13 +51,12 @@ cellname create tank_bank
 load tank_bank
 
 # Generator geometry about each cell's origin. A MIM cell's bottom plate
-# runs 0.93 um past its capacitor on the right for the plate contact.
+# runs 1.66 um past its capacitor on the right for the plate contact.
 proc mim {side} {
     set half [expr {($side + 1.86) / 2}]
     dict create half $half height [expr {$side / 2 + 0.2}] \
         plate_left [expr {-$half + 0.395}] plate_right [expr {-$half + $side + 0.005}] \
-        plate_height [expr {$side / 2 - 0.195}] \
-        contact_left [expr {$half - 0.5}] contact_right [expr {$half - 0.02}]
+        plate_height [expr {$side / 2 - 0.195}]
 }
 set unit [mim $cap_side]
 set cap_half [dict get $unit half]
