@@ -15,7 +15,7 @@ op
 let vddv = v(vdd)
 set vddval = $&vddv
 
-* gain from 1.6 to 3.4 GHz in 10 MHz steps for each code
+* gain from 1.6 to 4 GHz in 10 MHz steps for each code
 setplot const
 let k = 0
 while k < 32
@@ -30,7 +30,7 @@ while k < 32
   let bit = floor(k/16)*$vddval
   alter vb4 dc = $&bit
   set code = $&k
-  ac lin 181 1.6e9 3.4e9
+  ac lin 241 1.6e9 4.0e9
   let gain = v(outp,outn)/v(inp,inn)
   wrdata tune_{$code}.dat gain
   destroy all
