@@ -96,7 +96,7 @@ adds, was 23.5 at ss_hot with the first-cut switch (bank_q bench, schematic) and
 switch is now 0.45 um of width per fF of unit, which gives 31.7 at ss_hot (bank_q, extracted).
 
 **Small bits lose less when they turn on.** Bits 0 and 1 lower the bank's loss when switched on
-at most corners (g_step0_us of -2.2 uS at ff_cold, bank_q, extracted). An off node sits on its
+at the cold and low-passive corners (g_step0_us of -2.2 uS at ff_cold, bank_q, extracted). An off node sits on its
 46 kohm hold with a few fF of junction, so the hold dissipates most near the middle of its RC
 corner, and turning the switch on puts that node at the differential virtual ground. The bank_q
 bench therefore takes a Q only for steps that add loss, and also prints the whole bank's B/G in
