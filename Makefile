@@ -6,7 +6,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNERS := tt ss_cold ss_hot ff_cold
 
-.PHONY: build rtl rtl-test synth-check layout layout-png calib own-tests signoff test det-sweep clean
+.PHONY: build rtl rtl-test synth-check layout layout-png calib own-tests signoff test det-sweep crossed clean
 
 build: rtl
 
@@ -74,6 +74,17 @@ test: build layout own-tests signoff
 # detector level against code at each corner
 det-sweep: build
 	for corner in $(CORNERS); do signoff sim bench/sweep/det_sweep.toml detsweep --corner $$corner; done
+
+# Corners crossed beyond the locked four, outside CI, three runs at a time.
+# The short benches run by default; CROSSED_BENCHES="calib offset" runs the
+# long ones, and CROSSED_FLAGS="--samples 8" sets the offset bench's samples.
+CROSSED_CORNERS := ss_cold_hv,ss_cold_lowpass,ss_hot_lowpass,ff_hot_lv_lowpass,ff_hot_lv_highpass,ff_cold_highpass,ff_hot_highpass,sf_hot,fs_cold
+CROSSED_BENCHES := tune bank_q s11 noise lowmode power stab
+CROSSED_FLAGS :=
+
+crossed: build build/layout/tank_bank.gds
+	signoff sim bench/sweep/crossed.toml $(CROSSED_BENCHES) --corner $(CROSSED_CORNERS) \
+		-j 3 $(CROSSED_FLAGS) --out build/crossed 2>&1 | tee build/crossed.log
 
 clean:
 	rm -rf build
