@@ -82,7 +82,7 @@ CROSSED_CORNERS := ss_cold_hv,ss_cold_lowpass,ss_hot_lowpass,ff_hot_lv_lowpass,f
 CROSSED_BENCHES := tune bank_q s11 noise lowmode power stab
 CROSSED_FLAGS :=
 
-crossed: build build/layout/tank_bank.gds
+crossed: build layout
 	signoff sim bench/sweep/crossed.toml $(CROSSED_BENCHES) --corner $(CROSSED_CORNERS) \
 		-j 3 $(CROSSED_FLAGS) --out build/crossed 2>&1 | tee build/crossed.log
 
