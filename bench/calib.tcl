@@ -20,6 +20,26 @@ set clocks_allowed 48
 set tone_peak 14.142e-3
 set tone_frequency 2.44e9
 
+# The search raises det_en and det_null at the first clock edge after the
+# release and drops det_null three clocks later.
+set null_start 212.6e-9
+set null_end 287.6e-9
+
+# Detector reads: -30 dBm, then -33 dBm, then no tone. Each level is taken
+# over a window where det_out has settled, in blocks of four tone periods.
+set step_33 335e-9
+set step_off 380e-9
+set windows {
+    null {262.5e-9 287.5e-9}
+    on {305e-9 335e-9}
+    on33 {350e-9 380e-9}
+    off {395e-9 425e-9}
+}
+set tail_stop 425e-9
+set block 1.6393e-9
+set settle_tolerance 1e-3
+set edge_margin 0.15
+
 # Shared part of every deck: models, cells, source, load and supplies,
 # ramped with the reference from zero or steady for the .ac
 proc common_part {root folder ramp} {
@@ -50,7 +70,7 @@ xsrc ep en inp inn 0 source_net
 xload outp outn vdd_mix 0 mixer_gm
 
 xdut inp inn outp outn iref vdd 0 code0 code1 code2 code3 code4
-+ det_en smp1 smp2 swap cmp_en lo_n clk cmp_out det_out rein_tank
++ det_en det_null smp1 smp2 swap cmp_en lo_n clk cmp_out det_out rein_tank
 }
     return $text
 }
@@ -75,10 +95,10 @@ cdone done 0 5f
 atologic [clk rst_n wake cmp_out mode_lo] [clk_d rst_n_d wake_d cmp_out_d mode_lo_d] to_logic
 .model to_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=20p fall_delay=20p
 acal [clk_d rst_n_d wake_d cmp_out_d mode_lo_d]
-+ [code4_d code3_d code2_d code1_d code0_d det_en_d smp1_d smp2_d swap_d cmp_en_d lo_n_d done_d] cal_logic
++ [code4_d code3_d code2_d code1_d code0_d det_en_d det_null_d smp1_d smp2_d swap_d cmp_en_d lo_n_d done_d] cal_logic
 .model cal_logic d_cosim simulation="ivlng" sim_args=["./cal_fsm.vvp"] delay=100p
-atoanalog [code4_d code3_d code2_d code1_d code0_d det_en_d smp1_d smp2_d swap_d cmp_en_d lo_n_d done_d]
-+ [code4 code3 code2 code1 code0 det_en smp1 smp2 swap cmp_en lo_n done_a] to_analog
+atoanalog [code4_d code3_d code2_d code1_d code0_d det_en_d det_null_d smp1_d smp2_d swap_d cmp_en_d lo_n_d done_d]
++ [code4 code3 code2 code1 code0 det_en det_null smp1 smp2 swap cmp_en lo_n done_a] to_analog
 .model to_analog dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=100p t_fall=100p
 }
 }
@@ -98,62 +118,89 @@ set wr_vecnames
 option numdgt=7
 "
 
-# Transient from power-up with the search running
-proc transient_deck {root folder} {
+# 40 MHz clock and rst_n through 50 ohm
+proc clock_part {} {
+    global clock_period release_time
+    set high [expr {$clock_period / 2 - 200e-12}]
+    return "
+vclk clk_source 0 pulse(0 {vdd} [expr {$clock_period / 2}] 200p 200p $high $clock_period)
+rclk clk_source clk_pin 50
+vrst rst_source 0 pwl(0 0 $release_time 0 [expr {$release_time + 200e-12}] {vdd})
+rrst rst_source rst_pin 50
+"
+}
+
+# Transient from power-up with the search running. It stops 30 ns after
+# done rises; a search that never ends runs the full 48 clocks plus 100 ns.
+proc transient_deck {root folder vdd} {
     global clock_period release_time clocks_allowed tone_peak tone_frequency control_head
     set stop [expr {$release_time + $clocks_allowed * $clock_period + 100e-9}]
-    set high [expr {$clock_period / 2 - 200e-12}]
     set text [common_part $root $folder 1]
     append text "
 * tone on from the start
 vtp ep 0 sin(0 $tone_peak $tone_frequency)
 vtn en 0 sin(0 -$tone_peak $tone_frequency)
-
-* 40 MHz clock and rst_n through 50 ohm, rst_n released at [expr {$release_time * 1e9}] ns
-vclk clk_source 0 pulse(0 {vdd} [expr {$clock_period / 2}] 200p 200p $high $clock_period)
-rclk clk_source clk_pin 50
-vrst rst_source 0 pwl(0 0 $release_time 0 [expr {$release_time + 200e-12}] {vdd})
-rrst rst_source rst_pin 50
+[clock_part]
 vwake wake 0 0
 vmode mode_lo 0 0
 "
     append text [fsm_part]
-    set nodes "v(clk) v(rst_n) v(done) v(xdut.b0) v(xdut.b1) v(xdut.b2) v(xdut.b3) v(xdut.b4) v(det_out)"
+    set nodes "v(clk) v(rst_n) v(done) v(xdut.b0) v(xdut.b1) v(xdut.b2) v(xdut.b3) v(xdut.b4) v(det_out) v(det_null) v(smp1) v(smp2) v(xdut.xhold.hold1) v(xdut.xhold.hold2)"
+    set threshold [expr {$vdd / 2.0}]
     # A 10 ps step limit stalls the transient at the first clock edge of the
     # supply ramp (timestep too small on the rst_n source), so the tone sets
     # the step instead.
     set control "$control_head
 save $nodes
+stop when v(done) > $threshold
 tran 100p $stop
+let last = length(time) - 1
+let done_now = v(done)\[last\]
+if done_now > $threshold
+  let extra = time\[last\] + 30n
+  set extra = \"\$&extra\"
+  delete all
+  stop when time > \$extra
+  resume
+end
 linearize $nodes
 wrdata search.dat $nodes
 .endc"
     finish $text $control
 }
 
-# Detector with the code held and det_en forced on, tone on then off
+# Detector with the code held and the search's own det_en and det_null
+# sequence: -30 dBm, -33 dBm, then no tone
 proc tail_deck {root folder code} {
-    global tone_peak tone_frequency control_head
+    global tone_peak tone_frequency control_head null_start null_end step_33 step_off tail_stop
     set text [common_part $root $folder 1]
+    set factor [expr {pow(10.0, -3.0 / 20.0)}]
+    set rise [expr {$null_start + 100e-12}]
+    set fall [expr {$null_end + 100e-12}]
     append text "
-* tone off at 300 ns
-btp ep 0 v = $tone_peak * sin(6.283185307 * $tone_frequency * time) * (time < 300n ? 1 : 0)
-btn en 0 v = -$tone_peak * sin(6.283185307 * $tone_frequency * time) * (time < 300n ? 1 : 0)
+* -30 dBm, 3 dB less at [expr {$step_33 * 1e9}] ns, off at [expr {$step_off * 1e9}] ns
+btp ep 0 v = $tone_peak * sin(6.283185307 * $tone_frequency * time) * (time < $step_33 ? 1 : (time < $step_off ? $factor : 0))
+btn en 0 v = -$tone_peak * sin(6.283185307 * $tone_frequency * time) * (time < $step_33 ? 1 : (time < $step_off ? $factor : 0))
 
-* code held, detector on, hold and comparator idle
+* code held, detector on and nulled as in the search, hold and comparator idle
 vclk clk 0 0
+vdet det_en 0 pwl(0 0 $null_start 0 $rise {vdd})
+vnull det_null 0 pwl(0 0 $null_start 0 $rise {vdd} $null_end {vdd} $fall 0)
 "
     for {set bit 0} {$bit < 5} {incr bit} {
         append text [digital_level code$bit [expr {($code >> $bit) & 1}]]
     }
-    foreach {node value} {det_en 1 smp1 0 smp2 0 swap 0 cmp_en 0 lo_n 1} {
+    foreach {node value} {smp1 0 smp2 0 swap 0 cmp_en 0 lo_n 1} {
         append text [digital_level $node $value]
     }
+    set output "@m.xdut.xdet.xpo.msky130_fd_pr__pfet_01v8_lvt"
+    set source "@m.xdut.xdet.xl0.msky130_fd_pr__pfet_01v8_lvt"
+    set nodes "v(det_out) $output\[vds\] $output\[vdsat\] $source\[vds\] $source\[vdsat\]"
     set control "$control_head
-save v(det_out)
-tran 50p 550n 0 20p
-linearize v(det_out)
-wrdata tail.dat v(det_out)
+save $nodes
+tran 50p $tail_stop 0 20p
+linearize $nodes
+wrdata tail.dat $nodes
 .endc"
     finish $text $control
 }
@@ -170,7 +217,7 @@ vclk clk 0 0
     for {set bit 0} {$bit < 5} {incr bit} {
         append text [digital_level code$bit 0]
     }
-    foreach {node value} {det_en 0 smp1 0 smp2 0 swap 0 cmp_en 0 lo_n 1} {
+    foreach {node value} {det_en 0 det_null 0 smp1 0 smp2 0 swap 0 cmp_en 0 lo_n 1} {
         append text [digital_level $node $value]
     }
     set control $control_head
@@ -188,36 +235,168 @@ vclk clk 0 0
     finish $text $control
 }
 
-# Detector level against code, tone on less tone off
-proc sweep {} {
+# Gain at 2.44 GHz of every code from the .ac files: codes, centre gains,
+# best code and its gain
+proc code_gains {folder vdd} {
     global root
-    set folder [need SIGNOFF_DIR]
-    cd $folder
-    set handle [open det_sweep.dat w]
-    puts $handle "code det_mv"
-    for {set code 0} {$code < 32} {incr code} {
-        set deck [format tail_%02d.sp $code]
-        set data [format tail_%02d.dat $code]
-        netlist::write_file $deck [string map [list tail.dat $data] [tail_deck $root $folder $code]]
-        netlist::run $folder $deck $data
-        set level [detector_level $data]
-        puts $handle "$code $level"
-        measure::figure [format det_mv_%02d $code] $level
+    set files {}
+    for {set each 0} {$each < 32} {incr each} {
+        lappend files [format ac_%02d.dat $each]
     }
-    close $handle
+    netlist::write_file ac.sp [ac_deck $root $folder $vdd]
+    netlist::run $folder ac.sp $files
+    set codes {}
+    set centre {}
+    set edges {}
+    for {set each 0} {$each < 32} {incr each} {
+        set ac [measure::read_table [lindex $files $each]]
+        lappend codes $each
+        lappend centre [measure::gain_db_at $ac gain 2.44e9]
+        lappend edges [list [measure::gain_db_at $ac gain 2.405e9] [measure::gain_db_at $ac gain 2.480e9]]
+    }
+    lassign [measure::best_code $codes $centre] best best_gain
+    list $centre $edges $best $best_gain
 }
 
-proc detector_level {file} {
+# Settled detector levels of the tail, with the edge check
+proc tail_levels {file vdd} {
+    global windows block settle_tolerance edge_margin
     set tail [measure::read_table $file]
     set times [measure::column $tail time]
     set level [measure::column $tail v(det_out)]
-    set on [measure::mean_between $times $level 200e-9 300e-9]
-    set off [measure::mean_between $times $level 450e-9 550e-9]
-    expr {1000.0 * ($on - $off)}
+    set levels {}
+    dict for {name window} $windows {
+        lassign $window t1 t2
+        set value [measure::settled_level $times $level $t1 $t2 $block $settle_tolerance]
+        if {$value < $edge_margin || $value > $vdd - $edge_margin} {
+            error "calib: the $name level of det_out, [format %.3f $value] V, lies within $edge_margin V of a rail"
+        }
+        dict set levels $name $value
+    }
+    return $levels
+}
+
+# Least Vsd - Vdsat of the output mirror and the output source over the
+# -30 dBm window
+proc output_margin {file} {
+    global windows
+    set tail [measure::read_table $file]
+    set times [measure::column $tail time]
+    lassign [dict get $windows on] t1 t2
+    set least ""
+    foreach device {xpo xl0} {
+        set name "@m.xdut.xdet.$device.msky130_fd_pr__pfet_01v8_lvt"
+        foreach t $times vds [measure::column $tail "$name\[vds\]"] vdsat [measure::column $tail "$name\[vdsat\]"] {
+            if {$t >= $t1 && $t <= $t2} {
+                set margin [expr {abs($vds) - abs($vdsat)}]
+                if {$least eq "" || $margin < $least} {
+                    set least $margin
+                }
+            }
+        }
+    }
+    if {$least eq ""} {
+        error "calib: no tail samples in the -30 dBm window"
+    }
+    return $least
+}
+
+# Detector level against code: the null at code 16 as in the search, then a
+# staircase of codes around the best gain, each held for 40 ns and read over
+# its last 15 ns
+set stair_first 312.5e-9
+set stair_step 40e-9
+set stair_read 15e-9
+
+proc stair_deck {root folder codes} {
+    global tone_peak tone_frequency control_head null_start null_end stair_first stair_step
+    set text [common_part $root $folder 1]
+    set rise [expr {$null_start + 100e-12}]
+    set fall [expr {$null_end + 100e-12}]
+    append text "
+vtp ep 0 sin(0 $tone_peak $tone_frequency)
+vtn en 0 sin(0 -$tone_peak $tone_frequency)
+vclk clk 0 0
+vdet det_en 0 pwl(0 0 $null_start 0 $rise {vdd})
+vnull det_null 0 pwl(0 0 $null_start 0 $rise {vdd} $null_end {vdd} $fall 0)
+"
+    for {set bit 0} {$bit < 5} {incr bit} {
+        set previous [expr {(16 >> $bit) & 1 ? "{vdd}" : "0"}]
+        set points "0 $previous"
+        set time $stair_first
+        foreach code $codes {
+            set level [expr {($code >> $bit) & 1 ? "{vdd}" : "0"}]
+            append points " $time $previous [expr {$time + 100e-12}] $level"
+            set previous $level
+            set time [expr {$time + $stair_step}]
+        }
+        append text "vcode$bit code$bit 0 pwl($points)\n"
+    }
+    foreach {node value} {smp1 0 smp2 0 swap 0 cmp_en 0 lo_n 1} {
+        append text [digital_level $node $value]
+    }
+    set stop [expr {$stair_first + [llength $codes] * $stair_step}]
+    set control "$control_head
+save v(det_out)
+tran 50p $stop 0 20p
+linearize v(det_out)
+wrdata stair.dat v(det_out)
+.endc"
+    finish $text $control
+}
+
+proc sweep {} {
+    global root stair_first stair_step stair_read block settle_tolerance windows
+    set folder [need SIGNOFF_DIR]
+    set vdd [need SIGNOFF_VDD]
+    cd $folder
+
+    lassign [code_gains $folder $vdd] centre edges best best_gain
+    set codes {}
+    for {set code [expr {max(0, $best - 6)}]} {$code <= min(31, $best + 6)} {incr code} {
+        lappend codes $code
+    }
+    netlist::write_file stair.sp [stair_deck $root $folder $codes]
+    netlist::run $folder stair.sp stair.dat
+    set stair [measure::read_table stair.dat]
+    set times [measure::column $stair time]
+    set values [measure::column $stair v(det_out)]
+    lassign [dict get $windows null] t1 t2
+    set null_level [measure::settled_level $times $values $t1 $t2 $block $settle_tolerance]
+
+    set handle [open det_sweep.dat w]
+    puts $handle "code level_v det_mv gain_db"
+    set levels {}
+    set time $stair_first
+    foreach code $codes {
+        set end [expr {$time + $stair_step}]
+        set level [measure::settled_level $times $values [expr {$end - $stair_read}] $end $block $settle_tolerance]
+        dict set levels $code $level
+        puts $handle [format "%d %.5f %.2f %.3f" $code $level [expr {1000.0 * ($level - $null_level)}] [lindex $centre $code]]
+        measure::figure [format det_mv_%02d $code] [expr {1000.0 * ($level - $null_level)}]
+        set time $end
+    }
+    close $handle
+
+    # detector peak, held difference one code either side, distance to the gain peak
+    lassign [measure::best_code [dict keys $levels] [dict values $levels]] peak peak_level
+    foreach side {-1 1} name {held_below_mv held_above_mv} {
+        set centre_code [expr {$peak + $side}]
+        set low [expr {$centre_code - 2}]
+        set high [expr {$centre_code + 2}]
+        if {![dict exists $levels $low] || ![dict exists $levels $high]} {
+            error "calib: the detector peak at code $peak is too near the edge of the swept codes"
+        }
+        measure::figure $name [expr {1000.0 * abs([dict get $levels $high] - [dict get $levels $low])}]
+    }
+    measure::figure best_code $best %d
+    measure::figure det_peak_code $peak %d
+    measure::figure peak_distance [expr {abs($peak - $best)}] %d
+    measure::figure det_null_v $null_level
 }
 
 proc main {} {
-    global root release_time clock_period clocks_allowed
+    global root release_time clock_period clocks_allowed null_start
     set folder [need SIGNOFF_DIR]
     set vdd [need SIGNOFF_VDD]
     set vvp [file join $root build rtl cal_fsm.vvp]
@@ -227,53 +406,73 @@ proc main {} {
     cd $folder
     file delete cal_fsm.vvp
     file link -symbolic cal_fsm.vvp $vvp
+    set threshold [expr {$vdd / 2.0}]
 
     # search from power-up
-    netlist::write_file search.sp [transient_deck $root $folder]
+    netlist::write_file search.sp [transient_deck $root $folder $vdd]
     netlist::run $folder search.sp search.dat
     set table [measure::read_table search.dat]
+    set times [measure::column $table time]
     set bits {}
     for {set bit 0} {$bit < 5} {incr bit} {
         lappend bits [measure::column $table v(xdut.b$bit)]
     }
-    set result [measure::search_result [measure::column $table time] \
+    set result [measure::search_result $times \
         [measure::column $table v(clk)] [measure::column $table v(rst_n)] \
-        [measure::column $table v(done)] $bits [expr {$vdd / 2.0}]]
+        [measure::column $table v(done)] $bits $threshold]
     set code [dict get $result code]
+    set null_clocks [measure::high_clocks $times [measure::column $table v(det_null)] \
+        $threshold $release_time $clock_period]
+
+    # every track settled, from det_out's own source
+    set worst 0.0
+    foreach held {hold1 hold2} sample {smp1 smp2} {
+        lassign [measure::track_settling $times [measure::column $table v(xdut.xhold.$held)] \
+            [measure::column $table v($sample)] $threshold 5e-9] move edge
+        set worst [expr {max($worst, $move)}]
+    }
+    set null_falls [measure::falling_edges $times [measure::column $table v(det_null)] $threshold]
+    if {[llength $null_falls] == 0} {
+        set search_null [measure::interpolate $times [measure::column $table v(det_out)] [lindex $times end]]
+    } else {
+        set search_null [measure::interpolate $times [measure::column $table v(det_out)] [lindex $null_falls 0]]
+    }
 
     # detector level at the calibrated code
     netlist::write_file tail.sp [tail_deck $root $folder $code]
     netlist::run $folder tail.sp tail.dat
-    set det_mv [detector_level tail.dat]
+    set levels [tail_levels tail.dat $vdd]
+    set margin [output_margin tail.dat]
 
     # gain against code
-    set files {}
-    for {set each 0} {$each < 32} {incr each} {
-        lappend files [format ac_%02d.dat $each]
+    lassign [code_gains $folder $vdd] centre edges best best_gain
+    lassign [lindex $edges $code] low_edge high_edge
+
+    set on [dict get $levels on]
+    set off [dict get $levels off]
+    set det_mv [expr {1000.0 * ($on - $off)}]
+    set det_mv_33 [expr {1000.0 * ([dict get $levels on33] - $off)}]
+    if {$det_mv_33 <= 0.0} {
+        error "calib: no detector level at -33 dBm ([format %.1f $det_mv_33] mV)"
     }
-    netlist::write_file ac.sp [ac_deck $root $folder $vdd]
-    netlist::run $folder ac.sp $files
-    set codes {}
-    set centre {}
-    for {set each 0} {$each < 32} {incr each} {
-        set ac [measure::read_table [lindex $files $each]]
-        lappend codes $each
-        lappend centre [measure::gain_db_at $ac gain 2.44e9]
-        if {$each == $code} {
-            set low_edge [measure::gain_db_at $ac gain 2.405e9]
-            set high_edge [measure::gain_db_at $ac gain 2.480e9]
-        }
-    }
-    lassign [measure::best_code $codes $centre] best best_gain
 
     measure::figure cal_code $code %d
     measure::figure cal_clocks [dict get $result clocks] %d
     measure::figure cal_ended [dict get $result ended] %d
+    measure::figure null_clocks $null_clocks %d
+    measure::figure track_settle_mv [expr {1000.0 * $worst}]
     measure::figure best_code $best %d
     measure::figure cal_err_db [expr {$best_gain - [lindex $centre $code]}]
     measure::figure gain_2405_db $low_edge
     measure::figure gain_2480_db $high_edge
     measure::figure det_mv $det_mv
+    measure::figure det_mv_33 $det_mv_33
+    measure::figure det_ratio [expr {$det_mv / $det_mv_33}]
+    measure::figure det_headroom_mv [expr {1000.0 * ($vdd - $on)}]
+    measure::figure det_out_margin_mv [expr {1000.0 * $margin}]
+    measure::figure det_null_v [dict get $levels null]
+    measure::figure det_search_null_v $search_null
+    measure::figure det_off_shift_mv [expr {1000.0 * ($off - [dict get $levels null])}]
 }
 
 set action [expr {[llength $argv] > 0 ? [lindex $argv 0] : "main"}]

@@ -1,14 +1,16 @@
-rein-tank hold and comparator offset, bisected in one input order
+rein-tank hold and comparator offset at three det_out levels, bisected in one input order
 .include ip/hold_cmp.sp
 
-* The held levels sit at 1.45 V, the detector output with the -30 dBm tone near
-* the best code at ss_cold (and at tt), where the search makes its decisions.
-* They are driven through the detector's output resistance at ss_cold.
+* The held levels are driven through 5.1 kohm, the detector's output
+* resistance at ss_cold. The three levels are the lowest and highest det_out
+* of the nulled detector under mismatch at ss_cold (tone off and tone on at
+* the best code, calib with 6 samples) and the level where the transmission
+* gates settle slowest (the sweep below).
 .param dmv=0
-.param vcm=1.45
+.param vcm=0.62
 .param rsrc=5.1k
 .param mode=0
-.param level=1.05
+.param level=0.6
 
 * supplies
 vsup vdd 0 {vdd}
@@ -54,29 +56,36 @@ op
 let vddv = v(vdd)
 set vsup = "$&vddv"
 
-* bisection over 12 trials, one order (swap low)
-set lo = -40
-set hi = 40
-echo "level_mv decision" > offset.dat
+* bisection at each level, 9 trials from +-40 mV (0.16 mV steps)
 * The decision is the latched output at the end of the run, read directly
 * because a failed meas would keep the previous trial's value.
-repeat 12
-  let mid = ($lo + $hi) / 2
-  set mid = "$&mid"
-  alterparam dmv = $mid
-  reset
-  tran 20p 105n
-  let vq = v(cmp_out)[length(v(cmp_out)) - 1]
-  if vq > $vsup / 2
-    set hi = $mid
-    echo "$mid 1" >> offset.dat
-  else
-    set lo = $mid
-    echo "$mid 0" >> offset.dat
+set index = 0
+foreach common 0.62 1.0 1.47
+  alterparam vcm = $common
+  set lo = -40
+  set hi = 40
+  echo "level_mv decision" > offset_{$index}.dat
+  repeat 9
+    let mid = ($lo + $hi) / 2
+    set mid = "$&mid"
+    alterparam dmv = $mid
+    reset
+    tran 20p 105n
+    let vq = v(cmp_out)[length(v(cmp_out)) - 1]
+    if vq > $vsup / 2
+      set hi = $mid
+      echo "$mid 1" >> offset_{$index}.dat
+    else
+      set lo = $mid
+      echo "$mid 0" >> offset_{$index}.dat
+    end
+    destroy $curplot
   end
+  let index = $index + 1
+  set index = "$&index"
 end
 
-* the final bracket again, after another reset
+* the last level's final bracket again, after another reset
 alterparam dmv = $lo
 reset
 tran 20p 105n
@@ -85,6 +94,7 @@ set declo = 0
 if vlo > $vsup / 2
   set declo = 1
 end
+destroy $curplot
 alterparam dmv = $hi
 reset
 tran 20p 105n
@@ -93,6 +103,7 @@ set dechi = 0
 if vhi > $vsup / 2
   set dechi = 1
 end
+destroy $curplot
 set bracket = 0
 if $declo = 0
   if $dechi = 1
@@ -100,15 +111,15 @@ if $declo = 0
   end
 end
 
-* switch settling at both ends of the det_out window: tone off at ss_cold and
-* 0.1 V below vdd, driven through 50 ohm so that only the switch is timed.
-* Steps of 10 mV at 10, 35, 60 and 85 ns reach hold 1 and in_n, hold 2 and
-* in_p, hold 1 and in_p, hold 2 and in_n.
+* switch settling at seven levels from 0.6 V to 0.1 V below vdd, driven
+* through 50 ohm so that only the switch is timed. Steps of 10 mV at 10, 35,
+* 60 and 85 ns reach hold 1 and in_n, hold 2 and in_p, hold 1 and in_p,
+* hold 2 and in_n.
 alterparam mode = 1
 let top = $vsup - 0.1
 set top = "$&top"
 set index = 0
-foreach lvl 1.05 $top
+foreach lvl 0.6 0.75 0.9 1.05 1.2 1.35 $top
   alterparam level = $lvl
   reset
   tran 20p 100n

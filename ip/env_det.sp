@@ -1,20 +1,33 @@
-* env_det: current-mode square-law envelope detector
+* env_det: square-law envelope detector with a two-stage current-memory null
 
-.subckt env_det outp outn det_en vb_det vdd vss det_out
+.subckt env_det outp outn det_en det_null vb_det vdd vss det_out
 
 * bias from the 10 uA unit, always on
 XMB1 pbias vb_det vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of the bias diode, 10 uA
 XMB2 pbias pbias bias_source vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ LVT keeps pbias near 0.75 V at ss_cold
-XMB2S bias_source vss vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copies the drop of the level switch
+XMB2S bias_source vss vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copies the drop of the source switch
 XMB3 vcas pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 10 uA into the gate bias stack
 XMB4 vcas pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 10 uA into the gate bias stack
-XMB5 vcas pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 10 uA into the gate bias stack
-XRC vcas vgate vss sky130_fd_pr__res_high_po w=0.35 l=10 $ 0.3 V at 30 uA, pair drains near 0.3 V
+XRC vcas vgate vss sky130_fd_pr__res_high_po w=0.35 l=15 $ 0.3 V at 20 uA, pair drains near 0.3 V
 XKD vgate vcas diode_drain vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ same cascode as the pair
-XMD diode_drain vgate diode_source vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ copy of one pair device, 30 uA
+XMD diode_drain vgate diode_source vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ copy of one pair device, 20 uA
 XMDS diode_source vdd vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ tail switch drop at the same density
 XCG vgate vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XCGC vcas vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XCP pbias vdd sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ holds the source gates against the det_out swing
+
+* null controls
+* The sum memory opens first, then the output memory, then the gate shorts,
+* each one slow inverter later, so each stage stores the error the one
+* before it left behind and the tone returns only after both are held.
+XNIP null_n det_null vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNIN null_n det_null vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XNDP null_late null_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ slow on purpose
+XNDN null_late null_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XNEP null_late_n null_late vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XNEN null_late_n null_late vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XNFP null_last null_late_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XNFN null_last null_late_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * input coupling and gate bias
 * The gate bias is never switched, so the tank sees the same load with det_en low.
@@ -23,57 +36,91 @@ XCC2 outn gate_n sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
 XRG1 vgate gate_p vss sky130_fd_pr__res_high_po w=0.35 l=20 $ 19 kohm, far above 1/(wC) at 2.44 GHz
 XRG2 vgate gate_n vss sky130_fd_pr__res_high_po w=0.35 l=20
 
+* gate shorts, on during the null
+* The tone is differential, so the switch across the gates takes it out
+* (about 200 ohm against the coupling's 4.7 kohm). The two to vgate only
+* hold the common mode and are kept small, because their charge lands on vgate.
+XSH1 gate_p null_last vgate vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XSH2 gate_n null_last vgate vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XSH3 gate_p null_last gate_n vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+
 * squaring pair and its replica
 * Pair, replica and bias diode use one W=8 device, because the LVT model follows
 * total width rather than finger width. The cascodes hold every drain near 0.3 V.
 XM1 pair_drain gate_p tail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ gate about Cc/2, moderate inversion
 XM2 pair_drain gate_n tail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-XKP1 sum vcas pair_drain vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ L=0.5 so sum and replica swings barely move the drains
-XKP2 sum vcas pair_drain vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XKP1 sum vcas pair_drain vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ carries only the sum current, so small and little coupling into vcas
+XKP2 sum vcas pair_drain vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMR1 replica_drain vgate tail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ two pair copies, no tone
 XMR2 replica_drain vgate tail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 XKR1 replica vcas replica_drain vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 XKR2 replica vcas replica_drain vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-XMS tail det_en vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ tail switch, 6 mV at 120 uA
+XMS tail det_en vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ tail switch, 4 mV at 80 uA
 
 * quiescent removal
+* The replica takes the pair's quiescent current off pair_drain and follows
+* any drift of vgate and vcas, so the held trim below stays valid.
 XPR1 replica replica vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=2 nf=2 ad=6.96 as=13.92 pd=48.58 ps=97.16 $ long L, small error from the Vds difference
-XPR2 sum replica vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=2 nf=2 ad=6.96 as=13.92 pd=48.58 ps=97.16
-* A 2 uA keeper holds the sum diode in conduction with the tone off.
-XNK sum vb_det keep vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1/8 of the unit by length
+XPR2 pair_drain replica vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=2 nf=2 ad=6.96 as=13.92 pd=48.58 ps=97.16
+XNK pair_drain vb_det keep vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 20 uA, more than three sigma of pair against replica
 XNKS keep det_en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* output mirror
-XPS sum sum vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small, keeps the sum node fast
-XPO det_out sum vdd vdd sky130_fd_pr__pfet_01v8_lvt w=36 l=0.35 nf=6 ad=5.22 as=6.96 pd=37.74 ps=50.32 $ current gain of about 20
+* sum memory
+* While det_null is high XPM and XPS are diodes in parallel and share the
+* keeper's 20 uA and the pair's offset by their widths. Held, XPM keeps its
+* share, so XPS carries about 4 uA plus the tone's current.
+XPM pair_drain sum_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.5 nf=4 ad=4.64 as=5.8 pd=34.32 ps=42.9
+XTSN sum det_null sum_gate vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XTSP sum null_n sum_gate vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XCS sum_gate vdd sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7 $ held against vdd, as the source of XPM
 
-* output level
-* Eight 10 uA units lift det_out to about 1.07 V at ss_cold, where the PMOS hold
-* switches keep 0.3 V of overdrive. Near vdd the units and the mirror output run
-* out of headroom together, so the level compresses instead of clipping.
-XENP enable_n det_en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ own inverter for the level switch
+* output mirror, gain 36 in three stages
+* One stage of 36 puts the output device's gate and Miller capacitance on a
+* 5 uA diode, a pole near 6 ns. Split 6 x 1 x 6, every pole is under 1.5 ns.
+XPS sum sum vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small, keeps the sum node fast
+XP1 fold sum vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XN1 fold fold vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XN2 return fold vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XP3 return return vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
+XPO det_out return vdd vdd sky130_fd_pr__pfet_01v8_lvt w=72 l=0.35 nf=12 ad=10.44 as=11.6 pd=75.48 ps=83.87 $ wide, 0.15 V of Vdsat at the top at ss_cold
+
+* output source
+XENP enable_n det_en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ own inverter for the source switch
 XENN enable_n det_en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XLS level_source enable_n vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9 $ switch at the density of XMB2S
-XL0 det_out pbias level_source vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit copy of XMB2
-XL1 det_out pbias level_source vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XL2 det_out pbias level_source vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XL3 det_out pbias level_source vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XL4 det_out pbias level_source vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XL5 det_out pbias level_source vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XL6 det_out pbias level_source vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XL7 det_out pbias level_source vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XRL det_out vss vss sky130_fd_pr__res_high_po w=1 l=16 $ about 5.4 kohm: 1% settling with the hold in 11 to 18 ns
+XLS level_source enable_n vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=4 ad=1.16 as=1.45 pd=9.16 ps=11.45 $ switch at the density of XMB2S
+XL0 det_out pbias level_source vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=2 ad=2.9 as=5.8 pd=22.9 ps=45.8
+XL1 det_out pbias level_source vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=2 ad=2.9 as=5.8 pd=22.9 ps=45.8
+XL2 det_out pbias level_source vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=2 ad=2.9 as=5.8 pd=22.9 ps=45.8
+
+* output memory
+* A diode on det_out during the null, then a current source that sinks
+* whatever the mirror, the source and the load left over with the tone off.
+XMM det_out out_gate vss vss sky130_fd_pr__nfet_01v8_lvt w=12 l=1 nf=2 ad=1.74 as=3.48 pd=14.58 ps=29.16
+XTON det_out null_late out_gate vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XTOP det_out null_late_n out_gate vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XCO out_gate vss sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7 $ 0.5 pF
+
+* load
+XRL det_out vss vss sky130_fd_pr__res_high_po w=1 l=16 $ about 5.4 kohm, 3 ns with the hold
 
 * wire estimates
 CW_gate_p gate_p vss 2f
 CW_gate_n gate_n vss 2f
 CW_vgate vgate vss 2f
 CW_pair_drain pair_drain vss 2f
-CW_replica replica vss 2f
 CW_tail tail vss 2f
+CW_replica replica vss 2f
 CW_pbias pbias vss 2f
 CW_enable_n enable_n vss 2f
-CW_sum sum vss 5f
+CW_null_n null_n vss 2f
+CW_null_late null_late vss 2f
+CW_null_late_n null_late_n vss 2f
+CW_null_last null_last vss 2f
+CW_sum_gate sum_gate vss 2f
+CW_out_gate out_gate vss 2f
+CW_sum sum vss 2f
+CW_fold fold vss 2f
+CW_return return vss 5f
 CW_det_out det_out vss 5f
 
 .ends env_det

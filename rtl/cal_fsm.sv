@@ -4,6 +4,8 @@
 // larger level only when both orders agree, and the search ends at c when they disagree.
 // A move that would undo the one before ends it at the odd code between the two centres,
 // and eight steps end it in any case, after which the code is held and done is raised.
+// The detector is nulled with det_null high for the first three of the four settling
+// clocks, so it has one clock with the tone before hold 1 first tracks.
 
 `timescale 1ns / 1ps
 
@@ -15,6 +17,7 @@ module cal_fsm (
     input  logic       mode_lo,
     output logic [4:0] code,
     output logic       det_en,
+    output logic       det_null,
     output logic       smp1,
     output logic       smp2,
     output logic       swap,
@@ -92,6 +95,7 @@ module cal_fsm (
             direct_high <= 1'b0;
             code        <= START_CODE;
             det_en      <= 1'b0;
+            det_null    <= 1'b0;
             smp1        <= 1'b0;
             smp2        <= 1'b0;
             swap        <= 1'b0;
@@ -108,6 +112,7 @@ module cal_fsm (
             direct_high <= 1'b0;
             code        <= START_CODE;
             det_en      <= 1'b1;
+            det_null    <= 1'b1;
             smp1        <= 1'b0;
             smp2        <= 1'b0;
             swap        <= 1'b0;
@@ -118,11 +123,13 @@ module cal_fsm (
                 SETTLE: begin
                     det_en <= 1'b1;
                     if (wait_count == WAIT_CLOCKS) begin
-                        state <= TRACK_LOW;
-                        code  <= centre - 5'd2;
-                        smp1  <= 1'b1;
+                        state    <= TRACK_LOW;
+                        code     <= centre - 5'd2;
+                        det_null <= 1'b0;
+                        smp1     <= 1'b1;
                     end else begin
                         wait_count <= wait_count + 3'd1;
+                        det_null   <= (wait_count + 3'd1 != WAIT_CLOCKS);
                     end
                 end
 
@@ -178,8 +185,9 @@ module cal_fsm (
                 end
 
                 default: begin
-                    state  <= FINISHED;
-                    det_en <= 1'b0;
+                    state    <= FINISHED;
+                    det_en   <= 1'b0;
+                    det_null <= 1'b0;
                     smp1   <= 1'b0;
                     smp2   <= 1'b0;
                     swap   <= 1'b0;

@@ -337,6 +337,134 @@ proc measure::rising_edges {times values threshold} {
     return $edges
 }
 
+# Times at which a signal crosses a threshold downwards.
+proc measure::falling_edges {times values threshold} {
+    set inverted {}
+    foreach value $values {
+        lappend inverted [expr {-$value}]
+    }
+    rising_edges $times $inverted [expr {-$threshold}]
+}
+
+# Clock periods for which a control stayed high in its first high interval
+# after t0, rounded to whole periods. A control that never falls counts up to
+# the last sample, one that never rises counts 0.
+proc measure::high_clocks {times values threshold t0 period} {
+    if {$period <= 0.0} {
+        error "measure: the clock period must be positive"
+    }
+    set rise ""
+    if {[interpolate $times $values $t0] >= $threshold} {
+        set rise $t0
+    } else {
+        foreach edge [rising_edges $times $values $threshold] {
+            if {$edge > $t0} {
+                set rise $edge
+                break
+            }
+        }
+    }
+    if {$rise eq ""} {
+        return 0
+    }
+    set fall [lindex $times end]
+    foreach edge [falling_edges $times $values $threshold] {
+        if {$edge > $rise} {
+            set fall $edge
+            break
+        }
+    }
+    expr {int(round(($fall - $rise) / $period))}
+}
+
+# Settled level of a signal over t1 to t2. The window is cut into blocks of
+# length span, which should hold whole ripple periods, and the level is the
+# mean of the blocks after the last one that lies more than tolerance from
+# the final blocks' mean, so a start-up transient at the front of the window
+# stays out of it. The reading fails when that leaves less than half of the
+# window, or when the settled part still drifts by more than tolerance.
+proc measure::settled_level {times values t1 t2 span tolerance} {
+    set count [expr {int(floor(($t2 - $t1) / $span + 1e-9))}]
+    if {$count < 4} {
+        error "measure: a settled level needs four or more blocks between $t1 and $t2"
+    }
+    set blocks {}
+    for {set k 0} {$k < $count} {incr k} {
+        set start [expr {$t1 + $k * $span}]
+        lappend blocks [mean_between $times $values $start [expr {$start + $span}]]
+    }
+
+    # final value from the last fifth, at least one block
+    set tail [expr {max(1, $count / 5)}]
+    set final 0.0
+    foreach block [lrange $blocks end-[expr {$tail - 1}] end] {
+        set final [expr {$final + $block}]
+    }
+    set final [expr {$final / $tail}]
+
+    set first 0
+    for {set k 0} {$k < $count} {incr k} {
+        if {abs([lindex $blocks $k] - $final) > $tolerance} {
+            set first [expr {$k + 1}]
+        }
+    }
+    set settled [lrange $blocks $first end]
+    if {[llength $settled] < $count / 2.0} {
+        error "measure: the level still moves between $t1 and $t2 (settled over [llength $settled] of $count blocks)"
+    }
+
+    # drift across the settled part
+    set half [expr {[llength $settled] / 2}]
+    set early 0.0
+    set late 0.0
+    foreach block [lrange $settled 0 [expr {$half - 1}]] {
+        set early [expr {$early + $block}]
+    }
+    foreach block [lrange $settled end-[expr {$half - 1}] end] {
+        set late [expr {$late + $block}]
+    }
+    if {$half > 0 && abs($late - $early) / $half > $tolerance} {
+        error "measure: the level drifts by [format %.3g [expr {($late - $early) / $half}]] between $t1 and $t2"
+    }
+    set sum 0.0
+    foreach block $settled {
+        set sum [expr {$sum + $block}]
+    }
+    expr {$sum / [llength $settled]}
+}
+
+# Largest movement (highest less lowest sample) of a held node in the last
+# window seconds before each falling edge of its sample line, that is at the
+# end of each track. Returns the movement and the edge where it was largest.
+proc measure::track_settling {times held sample threshold window} {
+    set edges [falling_edges $times $sample $threshold]
+    if {[llength $edges] == 0} {
+        error "measure: the sample line never falls, no track to judge"
+    }
+    set worst ""
+    foreach edge $edges {
+        set start [expr {$edge - $window}]
+        if {$start < [lindex $times 0]} {
+            error "measure: the track ending at $edge starts before the data"
+        }
+        set low [interpolate $times $held $start]
+        set high $low
+        foreach t $times value $held {
+            if {$t > $start && $t < $edge} {
+                set low [expr {min($low, $value)}]
+                set high [expr {max($high, $value)}]
+            }
+        }
+        set end_value [interpolate $times $held $edge]
+        set low [expr {min($low, $end_value)}]
+        set high [expr {max($high, $end_value)}]
+        if {$worst eq "" || $high - $low > [lindex $worst 0]} {
+            set worst [list [expr {$high - $low}] $edge]
+        }
+    }
+    return $worst
+}
+
 # Logic level of a signal at time t0.
 proc measure::level_at {times values t0 threshold} {
     set value [interpolate $times $values $t0]

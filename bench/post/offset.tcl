@@ -1,6 +1,9 @@
-# Input-referred offset from the bisection trials, and the slowest switch
+# Input-referred offset from the bisection trials at three levels, and the slowest switch
 
 source [file join [file dirname [file normalize [info script]]] common.tcl]
+
+set trials 9
+set settle_levels 7
 
 # Steps of the settling runs: time and the node that each step reaches
 set steps {
@@ -12,21 +15,30 @@ set steps {
 
 run_post {
     set folder [run_folder]
-    set table [measure::read_table [file join $folder offset.dat]]
-    set levels [measure::column $table level_mv]
-    set decisions [measure::column $table decision]
-    if {[llength $levels] != 12} {
-        error "post: offset.dat has [llength $levels] trials, 12 expected"
-    }
-    set integers {}
-    foreach decision $decisions {
-        lappend integers [expr {int($decision)}]
-    }
-    measure::figure offset_mv [measure::trip_point $levels $integers]
 
-    # both ends of the det_out window
+    # offset at each level; the row takes the one furthest from zero
+    set worst ""
+    foreach index {0 1 2} name {low middle high} {
+        set table [measure::read_table [file join $folder offset_$index.dat]]
+        set trial_levels [measure::column $table level_mv]
+        if {[llength $trial_levels] != $trials} {
+            error "offset_$index.dat has [llength $trial_levels] trials, $trials expected"
+        }
+        set integers {}
+        foreach decision [measure::column $table decision] {
+            lappend integers [expr {int($decision)}]
+        }
+        set offset [measure::trip_point $trial_levels $integers]
+        measure::figure offset_${name}_mv $offset
+        if {$worst eq "" || abs($offset) > abs($worst)} {
+            set worst $offset
+        }
+    }
+    measure::figure offset_mv $worst
+
+    # seven levels across the det_out range
     set slowest ""
-    foreach index {0 1} {
+    for {set index 0} {$index < $settle_levels} {incr index} {
         set settle [measure::read_table [file join $folder settle_$index.dat]]
         set times [measure::column $settle time]
         foreach {step node} $steps {

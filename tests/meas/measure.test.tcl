@@ -345,3 +345,140 @@ test time_constant_second_step_ignored {
     }
     near [measure::time_constant $times $shifted 1e-9 19e-9] 2e-9 0.03e-9
 }
+
+# Settled level: det_out with a 2 mV ripple at 4.88 GHz over a 30 ns window
+proc settling_case {shape} {
+    set times {}
+    set values {}
+    for {set k 0} {$k <= 3000} {incr k} {
+        set t [expr {$k * 10e-12}]
+        set ripple [expr {0.002 * sin(2 * 3.141592653589793 * 4.88e9 * $t)}]
+        switch $shape {
+            overshoot {set base [expr {1.0 + 0.5 * exp(-$t / 2e-9)}]}
+            undershoot {set base [expr {1.0 - 0.5 * exp(-$t / 2e-9)}]}
+            ramp {set base [expr {1.0 + 0.01 * $t / 30e-9}]}
+            slow {set base [expr {1.0 + 0.05 * exp(-$t / 15e-9)}]}
+            flat {set base 1.0}
+        }
+        lappend times $t
+        lappend values [expr {$base + $ripple}]
+    }
+    list $times $values
+}
+test settled_level_startup_left_out {
+    # the plain mean over the window would read 1.033 V
+    lassign [settling_case overshoot] times values
+    near [measure::settled_level $times $values 0 30e-9 1.6393e-9 1e-3] 1.0 0.5e-3
+}
+test settled_level_undershoot {
+    lassign [settling_case undershoot] times values
+    near [measure::settled_level $times $values 0 30e-9 1.6393e-9 1e-3] 1.0 0.5e-3
+}
+test settled_level_flat {
+    lassign [settling_case flat] times values
+    near [measure::settled_level $times $values 0 30e-9 1.6393e-9 1e-3] 1.0 0.2e-3
+}
+test settled_level_ramp_fails {
+    lassign [settling_case ramp] times values
+    fails {measure::settled_level $times $values 0 30e-9 1.6393e-9 1e-3} "*still moves*"
+}
+test settled_level_slow_tail_fails {
+    lassign [settling_case slow] times values
+    fails {measure::settled_level $times $values 0 30e-9 1.6393e-9 1e-3} "*still moves*"
+}
+test settled_level_outside_data {
+    lassign [settling_case flat] times values
+    fails {measure::settled_level $times $values 10e-9 40e-9 1.6393e-9 1e-3} "*do not cover*"
+}
+test settled_level_short_window {
+    lassign [settling_case flat] times values
+    fails {measure::settled_level $times $values 0 5e-9 1.6393e-9 1e-3} "*four or more blocks*"
+}
+
+# Null window: det_null high from 212.6 ns for three 25 ns clocks
+proc null_case {rise fall stop} {
+    set times {}
+    set values {}
+    for {set t 0.0} {$t <= $stop} {set t [expr {$t + 0.1e-9}]} {
+        lappend times $t
+        lappend values [expr {$t >= $rise && ($fall eq "" || $t < $fall) ? 1.8 : 0.0}]
+    }
+    list $times $values
+}
+test high_clocks_three {
+    lassign [null_case 212.6e-9 287.6e-9 600e-9] times values
+    equal [measure::high_clocks $times $values 0.9 200e-9 25e-9] 3
+}
+test high_clocks_six {
+    lassign [null_case 212.6e-9 362.6e-9 600e-9] times values
+    equal [measure::high_clocks $times $values 0.9 200e-9 25e-9] 6
+}
+test high_clocks_never_falls {
+    # a null that never ends counts to the last sample, 15 clocks here
+    lassign [null_case 212.6e-9 "" 587.6e-9] times values
+    equal [measure::high_clocks $times $values 0.9 200e-9 25e-9] 15
+}
+test high_clocks_never_rises {
+    lassign [null_case 1.0 "" 600e-9] times values
+    equal [measure::high_clocks $times $values 0.9 200e-9 25e-9] 0
+}
+test high_clocks_earlier_pulse_ignored {
+    # a pulse before t0 is not the null window
+    lassign [null_case 100e-9 150e-9 600e-9] times values
+    equal [measure::high_clocks $times $values 0.9 200e-9 25e-9] 0
+}
+test falling_edges_only_falling {
+    set edges [measure::falling_edges {0 1 2 3 4} {0 1 0 1 0} 0.5]
+    near [lindex $edges 0] 1.5 1e-12
+    near [lindex $edges 1] 3.5 1e-12
+    equal [llength $edges] 2
+}
+
+# Track settling: two 25 ns tracks; one is settled by its last 5 ns, the
+# other still moves 3 mV there
+proc track_case {slow_first} {
+    set times {}
+    set held {}
+    set sample {}
+    for {set k 0} {$k <= 1000} {incr k} {
+        set t [expr {$k * 0.1e-9}]
+        set in_first [expr {$t >= 10e-9 && $t < 35e-9}]
+        set in_second [expr {$t >= 60e-9 && $t < 85e-9}]
+        set tau_first [expr {$slow_first ? 8e-9 : 1e-9}]
+        set tau_second [expr {$slow_first ? 1e-9 : 8e-9}]
+        if {$t < 10e-9} {
+            set value 1.0
+        } elseif {$t < 35e-9} {
+            set value [expr {1.0 + 0.1 * (1 - exp(-($t - 10e-9) / $tau_first))}]
+        } elseif {$t < 60e-9} {
+            set value [expr {1.0 + 0.1 * (1 - exp(-25e-9 / $tau_first))}]
+        } elseif {$t < 85e-9} {
+            set start [expr {1.0 + 0.1 * (1 - exp(-25e-9 / $tau_first))}]
+            set value [expr {$start - 0.1 * (1 - exp(-($t - 60e-9) / $tau_second))}]
+        } else {
+            set start [expr {1.0 + 0.1 * (1 - exp(-25e-9 / $tau_first))}]
+            set value [expr {$start - 0.1 * (1 - exp(-25e-9 / $tau_second))}]
+        }
+        lappend times $t
+        lappend held $value
+        lappend sample [expr {$in_first || $in_second ? 1.8 : 0.0}]
+    }
+    list $times $held $sample
+}
+test track_settling_slow_second {
+    # 0.1 V step with tau 8 ns: the last 5 ns of 25 move 4.2 mV
+    lassign [track_case 0] times held sample
+    lassign [measure::track_settling $times $held $sample 0.9 5e-9] move edge
+    near $move [expr {0.1 * (exp(-20e-9 / 8e-9) - exp(-25e-9 / 8e-9))}] 1e-4
+    near $edge 85e-9 0.2e-9
+}
+test track_settling_slow_first {
+    lassign [track_case 1] times held sample
+    lassign [measure::track_settling $times $held $sample 0.9 5e-9] move edge
+    near $move [expr {0.1 * (exp(-20e-9 / 8e-9) - exp(-25e-9 / 8e-9))}] 1e-4
+    near $edge 35e-9 0.2e-9
+}
+test track_settling_no_track {
+    set times {0 1e-9 2e-9}
+    fails {measure::track_settling $times {1 1 1} {0 0 0} 0.9 5e-9} "*never falls*"
+}

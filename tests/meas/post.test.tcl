@@ -219,7 +219,8 @@ test post_lowmode_sweep_at_wrong_code {
 }
 
 # Offset: a comparator that decides 1 above the trip level, bisected from
-# +-40 mV; settling runs with every switch at 0.5 ns but one at 1.2 ns
+# +-40 mV at three levels; settling runs at seven levels with every switch
+# at 0.5 ns but one at 1.2 ns
 proc settle_file {path slow_node} {
     set nodes {v(xdut.hold1) v(xdut.hold2) v(xdut.in_p) v(xdut.in_n)}
     set rows {}
@@ -240,8 +241,7 @@ proc settle_file {path slow_node} {
     }
     write_rows $path "time [join $nodes { }]" $rows
 }
-proc offset_folder {name trip trials {slow_index 0}} {
-    set folder [case_folder $name]
+proc bisection_file {path trip trials} {
     set low -40.0
     set high 40.0
     set rows {}
@@ -255,32 +255,49 @@ proc offset_folder {name trip trials {slow_index 0}} {
             set low $middle
         }
     }
-    write_rows [file join $folder offset.dat] "level_mv decision" $rows
-    foreach index {0 1} {
+    write_rows $path "level_mv decision" $rows
+}
+proc offset_folder {name trips trials {slow_index 0}} {
+    set folder [case_folder $name]
+    foreach index {0 1 2} trip $trips {
+        bisection_file [file join $folder offset_$index.dat] $trip $trials
+    }
+    for {set index 0} {$index < 7} {incr index} {
         settle_file [file join $folder settle_$index.dat] [expr {$index == $slow_index ? "v(xdut.in_n)" : "none"}]
     }
     return $folder
 }
-test post_offset_positive {
-    near [dict get [run_post_script offset.tcl [offset_folder offset_positive 3.0 12]] offset_mv] 3.0 0.02
+test post_offset_worst_in_middle {
+    set figures [run_post_script offset.tcl [offset_folder offset_middle {3.0 -7.3 1.0} 9]]
+    near [dict get $figures offset_mv] -7.3 0.1
+    near [dict get $figures offset_low_mv] 3.0 0.1
+    near [dict get $figures offset_high_mv] 1.0 0.1
 }
-test post_offset_negative {
-    near [dict get [run_post_script offset.tcl [offset_folder offset_negative -7.3 12]] offset_mv] -7.3 0.02
+test post_offset_worst_high_positive {
+    near [dict get [run_post_script offset.tcl [offset_folder offset_high {-2.0 1.0 6.5} 9]] offset_mv] 6.5 0.1
+}
+test post_offset_worst_low_negative {
+    near [dict get [run_post_script offset.tcl [offset_folder offset_low {-6.5 2.0 1.0} 9]] offset_mv] -6.5 0.1
 }
 test post_offset_short_bisection {
-    fails {run_post_script offset.tcl [offset_folder offset_short 3.0 5]} "*12 expected*"
+    fails {run_post_script offset.tcl [offset_folder offset_short {3.0 3.0 3.0} 5]} "*9 expected*"
 }
 test post_offset_missing {
     fails {run_post_script offset.tcl [case_folder offset_missing]} "*no file*"
 }
+test post_offset_missing_level {
+    set folder [offset_folder offset_missing_level {1.0 2.0 3.0} 9]
+    file delete [file join $folder offset_2.dat]
+    fails {run_post_script offset.tcl $folder} "*no file*"
+}
 test post_settle_slowest_low_end {
-    near [dict get [run_post_script offset.tcl [offset_folder settle_low 0.0 12 0]] settle_tau_ns] 1.2 0.03
+    near [dict get [run_post_script offset.tcl [offset_folder settle_low {0.0 0.0 0.0} 9 0]] settle_tau_ns] 1.2 0.03
 }
 test post_settle_slowest_high_end {
-    near [dict get [run_post_script offset.tcl [offset_folder settle_high 0.0 12 1]] settle_tau_ns] 1.2 0.03
+    near [dict get [run_post_script offset.tcl [offset_folder settle_high {0.0 0.0 0.0} 9 6]] settle_tau_ns] 1.2 0.03
 }
 test post_settle_missing_run {
-    set folder [offset_folder settle_missing 0.0 12]
-    file delete [file join $folder settle_1.dat]
+    set folder [offset_folder settle_missing {0.0 0.0 0.0} 9]
+    file delete [file join $folder settle_6.dat]
     fails {run_post_script offset.tcl $folder} "*no file*"
 }

@@ -14,11 +14,11 @@ module tb_cal_fsm;
     logic       cmp_out = 1'b0;
     logic       mode_lo = 1'b0;
     logic [4:0] code;
-    logic       det_en, smp1, smp2, swap, cmp_en, lo_n, done;
+    logic       det_en, det_null, smp1, smp2, swap, cmp_en, lo_n, done;
 
     cal_fsm dut (
         .clk(clk), .rst_n(rst_n), .wake(wake), .cmp_out(cmp_out), .mode_lo(mode_lo),
-        .code(code), .det_en(det_en), .smp1(smp1), .smp2(smp2), .swap(swap),
+        .code(code), .det_en(det_en), .det_null(det_null), .smp1(smp1), .smp2(smp2), .swap(swap),
         .cmp_en(cmp_en), .lo_n(lo_n), .done(done)
     );
 
@@ -26,7 +26,7 @@ module tb_cal_fsm;
 
     // Icarus gets $isunknown of a concatenation wrong, so reduce the outputs instead.
     function automatic bit outputs_unknown();
-        return (^{code, det_en, smp1, smp2, swap, cmp_en, lo_n, done}) === 1'bx;
+        return (^{code, det_en, det_null, smp1, smp2, swap, cmp_en, lo_n, done}) === 1'bx;
     endfunction
 
     // plant: detector level against code
@@ -83,6 +83,10 @@ module tb_cal_fsm;
                 violation("search outputs active after done");
             if (!done && !lo_n)
                 violation("low mode during a search");
+            if (det_null && !det_en)
+                violation("det_null high with the detector off");
+            if (det_null && (smp1 || smp2 || cmp_en || done))
+                violation("det_null high while sampling, comparing or done");
         end
     end
 
@@ -157,23 +161,60 @@ module tb_cal_fsm;
         report(name, judge(clocks, tolerance));
     endtask
 
-    // code, det_en, smp1, smp2, swap, cmp_en, done after each edge
-    logic [10:0] schedule [1:13];
+    // Edges after a start, sampled 1 ns after each rising edge: the first
+    // with det_en high, the first and last with det_null high, the number
+    // with det_null high and the first with smp1 high. Zero means never.
+    int en_edge, null_first, null_last, null_clocks, smp1_edge;
+
+    task automatic null_window(input int edges);
+        en_edge = 0;
+        null_first = 0;
+        null_last = 0;
+        null_clocks = 0;
+        smp1_edge = 0;
+        for (int edge_count = 1; edge_count <= edges; edge_count++) begin
+            @(posedge clk);
+            #1;
+            if (det_en && en_edge == 0) en_edge = edge_count;
+            if (det_null) begin
+                if (null_first == 0) null_first = edge_count;
+                null_last = edge_count;
+                null_clocks++;
+            end
+            if (smp1 && smp1_edge == 0) smp1_edge = edge_count;
+        end
+    endtask
+
+    // det_null rises with det_en, stays three clocks and falls a clock before smp1
+    function automatic string null_judge();
+        if (null_clocks != 3)
+            return $sformatf("det_null high for %0d clocks, 3 expected", null_clocks);
+        if (null_first != en_edge)
+            return $sformatf("det_null rose at edge %0d, det_en at %0d", null_first, en_edge);
+        if (null_last - null_first != 2)
+            return $sformatf("det_null not high on consecutive edges %0d to %0d", null_first, null_last);
+        if (smp1_edge != null_last + 2)
+            return $sformatf("smp1 rose at edge %0d, det_null last high at %0d", smp1_edge, null_last);
+        return "";
+    endfunction
+
+    // code, det_en, det_null, smp1, smp2, swap, cmp_en, done after each edge
+    logic [11:0] schedule [1:13];
 
     initial begin
-        schedule[1]  = {5'd16, 6'b100000};
-        schedule[2]  = {5'd16, 6'b100000};
-        schedule[3]  = {5'd16, 6'b100000};
-        schedule[4]  = {5'd16, 6'b100000};
-        schedule[5]  = {5'd14, 6'b110000};
-        schedule[6]  = {5'd18, 6'b101000};
-        schedule[7]  = {5'd18, 6'b100010};
-        schedule[8]  = {5'd18, 6'b100110};
-        schedule[9]  = {5'd16, 6'b110000};
-        schedule[10] = {5'd20, 6'b101000};
-        schedule[11] = {5'd20, 6'b100010};
-        schedule[12] = {5'd20, 6'b100110};
-        schedule[13] = {5'd17, 6'b000001};
+        schedule[1]  = {5'd16, 7'b1100000};
+        schedule[2]  = {5'd16, 7'b1100000};
+        schedule[3]  = {5'd16, 7'b1100000};
+        schedule[4]  = {5'd16, 7'b1000000};
+        schedule[5]  = {5'd14, 7'b1010000};
+        schedule[6]  = {5'd18, 7'b1001000};
+        schedule[7]  = {5'd18, 7'b1000010};
+        schedule[8]  = {5'd18, 7'b1000110};
+        schedule[9]  = {5'd16, 7'b1010000};
+        schedule[10] = {5'd20, 7'b1001000};
+        schedule[11] = {5'd20, 7'b1000010};
+        schedule[12] = {5'd20, 7'b1000110};
+        schedule[13] = {5'd17, 7'b0000001};
     end
 
     int    clocks;
@@ -187,9 +228,9 @@ module tb_cal_fsm;
         why = "";
         if (outputs_unknown())
             why = "unknown output in reset";
-        else if (code != 5'd16 || det_en || smp1 || smp2 || swap || cmp_en || !lo_n || done)
-            why = $sformatf("code %0d det_en %b smp %b%b swap %b cmp_en %b lo_n %b done %b",
-                            code, det_en, smp1, smp2, swap, cmp_en, lo_n, done);
+        else if (code != 5'd16 || det_en || det_null || smp1 || smp2 || swap || cmp_en || !lo_n || done)
+            why = $sformatf("code %0d det_en %b det_null %b smp %b%b swap %b cmp_en %b lo_n %b done %b",
+                            code, det_en, det_null, smp1, smp2, swap, cmp_en, lo_n, done);
         report("reset_state", why);
 
         // zero offset, Lorentzian peak
@@ -208,11 +249,49 @@ module tb_cal_fsm;
         for (int edge_count = 1; edge_count <= 13; edge_count++) begin
             @(posedge clk);
             #1;
-            if (why == "" && {code, det_en, smp1, smp2, swap, cmp_en, done} !== schedule[edge_count])
-                why = $sformatf("edge %0d: code %0d det_en %b smp %b%b swap %b cmp_en %b done %b",
-                                edge_count, code, det_en, smp1, smp2, swap, cmp_en, done);
+            if (why == "" && {code, det_en, det_null, smp1, smp2, swap, cmp_en, done} !== schedule[edge_count])
+                why = $sformatf("edge %0d: code %0d det_en %b det_null %b smp %b%b swap %b cmp_en %b done %b",
+                                edge_count, code, det_en, det_null, smp1, smp2, swap, cmp_en, done);
         end
         report("step_schedule", why);
+
+        // null window from rst_n release
+        best_code = 17.0;
+        rst_n = 1'b0;
+        repeat (2) @(negedge clk);
+        #3 rst_n = 1'b1;
+        null_window(8);
+        report("null_from_reset", null_judge());
+        wait_search(clocks);
+
+        // null window from a wake edge; the first synchronizer flop samples
+        // wake during the pulse, so the start is the second edge after it
+        @(negedge clk);
+        #4 wake = 1'b1;
+        #25 wake = 1'b0;
+        null_window(12);
+        why = null_judge();
+        if (why == "" && en_edge != 2)
+            why = $sformatf("det_en rose at edge %0d after the wake pulse, 2 expected", en_edge);
+        report("null_after_wake", why);
+        wait_search(clocks);
+
+        // reset during the null clears det_null at once
+        rst_n = 1'b0;
+        repeat (2) @(negedge clk);
+        #3 rst_n = 1'b1;
+        repeat (2) @(posedge clk);
+        #6 rst_n = 1'b0;
+        #1;
+        why = "";
+        if (det_null !== 1'b0 || det_en !== 1'b0)
+            why = "det_null or det_en still high in reset";
+        repeat (2) @(negedge clk);
+        #3 rst_n = 1'b1;
+        null_window(8);
+        if (why == "") why = null_judge();
+        report("null_reset_mid_window", why);
+        wait_search(clocks);
 
         // eight steps down to the low clamp take the longest
         best_code = 3.0;
