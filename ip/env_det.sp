@@ -5,7 +5,7 @@
 * bias from the 10 uA unit, always on
 XMB1 pbias vb_det vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of the bias diode, 10 uA
 XMB2 pbias pbias bias_source vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ LVT keeps pbias near 0.75 V at ss_cold
-XMB2S bias_source vss vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copies the drop of the source switch
+XMB2S bias_source vss vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same drop as XMB8S
 XMB3 vcas pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 10 uA into the gate bias stack
 XMB4 vcas pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 10 uA into the gate bias stack
 XRC vcas vgate vss sky130_fd_pr__res_high_po w=0.35 l=15 $ 0.3 V at 20 uA, pair drains near 0.3 V
@@ -14,7 +14,6 @@ XMD diode_drain vgate diode_source vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf
 XMDS diode_source vdd vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ tail switch drop at the same density
 XCG vgate vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XCGC vcas vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-XCP pbias vdd sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ holds the source gates against the det_out swing
 
 * null controls
 * The sum memory opens first, then the output memory, then the gate shorts,
@@ -82,15 +81,21 @@ XP1 fold sum vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=1
 XN1 fold fold vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XN2 return fold vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XP3 return return vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
-XPO det_out return vdd vdd sky130_fd_pr__pfet_01v8_lvt w=72 l=0.35 nf=12 ad=10.44 as=11.6 pd=75.48 ps=83.87 $ wide, 0.15 V of Vdsat at the top at ss_cold
+XPO det_out return vdd vdd sky130_fd_pr__pfet_01v8_lvt w=90 l=0.35 nf=15 ad=13.05 as=14.36 pd=94.35 ps=103.8 $ wide, 0.15 V of Vdsat at the top at ss_cold
 
 * output source
+* Own bias diode, so the det_out swing that couples through the source gates
+* never reaches vcas and the pair.
+XMB7 source_bias vb_det vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMB8 source_bias source_bias source_switch vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMB8S source_switch vss vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copies the drop of the source switch
+XCSB source_bias vdd sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XENP enable_n det_en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ own inverter for the source switch
 XENN enable_n det_en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XLS level_source enable_n vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=4 ad=1.16 as=1.45 pd=9.16 ps=11.45 $ switch at the density of XMB2S
-XL0 det_out pbias level_source vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=2 ad=2.9 as=5.8 pd=22.9 ps=45.8
-XL1 det_out pbias level_source vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=2 ad=2.9 as=5.8 pd=22.9 ps=45.8
-XL2 det_out pbias level_source vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=2 ad=2.9 as=5.8 pd=22.9 ps=45.8
+XL0 det_out source_bias level_source vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=2 ad=2.9 as=5.8 pd=22.9 ps=45.8
+XL1 det_out source_bias level_source vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=2 ad=2.9 as=5.8 pd=22.9 ps=45.8
+XL2 det_out source_bias level_source vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=2 ad=2.9 as=5.8 pd=22.9 ps=45.8
 
 * output memory
 * A diode on det_out during the null, then a current source that sinks
@@ -101,7 +106,7 @@ XTOP det_out null_late_n out_gate vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 
 XCO out_gate vss sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7 $ 0.5 pF
 
 * load
-XRL det_out vss vss sky130_fd_pr__res_high_po w=1 l=16 $ about 5.4 kohm, 3 ns with the hold
+XRL det_out vss vss sky130_fd_pr__res_high_po w=1 l=13 $ about 4.4 kohm, 2.6 ns with the hold
 
 * wire estimates
 CW_gate_p gate_p vss 2f
@@ -111,6 +116,7 @@ CW_pair_drain pair_drain vss 2f
 CW_tail tail vss 2f
 CW_replica replica vss 2f
 CW_pbias pbias vss 2f
+CW_source_bias source_bias vss 2f
 CW_enable_n enable_n vss 2f
 CW_null_n null_n vss 2f
 CW_null_late null_late vss 2f
