@@ -27,15 +27,15 @@ set null_end 287.6e-9
 
 # Detector reads: -30 dBm, then -33 dBm, then no tone. Each level is taken
 # over a window where det_out has settled, in blocks of four tone periods.
-set step_33 335e-9
-set step_off 380e-9
+set step_33 350e-9
+set step_off 395e-9
 set windows {
     null {262.5e-9 287.5e-9}
-    on {305e-9 335e-9}
-    on33 {350e-9 380e-9}
-    off {395e-9 425e-9}
+    on {320e-9 350e-9}
+    on33 {365e-9 395e-9}
+    off {410e-9 440e-9}
 }
-set tail_stop 425e-9
+set tail_stop 440e-9
 set block 1.6393e-9
 set settle_tolerance 1e-3
 set edge_margin 0.15

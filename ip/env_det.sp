@@ -8,7 +8,9 @@ XMB2 pbias pbias bias_source vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=
 XMB2S bias_source vss vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same drop as XMB8S
 XMB3 vcas pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 10 uA into the gate bias stack
 XMB4 vcas pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 10 uA into the gate bias stack
-XRC vcas vgate vss sky130_fd_pr__res_high_po w=0.35 l=15 $ 0.3 V at 20 uA, pair drains near 0.3 V
+XMB5 vcas pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 10 uA into the gate bias stack
+XMB6 vcas pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 10 uA into the gate bias stack
+XRC vcas vgate vss sky130_fd_pr__res_high_po w=0.35 l=7.5 $ 0.3 V at 40 uA, pair drains near 0.3 V
 XKD vgate vcas diode_drain vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ same cascode as the pair
 XMD diode_drain vgate diode_source vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ copy of one pair device, 20 uA
 XMDS diode_source vdd vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ tail switch drop at the same density
@@ -16,16 +18,20 @@ XCG vgate vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XCGC vcas vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
 * null controls
-* The sum memory opens first, then the output memory, then the gate shorts,
-* each one slow inverter later, so each stage stores the error the one
-* before it left behind and the tone returns only after both are held.
+* The sum memory opens first, the output memory about 6 ns later, when the
+* sum memory's own charge error has reached det_out, and the gate shorts
+* last, so the output memory stores what the sum memory left behind and the
+* tone returns only after both are held.
 XNIP null_n det_null vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XNIN null_n det_null vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XNDP null_late null_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ slow on purpose
-XNDN null_late null_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XNEP null_late_n null_late vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XNEN null_late_n null_late vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XNFP null_last null_late_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XNDP null_slow null_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XNDN null_slow null_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak on purpose
+XCND null_slow vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ with the weak pull-down, about 8 ns
+XNEP null_late_n null_slow vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNEN null_late_n null_slow vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XNGP null_late null_late_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNGN null_late null_late_n vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XNFP null_last null_late_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ slow on purpose
 XNFN null_last null_late_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * input coupling and gate bias
@@ -68,10 +74,10 @@ XNKS keep det_en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4
 * While det_null is high XPM and XPS are diodes in parallel and share the
 * keeper's 20 uA and the pair's offset by their widths. Held, XPM keeps its
 * share, so XPS carries about 4 uA plus the tone's current.
-XPM pair_drain sum_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.5 nf=4 ad=4.64 as=5.8 pd=34.32 ps=42.9
-XTSN sum det_null sum_gate vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XTSP sum null_n sum_gate vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XCS sum_gate vdd sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7 $ held against vdd, as the source of XPM
+XPM pair_drain sum_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.5 nf=4 ad=3.48 as=4.35 pd=25.74 ps=32.18
+XTSN sum det_null sum_gate vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XTSP sum null_n sum_gate vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCS sum_gate vdd sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ held against vdd, as the source of XPM
 
 * output mirror, gain 36 in three stages
 * One stage of 36 puts the output device's gate and Miller capacitance on a
@@ -81,7 +87,7 @@ XP1 fold sum vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=1
 XN1 fold fold vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XN2 return fold vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XP3 return return vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
-XPO det_out return vdd vdd sky130_fd_pr__pfet_01v8_lvt w=90 l=0.35 nf=15 ad=13.05 as=14.36 pd=94.35 ps=103.8 $ wide, 0.15 V of Vdsat at the top at ss_cold
+XPO det_out return vdd vdd sky130_fd_pr__pfet_01v8_lvt w=120 l=0.35 nf=12 ad=17.4 as=20.3 pd=126.9 ps=148.1
 
 * output source
 * Own bias diode, so the det_out swing that couples through the source gates
@@ -101,12 +107,12 @@ XL2 det_out source_bias level_source vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf
 * A diode on det_out during the null, then a current source that sinks
 * whatever the mirror, the source and the load left over with the tone off.
 XMM det_out out_gate vss vss sky130_fd_pr__nfet_01v8_lvt w=12 l=1 nf=2 ad=1.74 as=3.48 pd=14.58 ps=29.16
-XTON det_out null_late out_gate vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XTOP det_out null_late_n out_gate vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XTON det_out null_late out_gate vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XTOP det_out null_late_n out_gate vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XCO out_gate vss sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7 $ 0.5 pF
 
 * load
-XRL det_out vss vss sky130_fd_pr__res_high_po w=1 l=13 $ about 4.4 kohm, 2.6 ns with the hold
+XRL det_out vss vss sky130_fd_pr__res_high_po w=1 l=10.5 $ about 3.6 kohm, 2.2 ns with the hold
 
 * wire estimates
 CW_gate_p gate_p vss 2f
@@ -119,6 +125,7 @@ CW_pbias pbias vss 2f
 CW_source_bias source_bias vss 2f
 CW_enable_n enable_n vss 2f
 CW_null_n null_n vss 2f
+CW_null_slow null_slow vss 2f
 CW_null_late null_late vss 2f
 CW_null_late_n null_late_n vss 2f
 CW_null_last null_last vss 2f
