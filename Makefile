@@ -5,6 +5,8 @@ SHELL := /bin/bash
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNERS := tt ss_cold ss_hot ff_cold
+comma := ,
+space := $(subst ,, )
 
 .PHONY: build rtl rtl-test synth-check layout calib own-tests signoff test det-sweep clean
 
@@ -55,9 +57,9 @@ signoff: build
 
 test: build layout own-tests signoff
 
-# detector level against code at each corner
+# detector level against code at each corner, the corners side by side
 det-sweep: build
-	for corner in $(CORNERS); do signoff sim bench/sweep/det_sweep.toml detsweep --corner $$corner; done
+	signoff sim bench/sweep/det_sweep.toml detsweep --corner $(subst $(space),$(comma),$(CORNERS)) -j 4
 
 clean:
 	rm -rf build

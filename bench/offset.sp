@@ -1,14 +1,14 @@
 rein-tank hold and comparator offset at three det_out levels, bisected in one input order
 .include ip/hold_cmp.sp
 
-* The held levels are driven through 5.1 kohm, the detector's output
+* The held levels are driven through 3.9 kohm, the detector's output
 * resistance at ss_cold. The three levels are the lowest and highest det_out
-* of the nulled detector under mismatch at ss_cold (tone off and tone on at
-* the best code, calib with 6 samples) and the level where the transmission
-* gates settle slowest (the sweep below).
+* of the nulled detector under mismatch at ss_cold (0.68 V tone off and
+* 1.43 V tone on at the calibrated code, calib with 6 samples) and 0.9 V,
+* where the transmission gates settle slowest (the sweep below).
 .param dmv=0
-.param vcm=0.62
-.param rsrc=5.1k
+.param vcm=0.68
+.param rsrc=3.9k
 .param mode=0
 .param level=0.6
 
@@ -60,7 +60,7 @@ set vsup = "$&vddv"
 * The decision is the latched output at the end of the run, read directly
 * because a failed meas would keep the previous trial's value.
 set index = 0
-foreach common 0.62 1.0 1.47
+foreach common 0.68 0.9 1.43
   alterparam vcm = $common
   set lo = -40
   set hi = 40
@@ -111,15 +111,15 @@ if $declo = 0
   end
 end
 
-* switch settling at seven levels from 0.6 V to 0.1 V below vdd, driven
+* switch settling at seven levels from 0.65 V to 0.15 V below vdd, driven
 * through 50 ohm so that only the switch is timed. Steps of 10 mV at 10, 35,
 * 60 and 85 ns reach hold 1 and in_n, hold 2 and in_p, hold 1 and in_p,
 * hold 2 and in_n.
 alterparam mode = 1
-let top = $vsup - 0.1
+let top = $vsup - 0.15
 set top = "$&top"
 set index = 0
-foreach lvl 0.6 0.75 0.9 1.05 1.2 1.35 $top
+foreach lvl 0.65 0.78 0.9 1.05 1.2 1.35 $top
   alterparam level = $lvl
   reset
   tran 20p 100n
