@@ -378,16 +378,18 @@ proc sweep {} {
     }
     close $handle
 
-    # detector peak, held difference one code either side, distance to the gain peak
+    # detector peak, held difference one code either side (inside the
+    # search's clamp), distance to the gain peak
     lassign [measure::best_code [dict keys $levels] [dict values $levels]] peak peak_level
-    foreach side {-1 1} name {held_below_mv held_above_mv} {
-        set centre_code [expr {$peak + $side}]
+    foreach side {-1 1} name {held_below held_above} {
+        set centre_code [expr {min(29, max(2, $peak + $side))}]
         set low [expr {$centre_code - 2}]
         set high [expr {$centre_code + 2}]
         if {![dict exists $levels $low] || ![dict exists $levels $high]} {
-            error "calib: the detector peak at code $peak is too near the edge of the swept codes"
+            error "the detector peak at code $peak is too near the edge of the swept codes"
         }
-        measure::figure $name [expr {1000.0 * abs([dict get $levels $high] - [dict get $levels $low])}]
+        measure::figure ${name}_code $centre_code %d
+        measure::figure ${name}_mv [expr {1000.0 * abs([dict get $levels $high] - [dict get $levels $low])}]
     }
     measure::figure best_code $best %d
     measure::figure det_peak_code $peak %d
