@@ -78,7 +78,7 @@ XWD4P in_n swap in_n vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 
 * With cmp_clk low the tail is off and every internal node is held at vdd,
 * so no current flows between decisions.
 XT tail cmp_clk vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ weak tail: low input overdrive, high gain before the latch
-XIN1 x1 in_p tail vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.5 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74 $ 12 um2; LVT because det_out reaches 0.6 V
+XIN1 x1 in_p tail vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.5 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74 $ 12 um2; LVT because det_out reaches 0.68 V at ss_cold
 XIN2 x2 in_n tail vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.5 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
 XLN1 out_p out_n x1 vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 3 um2, short L keeps its share of the offset low
 XLN2 out_n out_p x2 vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58

@@ -482,3 +482,7 @@ test track_settling_no_track {
     set times {0 1e-9 2e-9}
     fails {measure::track_settling $times {1 1 1} {0 0 0} 0.9 5e-9} "*never falls*"
 }
+test high_clocks_bad_period {
+    lassign [null_case 212.6e-9 287.6e-9 600e-9] times values
+    fails {measure::high_clocks $times $values 0.9 200e-9 0} "*must be positive*"
+}
