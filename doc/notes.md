@@ -142,3 +142,12 @@ ss_hot in every sample, a linear level at ss_cold would need about 0.85 V above 
 0.8 V on a 1.62 V supply. The output mirror leaves saturation near the top (10 mV of margin
 at -30 dBm) and det_ratio is 1.53 to 1.58 there (calib, 6 samples), against 1.8. The search
 still ends within 0.05 dB of its best code at ss_cold in every sample. The row stays pending.
+
+**Tail read inside the short's release.** At ss_hot the gate short opens 12 ns after det_null
+falls, and its charge step takes det_out down to 0.36 V for about 15 ns (block bench). calib's
+first -30 dBm window, from 305 ns, then failed its settling check. The windows now start at
+320, 365 and 410 ns, and the tail ends at 440 ns.
+
+**calib run time.** The search transient now stops 30 ns after done rises, and the tail is
+440 ns long. A whole calib run took 71 s at tt and 93 to 95 s at the other corners in the last
+`signoff run` (one thread each, schematic), against about 6 minutes before.
