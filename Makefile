@@ -5,6 +5,8 @@ SHELL := /bin/bash
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNERS := tt ss_cold ss_hot ff_cold
+comma := ,
+space := $(subst ,, )
 
 .PHONY: build rtl rtl-test synth-check layout layout-png calib own-tests signoff test det-sweep crossed clean
 
@@ -71,9 +73,9 @@ signoff: build layout
 
 test: build layout own-tests signoff
 
-# detector level against code at each corner
+# detector level against code at each corner, the corners side by side
 det-sweep: build
-	for corner in $(CORNERS); do signoff sim bench/sweep/det_sweep.toml detsweep --corner $$corner; done
+	signoff sim bench/sweep/det_sweep.toml detsweep --corner $(subst $(space),$(comma),$(CORNERS)) -j 4
 
 # Corners crossed beyond the locked four, outside CI, three runs at a time.
 # The short benches run by default; CROSSED_BENCHES="calib offset" runs the
