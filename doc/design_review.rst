@@ -135,26 +135,22 @@ by hand calculation and two operating-point runs of the kit's devices. Findings:
        steepest point, below the comparator offset, so the search stops at 16 (2.1 dB lost
        at ss_hot). A seed near 0.6 V gives hold switches of 65 kohm to 1.4 Mohm at ss_cold
        and a comparator input that barely conducts.
-     - Open. A null of the detector level before the search (gates shorted to their bias
-       during the wait, a small trim of the replica, or an auto-zeroed hold) is needed.
-       It stands in the pending list as ``detector_trim``.
-     - None yet. The calib rows run without mismatch; the offset bench drives the hold at
-       the nominal level.
+     - Closed by the detector null (R4-1 below).
+     - See R4-1.
    * - R3-2
      - medium
      - The best code is 1 at ss_hot and 31 at ff_cold, outside the search's 2 to 29, and
        the clamp costs up to 0.3 dB. About 11 fF per side of extracted wiring would move
        ss_hot to code 0.
-     - Open for the corner work: centre tt near 15 or 16 by trimming the fixed capacitor,
-       and let the search reach the end codes.
-     - calib cal_err at ss_hot (0.065 dB) and ff_cold (0.296 dB).
+     - Closed by the re-ranged bank (R4-3 below).
+     - See R4-3.
    * - R3-3
      - medium
      - mu is lowest at the top of the 0.1 to 10 GHz scan and still falling there, and
        common-mode stability is not checked.
-     - Open. The row's range is the specification's. A wider scan and a common-mode check
-       stand in the pending list as ``stability_margin``.
-     - stab bench (mu_min at every corner).
+     - The row's range is the specification's. The stab bench now also scans 0.01 to 20 GHz
+       differentially and in common mode (R4-5 below).
+     - Own rows ``stability_wide`` and ``stability_cm`` at every corner.
    * - R3-4
      - low
      - A wake pulse shorter than a clock can fall between two edges and be missed. Wake
@@ -167,5 +163,171 @@ by hand calculation and two operating-point runs of the kit's devices. Findings:
      - low
      - The cold corners run the detector in its compressing part, so the held difference
        near the best code is smaller than square law gives, which may cost about 0.3 dB.
-     - None needed for the binding row now. Recheck with the detector trim.
-     - calib cal_err at ss_cold (0.054 dB) and ``make det-sweep``.
+     - Superseded by R4-4 and R5-4.
+     - See R4-4.
+
+Review of the first cut with mismatch
+-------------------------------------
+
+The first cut was run with 8 fixed-seed mismatch samples at ss_hot and at ss_cold, and an
+independent front-end deck checked gain, S11 and NF at the locked corners and five crossed
+ones. Findings, with what the design now does:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 34 26 26
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - test or run that covers it
+   * - R4-1
+     - high
+     - Three of 16 dies ended the search at code 16 after one comparison, 3.7 to 5.3 dB
+       below their best code. The static replica turned a few percent of mismatch into a
+       tone-off det_out of 0.46 to 1.51 V, where the PMOS holds and the nfet_01v8
+       comparator did not work, and det_mv fell below 150 mV on 7 of 16.
+     - The detector is nulled before the first comparison by two current memories (one at
+       the pair's summing node, one at det_out) while det_null holds the pair's gates
+       shorted to their bias. The holds are LVT transmission gates and the StrongARM has an
+       LVT input pair, so both work over the nulled range.
+     - Own rows ``cal_err_mismatch`` and ``det_level_mismatch`` (6 samples at each of
+       ss_hot, ss_cold and ff_cold); ``offset`` at three levels of the nulled range;
+       ``hold_settling`` over seven levels.
+   * - R4-2
+     - medium
+     - det_mv was read from 200 to 300 ns while det_out still settled from its start-up
+       overshoot (137.7 mV read against 26.1 mV settled on one die).
+     - Each level is read where it has settled, in blocks over its window, and the read
+       fails when the level still moves by more than 1 mV or sits within 0.15 V of a rail.
+     - Tests ``settled_level_startup_left_out``, ``settled_level_ramp_fails``,
+       ``settled_level_slow_tail_fails``, ``settled_level_outside_data``; det_level at every
+       corner and in every sample.
+   * - R4-3
+     - medium
+     - The best code was 1 at ss_hot and 31 at ff_cold, outside the search's 2 to 29, and
+       extracted wiring would move the low end below code 0.
+     - A bank of 28.7 fF units with 12.8 um switches and no fixed capacitor: C(27)/C(4) of
+       1.58 to 1.88 with both drawn blocks extracted.
+     - tune bench at the locked and nine crossed corners (best code 8 to 23, design record
+       of crossed corners); calib best_code at every corner.
+   * - R4-4
+     - low
+     - The detector's peak lay two codes below the gain's at tt, with det_out in the
+       compressing part of its load.
+     - Most of the distance was not the circuit. Trapezoidal integration without a step limit
+       moves the tank's resonance in the transient by about one code against the .ac, so
+       every transient that judges the tank now has a step limit. The rest is the search's
+       four-code chord on a curve that falls faster above its peak. Compression is gated by
+       the own row ``det_ratio``.
+     - ``make det-sweep`` at every corner (detector record: peak distance and held
+       difference); ``det_ratio`` at every corner and in every sample.
+   * - R4-5
+     - low
+     - mu of 1.007 to 1.009 at the top of the scan, and common mode not checked.
+     - The stab bench adds a common-mode two-port and a scan of 0.01 to 20 GHz.
+     - Own rows ``stability_cm`` and ``stability_wide`` at every corner.
+
+Review of the changed plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 34 26 26
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - test or run that covers it
+   * - R5-1
+     - high
+     - A det_mv read that forces the code and det_en never nulls, so a nulled die reads 0 to
+       5 mV and fails.
+     - The calib tail applies the search's own det_en and det_null sequence before it reads
+       the tone-on and tone-off levels, and prints the tone-off level against det_out at
+       the end of the null window (``det_off_shift_mv``).
+     - ``det_level_mismatch`` in every sample; logic bench cases ``rtl_null_from_reset``,
+       ``rtl_null_after_wake`` and ``rtl_null_reset_mid_window``.
+   * - R5-2
+     - medium
+     - The bank's figures disagreed, and a one-code miss costs 0.05 to 0.12 dB.
+     - The bank is sized for C(27)/C(4) of at least 1.5 with the extracted wiring.
+     - tune bench (``c_ratio``) at the locked and crossed corners.
+   * - R5-3
+     - medium
+     - A transmission gate's Ron peaks in the middle of the range, about 6 to 7 times its
+       value at the ends, at ss_cold.
+     - Switches sized for the middle of the range; the offset is taken at both ends and at
+       the level of largest Ron.
+     - ``hold_settling`` over seven levels at ss_cold; ``offset`` as the worst of 0.68, 0.9
+       and 1.43 V in every sample.
+   * - R5-4
+     - medium
+     - The detector level had no ceiling at ff_cold, and the mismatch rows did not cover it.
+     - The mismatch rows run at ff_cold too. The read fails within 0.15 V of a rail, and
+       ``det_ratio`` (level at -30 dBm over the level at -33 dBm) holds the detector to square
+       law at the calibrated code.
+     - ``det_ratio`` and ``det_ratio_mismatch``; ``make det-sweep`` (held difference against
+       three times the offset's 3 sigma at each corner).
+   * - R5-5
+     - medium
+     - CI time of 30 to 45 minutes on 8 cores with the new sets.
+     - Both configurations run side by side, calib stops 30 ns after done, the tail reads
+       only settled windows, the offset bench bisects coarse then fine.
+     - CI wall time, given with each landing.
+
+Review of the detector null
+---------------------------
+
+Before the detector was reworked, its plan (a current memory at det_out, transmission-gate
+holds, an LVT-input StrongARM, a null output of the search and the bench changes) was given
+with the specification to one reviewer who had no part in it. The reviewer worked cases at the
+worst corners by hand and with operating-point runs of the kit's devices.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 34 26 26
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - test or run that covers it
+   * - R6-1
+     - high
+     - The first cut's tone-off current into det_out spanned 85 to 280 uA, so a memory at
+       det_out alone would sit at 0.91 to 1.05 V and the tone-on top would reach 1.46 V at
+       ss_cold, leaving 0.15 V for the output devices. The gain near the top would fall to
+       about 0.2, and a headroom row could not see it.
+     - The pair's offset is nulled first at the summing node, so the output memory has a
+       small, defined current. The output memory is LVT. Compression is gated by the ratio
+       of the levels at -30 and -33 dBm (square law gives 2).
+     - ``det_ratio`` and ``det_ratio_mismatch`` (at least 1.8); the calib bench prints the
+       least Vsd less Vdsat of the output devices (``det_out_margin_mv``).
+   * - R6-2
+     - medium
+     - A fixed 15 mV limit on the held difference assumes 5 mV of 3 sigma offset; the peak
+       distance had no limit.
+     - The limit is three times the offset's 3 sigma measured at the same corner, and the
+       peak distance is held to 2 codes.
+     - ``make det-sweep`` with 30 offset samples at each corner (detector record).
+   * - R6-3
+     - medium
+     - A tail that runs its own null cannot see a search whose det_null never falls, which
+       still passes calib wherever the best code is 13 to 19.
+     - The search transient counts the clock periods with det_null high after rst_n release.
+     - Own row ``null_window`` (exactly 3) at every corner; logic bench null cases.
+   * - R6-4
+     - low
+     - The switch row times only Ron times C_h; the real track is set by det_out's source.
+     - The search transient measures how far each hold still moves in the last 5 ns of every
+       track, driven by the detector.
+     - Own row ``track_settling`` at every corner.
+   * - R6-5
+     - low
+     - Memory gm and the charge left by the transmission gate were understated; at ss_cold
+       the gate's NMOS is nearly off near the top of the range.
+     - The tone-off level is compared with det_out at the end of the null window.
+     - ``det_off_shift_mv`` printed by calib at every corner and sample.
