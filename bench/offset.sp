@@ -17,8 +17,7 @@ vsup vdd 0 {vdd}
 
 * detector stand-in: V1 = vcm - d/2 in clock 1, V2 = vcm + d/2 from the clock 2 edge
 vtrial trial 0 pwl(0 {vcm-dmv*0.5e-3} 50n {vcm-dmv*0.5e-3} 50.2n {vcm+dmv*0.5e-3})
-vstep stepped 0 pwl(0 {level} 10n {level} 10.2n {level+0.01} 35n {level+0.01} 35.2n {level+0.02}
-+ 60n {level+0.02} 60.2n {level+0.03} 85n {level+0.03} 85.2n {level+0.04})
+vstep stepped 0 pwl(0 {level} 10n {level} 10.2n {level+0.01} 35n {level+0.01} 35.2n {level+0.02})
 bdet detsrc 0 v = {mode} > 0.5 ? v(stepped) : v(trial)
 rdet detsrc det_out {mode > 0.5 ? 50 : rsrc}
 cdet det_out 0 60f
@@ -32,10 +31,11 @@ vs2a s2a 0 pwl(0 {vdd} 20n {vdd} 20.2n 0 50n 0 50.2n {vdd} 75n {vdd} 75.2n 0)
 vswa swa 0 0
 vcka cka 0 pwl(0 0 87.5n 0 87.7n {vdd} 100n {vdd} 100.2n 0)
 
-* settling check: each switch tracks a 10 mV step, swap low then high
-vs1b s1b 0 pwl(0 0 2n 0 2.2n {vdd} 25n {vdd} 25.2n 0 50n 0 50.2n {vdd} 75n {vdd} 75.2n 0)
-vs2b s2b 0 pwl(0 0 25n 0 25.2n {vdd} 50n {vdd} 50.2n 0 75n 0 75.2n {vdd})
-vswb swb 0 pwl(0 0 50n 0 50.2n {vdd})
+* settling check: each hold tracks a 10 mV step, then swap connects the
+* comparator inputs across to the other hold, 10 mV away
+vs1b s1b 0 pwl(0 0 2n 0 2.2n {vdd} 25n {vdd} 25.2n 0)
+vs2b s2b 0 pwl(0 0 25n 0 25.2n {vdd} 50n {vdd} 50.2n 0)
+vswb swb 0 pwl(0 0 70n 0 70.2n {vdd})
 
 bs1 s1src 0 v = {mode} > 0.5 ? v(s1b) : v(s1a)
 bs2 s2src 0 v = {mode} > 0.5 ? v(s2b) : v(s2a)
@@ -112,9 +112,9 @@ if $declo = 0
 end
 
 * switch settling at seven levels from 0.65 V to 0.15 V below vdd, driven
-* through 50 ohm so that only the switch is timed. Steps of 10 mV at 10, 35,
-* 60 and 85 ns reach hold 1 and in_n, hold 2 and in_p, hold 1 and in_p,
-* hold 2 and in_n.
+* through 50 ohm so that only the switch is timed. Steps of 10 mV at 10 and
+* 35 ns reach hold 1 and hold 2. The inputs join the holds 10 mV apart once
+* both hold, and cross over to the other hold after swap rises at 70 ns.
 alterparam mode = 1
 let top = $vsup - 0.15
 set top = "$&top"
@@ -123,8 +123,8 @@ foreach lvl 0.65 0.78 0.9 1.05 1.2 1.35 $top
   alterparam level = $lvl
   reset
   tran 20p 100n
-  linearize v(xdut.hold1) v(xdut.hold2) v(xdut.in_p) v(xdut.in_n)
-  wrdata settle_{$index}.dat v(xdut.hold1) v(xdut.hold2) v(xdut.in_p) v(xdut.in_n)
+  linearize v(xdut.hold1) v(xdut.hold2) v(xdut.in_p) v(xdut.in_n) v(xdut.crossed)
+  wrdata settle_{$index}.dat v(xdut.hold1) v(xdut.hold2) v(xdut.in_p) v(xdut.in_n) v(xdut.crossed)
   destroy $curplot
   let index = $index + 1
   set index = "$&index"

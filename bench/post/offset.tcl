@@ -5,13 +5,12 @@ source [file join [file dirname [file normalize [info script]]] common.tcl]
 set trials 9
 set settle_levels 7
 
-# Steps of the settling runs: time and the node that each step reaches
+# Steps of the settling runs: time and the hold that each step reaches
 set steps {
-    10e-9 v(xdut.hold1) 10e-9 v(xdut.in_n)
-    35e-9 v(xdut.hold2) 35e-9 v(xdut.in_p)
-    60e-9 v(xdut.hold1) 60e-9 v(xdut.in_p)
-    85e-9 v(xdut.hold2) 85e-9 v(xdut.in_n)
+    10e-9 v(xdut.hold1)
+    35e-9 v(xdut.hold2)
 }
+set swap_time 70e-9
 
 run_post {
     set folder [run_folder]
@@ -41,8 +40,30 @@ run_post {
     for {set index 0} {$index < $settle_levels} {incr index} {
         set settle [measure::read_table [file join $folder settle_$index.dat]]
         set times [measure::column $settle time]
+        set start_times {}
+        set nodes {}
         foreach {step node} $steps {
-            set tau [measure::time_constant $times [measure::column $settle $node] $step [expr {$step + 12e-9}]]
+            lappend start_times $step
+            lappend nodes $node
+        }
+
+        # the inputs move from their shorted level once the crossed switches close
+        set vdd [lindex [measure::column $settle v(xdut.crossed)] end]
+        set crossing ""
+        foreach edge [measure::rising_edges $times [measure::column $settle v(xdut.crossed)] [expr {$vdd / 2.0}]] {
+            if {$edge > $swap_time} {
+                set crossing $edge
+                break
+            }
+        }
+        if {$crossing eq ""} {
+            error "settle_$index.dat: the crossed input switches never close after swap"
+        }
+        lappend start_times $crossing $crossing
+        lappend nodes v(xdut.in_p) v(xdut.in_n)
+
+        foreach start $start_times node $nodes {
+            set tau [measure::time_constant $times [measure::column $settle $node] $start [expr {$start + 12e-9}]]
             if {$slowest eq "" || $tau > $slowest} {
                 set slowest $tau
             }

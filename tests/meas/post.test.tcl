@@ -220,23 +220,25 @@ test post_lowmode_sweep_at_wrong_code {
 
 # Offset: a comparator that decides 1 above the trip level, bisected from
 # +-40 mV at three levels; settling runs at seven levels with every switch
-# at 0.5 ns but one at 1.2 ns
-proc settle_file {path slow_node} {
-    set nodes {v(xdut.hold1) v(xdut.hold2) v(xdut.in_p) v(xdut.in_n)}
+# at 0.5 ns but one at 1.2 ns. The holds step at 10 and 35 ns, and the
+# inputs leave their shorted level when the crossed switches close at 74 ns.
+proc settle_file {path slow_node {crossed_at 74e-9}} {
+    set nodes {v(xdut.hold1) v(xdut.hold2) v(xdut.in_p) v(xdut.in_n) v(xdut.crossed)}
+    set starts [list 10e-9 35e-9 $crossed_at $crossed_at]
+    set moves {0.01 0.01 -0.005 0.005}
     set rows {}
     for {set k 0} {$k <= 5000} {incr k} {
         set t [expr {$k * 20e-12}]
         set row $t
-        foreach node $nodes {
+        foreach node [lrange $nodes 0 3] start $starts move $moves {
             set tau [expr {$node eq $slow_node ? 1.2e-9 : 0.5e-9}]
             set value 1.05
-            foreach step {10e-9 35e-9 60e-9 85e-9} {
-                if {$t > $step} {
-                    set value [expr {$value + 0.01 * (1 - exp(-($t - $step) / $tau))}]
-                }
+            if {$start ne "" && $t > $start} {
+                set value [expr {$value + $move * (1 - exp(-($t - $start) / $tau))}]
             }
             lappend row $value
         }
+        lappend row [expr {$crossed_at ne "" && $t >= $crossed_at ? 1.62 : 0.0}]
         lappend rows $row
     }
     write_rows $path "time [join $nodes { }]" $rows
@@ -295,6 +297,16 @@ test post_settle_slowest_low_end {
 }
 test post_settle_slowest_high_end {
     near [dict get [run_post_script offset.tcl [offset_folder settle_high {0.0 0.0 0.0} 9 6]] settle_tau_ns] 1.2 0.03
+}
+test post_settle_slowest_hold {
+    set folder [offset_folder settle_hold {0.0 0.0 0.0} 9]
+    settle_file [file join $folder settle_3.dat] v(xdut.hold2)
+    near [dict get [run_post_script offset.tcl $folder] settle_tau_ns] 1.2 0.03
+}
+test post_settle_crossed_never_closes {
+    set folder [offset_folder settle_never_crossed {0.0 0.0 0.0} 9]
+    settle_file [file join $folder settle_2.dat] none ""
+    fails {run_post_script offset.tcl $folder} "*never close*"
 }
 test post_settle_missing_run {
     set folder [offset_folder settle_missing {0.0 0.0 0.0} 9]
