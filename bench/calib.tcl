@@ -20,6 +20,13 @@ set clocks_allowed 48
 set tone_peak 14.142e-3
 set tone_frequency 2.44e9
 
+# Trapezoidal integration lowers an LC resonance by about (w h)^2 / 12, so
+# without a limit the tank sat about one code low in the transients. At
+# 7.9 ps the shift is 0.12% of f0, under a fifth of a code. A limit that
+# divides the 0.1 ns grid of the sources' corners, 8 ps or 10 ps, stops
+# ngspice-45 with "timestep too small" where a step lattice lands on a corner.
+set step_limit 7.9e-12
+
 # The search raises det_en and det_null at the first clock edge after the
 # release and drops det_null three clocks later.
 set null_start 212.6e-9
@@ -27,6 +34,10 @@ set null_end 287.6e-9
 
 # Detector reads: -30 dBm, then -33 dBm, then no tone. Each level is taken
 # over a window where det_out has settled, in blocks of four tone periods.
+# The times are those of a search from power-up. The tail starts from the
+# operating point with steady supplies, so it runs the same null and reads
+# 125 ns earlier.
+set tail_advance 125e-9
 set step_33 350e-9
 set step_off 395e-9
 set windows {
@@ -41,7 +52,7 @@ set settle_tolerance 1e-3
 set edge_margin 0.15
 
 # Shared part of every deck: models, cells, source, load and supplies,
-# ramped with the reference from zero or steady for the .ac
+# ramped with the reference from zero or steady
 proc common_part {root folder ramp} {
     set header [need SIGNOFF_HEADER]
     set cells [need SIGNOFF_NETLIST]
@@ -133,7 +144,7 @@ rrst rst_source rst_pin 50
 # Transient from power-up with the search running. It stops 30 ns after
 # done rises; a search that never ends runs the full 48 clocks plus 100 ns.
 proc transient_deck {root folder vdd} {
-    global clock_period release_time clocks_allowed tone_peak tone_frequency control_head
+    global clock_period release_time clocks_allowed tone_peak tone_frequency control_head step_limit
     set stop [expr {$release_time + $clocks_allowed * $clock_period + 100e-9}]
     set text [common_part $root $folder 1]
     append text "
@@ -147,13 +158,10 @@ vmode mode_lo 0 0
     append text [fsm_part]
     set nodes "v(clk) v(rst_n) v(done) v(xdut.b0) v(xdut.b1) v(xdut.b2) v(xdut.b3) v(xdut.b4) v(det_out) v(det_null) v(smp1) v(smp2) v(xdut.xhold.hold1) v(xdut.xhold.hold2)"
     set threshold [expr {$vdd / 2.0}]
-    # A 10 ps step limit stalls the transient at the first clock edge of the
-    # supply ramp (timestep too small on the rst_n source), so the tone sets
-    # the step instead.
     set control "$control_head
 save $nodes
 stop when v(done) > $threshold
-tran 100p $stop
+tran 100p $stop 0 $step_limit
 let last = length(time) - 1
 let done_now = v(done)\[last\]
 if done_now > $threshold
@@ -173,19 +181,24 @@ wrdata search.dat $nodes
 # sequence: -30 dBm, -33 dBm, then no tone
 proc tail_deck {root folder code} {
     global tone_peak tone_frequency control_head null_start null_end step_33 step_off tail_stop
-    set text [common_part $root $folder 1]
+    global step_limit tail_advance
+    set text [common_part $root $folder 0]
     set factor [expr {pow(10.0, -3.0 / 20.0)}]
-    set rise [expr {$null_start + 100e-12}]
-    set fall [expr {$null_end + 100e-12}]
+    set start [expr {$null_start - $tail_advance}]
+    set end [expr {$null_end - $tail_advance}]
+    set rise [expr {$start + 100e-12}]
+    set fall [expr {$end + 100e-12}]
+    set lower [expr {$step_33 - $tail_advance}]
+    set off [expr {$step_off - $tail_advance}]
     append text "
-* -30 dBm, 3 dB less at [expr {$step_33 * 1e9}] ns, off at [expr {$step_off * 1e9}] ns
-btp ep 0 v = $tone_peak * sin(6.283185307 * $tone_frequency * time) * (time < $step_33 ? 1 : (time < $step_off ? $factor : 0))
-btn en 0 v = -$tone_peak * sin(6.283185307 * $tone_frequency * time) * (time < $step_33 ? 1 : (time < $step_off ? $factor : 0))
+* -30 dBm, 3 dB less at [expr {$lower * 1e9}] ns, off at [expr {$off * 1e9}] ns
+btp ep 0 v = $tone_peak * sin(6.283185307 * $tone_frequency * time) * (time < $lower ? 1 : (time < $off ? $factor : 0))
+btn en 0 v = -$tone_peak * sin(6.283185307 * $tone_frequency * time) * (time < $lower ? 1 : (time < $off ? $factor : 0))
 
 * code held, detector on and nulled as in the search, hold and comparator idle
 vclk clk 0 0
-vdet det_en 0 pwl(0 0 $null_start 0 $rise {vdd})
-vnull det_null 0 pwl(0 0 $null_start 0 $rise {vdd} $null_end {vdd} $fall 0)
+vdet det_en 0 pwl(0 0 $start 0 $rise {vdd})
+vnull det_null 0 pwl(0 0 $start 0 $rise {vdd} $end {vdd} $fall 0)
 "
     for {set bit 0} {$bit < 5} {incr bit} {
         append text [digital_level code$bit [expr {($code >> $bit) & 1}]]
@@ -198,7 +211,7 @@ vnull det_null 0 pwl(0 0 $null_start 0 $rise {vdd} $null_end {vdd} $fall 0)
     set nodes "v(det_out) $output\[vds\] $output\[vdsat\] $source\[vds\] $source\[vdsat\]"
     set control "$control_head
 save $nodes
-tran 50p $tail_stop 0 20p
+tran 50p [expr {$tail_stop - $tail_advance}] 0 $step_limit
 linearize $nodes
 wrdata tail.dat $nodes
 .endc"
@@ -260,13 +273,15 @@ proc code_gains {folder vdd} {
 
 # Settled detector levels of the tail, with the edge check
 proc tail_levels {file vdd} {
-    global windows block settle_tolerance edge_margin
+    global windows block settle_tolerance edge_margin tail_advance
     set tail [measure::read_table $file]
     set times [measure::column $tail time]
     set level [measure::column $tail v(det_out)]
     set levels {}
     dict for {name window} $windows {
         lassign $window t1 t2
+        set t1 [expr {$t1 - $tail_advance}]
+        set t2 [expr {$t2 - $tail_advance}]
         set value [measure::settled_level $times $level $t1 $t2 $block $settle_tolerance]
         if {$value < $edge_margin || $value > $vdd - $edge_margin} {
             error "calib: the $name level of det_out, [format %.3f $value] V, lies within $edge_margin V of a rail"
@@ -279,10 +294,12 @@ proc tail_levels {file vdd} {
 # Least Vsd - Vdsat of the output mirror and the output source over the
 # -30 dBm window
 proc output_margin {file} {
-    global windows
+    global windows tail_advance
     set tail [measure::read_table $file]
     set times [measure::column $tail time]
     lassign [dict get $windows on] t1 t2
+    set t1 [expr {$t1 - $tail_advance}]
+    set t2 [expr {$t2 - $tail_advance}]
     set least ""
     foreach device {xpo xl0} {
         set name "@m.xdut.xdet.$device.msky130_fd_pr__pfet_01v8_lvt"
@@ -309,7 +326,7 @@ set stair_step 40e-9
 set stair_read 15e-9
 
 proc stair_deck {root folder codes} {
-    global tone_peak tone_frequency control_head null_start null_end stair_first stair_step
+    global tone_peak tone_frequency control_head null_start null_end stair_first stair_step step_limit
     set text [common_part $root $folder 1]
     set rise [expr {$null_start + 100e-12}]
     set fall [expr {$null_end + 100e-12}]
@@ -338,7 +355,7 @@ vnull det_null 0 pwl(0 0 $null_start 0 $rise {vdd} $null_end {vdd} $fall 0)
     set stop [expr {$stair_first + [llength $codes] * $stair_step}]
     set control "$control_head
 save v(det_out)
-tran 50p $stop 0 20p
+tran 50p $stop 0 $step_limit
 linearize v(det_out)
 wrdata stair.dat v(det_out)
 .endc"
@@ -398,7 +415,7 @@ proc sweep {} {
 }
 
 proc main {} {
-    global root release_time clock_period clocks_allowed null_start
+    global root release_time clock_period clocks_allowed block
     set folder [need SIGNOFF_DIR]
     set vdd [need SIGNOFF_VDD]
     set vvp [file join $root build rtl cal_fsm.vvp]
@@ -426,12 +443,17 @@ proc main {} {
     set null_clocks [measure::high_clocks $times [measure::column $table v(det_null)] \
         $threshold $release_time $clock_period]
 
-    # every track settled, from det_out's own source
+    # every track settled, from det_out's own source, and the holds on det_out
     set worst 0.0
+    set worst_error 0.0
     foreach held {hold1 hold2} sample {smp1 smp2} {
-        lassign [measure::track_settling $times [measure::column $table v(xdut.xhold.$held)] \
-            [measure::column $table v($sample)] $threshold 5e-9] move edge
+        set held_values [measure::column $table v(xdut.xhold.$held)]
+        set sample_values [measure::column $table v($sample)]
+        lassign [measure::track_settling $times $held_values $sample_values $threshold 5e-9] move edge
         set worst [expr {max($worst, $move)}]
+        lassign [measure::track_error $times $held_values [measure::column $table v(det_out)] \
+            $sample_values $threshold $block] difference edge
+        set worst_error [expr {max($worst_error, $difference)}]
     }
     set null_falls [measure::falling_edges $times [measure::column $table v(det_null)] $threshold]
     if {[llength $null_falls] == 0} {
@@ -463,6 +485,7 @@ proc main {} {
     measure::figure cal_ended [dict get $result ended] %d
     measure::figure null_clocks $null_clocks %d
     measure::figure track_settle_mv [expr {1000.0 * $worst}]
+    measure::figure track_error_mv [expr {1000.0 * $worst_error}]
     measure::figure best_code $best %d
     measure::figure cal_err_db [expr {$best_gain - [lindex $centre $code]}]
     measure::figure gain_2405_db $low_edge
