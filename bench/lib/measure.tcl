@@ -465,6 +465,29 @@ proc measure::track_settling {times held sample threshold window} {
     return $worst
 }
 
+# Difference between a held node and its source at the end of each track,
+# both averaged over the span before each falling edge of the sample line,
+# so the source's ripple drops out. Returns the largest difference and the
+# edge where it was found.
+proc measure::track_error {times held source sample threshold span} {
+    set edges [falling_edges $times $sample $threshold]
+    if {[llength $edges] == 0} {
+        error "measure: the sample line never falls, no track to judge"
+    }
+    set worst ""
+    foreach edge $edges {
+        set start [expr {$edge - $span}]
+        if {$start < [lindex $times 0]} {
+            error "measure: the track ending at $edge starts before the data"
+        }
+        set difference [expr {abs([mean_between $times $held $start $edge] - [mean_between $times $source $start $edge])}]
+        if {$worst eq "" || $difference > [lindex $worst 0]} {
+            set worst [list $difference $edge]
+        }
+    }
+    return $worst
+}
+
 # Logic level of a signal at time t0.
 proc measure::level_at {times values t0 threshold} {
     set value [interpolate $times $values $t0]

@@ -482,6 +482,46 @@ test track_settling_no_track {
     set times {0 1e-9 2e-9}
     fails {measure::track_settling $times {1 1 1} {0 0 0} 0.9 5e-9} "*never falls*"
 }
+# Track error: det_out at 1.0 V with a 20 mV ripple at 4.88 GHz, and a
+# hold that ends its two tracks 2 mV and 5 mV off the mean
+proc error_case {first second} {
+    set times {}
+    set held {}
+    set source {}
+    set sample {}
+    for {set k 0} {$k <= 10000} {incr k} {
+        set t [expr {$k * 10e-12}]
+        lappend times $t
+        lappend source [expr {1.0 + 0.02 * sin(2 * 3.141592653589793 * 4.88e9 * $t)}]
+        lappend held [expr {$t < 50e-9 ? 1.0 + $first : 1.0 + $second}]
+        lappend sample [expr {($t >= 10e-9 && $t < 35e-9) || ($t >= 60e-9 && $t < 85e-9) ? 1.8 : 0.0}]
+    }
+    list $times $held $source $sample
+}
+test track_error_worst_second {
+    lassign [error_case 0.002 -0.005] times held source sample
+    lassign [measure::track_error $times $held $source $sample 0.9 1.6393e-9] difference edge
+    near $difference 0.005 1e-4
+    near $edge 85e-9 0.2e-9
+}
+test track_error_worst_first {
+    lassign [error_case -0.005 0.002] times held source sample
+    lassign [measure::track_error $times $held $source $sample 0.9 1.6393e-9] difference edge
+    near $difference 0.005 1e-4
+    near $edge 35e-9 0.2e-9
+}
+test track_error_no_track {
+    lassign [error_case 0.0 0.0] times held source sample
+    set low {}
+    foreach value $sample {
+        lappend low 0.0
+    }
+    fails {measure::track_error $times $held $source $low 0.9 1.6393e-9} "*never falls*"
+}
+test track_error_before_data {
+    lassign [error_case 0.0 0.0] times held source sample
+    fails {measure::track_error $times $held $source $sample 0.9 40e-9} "*before the data*"
+}
 test high_clocks_bad_period {
     lassign [null_case 212.6e-9 287.6e-9 600e-9] times values
     fails {measure::high_clocks $times $values 0.9 200e-9 0} "*must be positive*"
