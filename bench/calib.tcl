@@ -319,10 +319,12 @@ proc output_margin {file} {
 }
 
 # Detector level against code: the null at code 16 as in the search, then a
-# staircase of codes around the best gain, each held for 40 ns and read over
-# its last 15 ns
+# staircase of codes around the best gain, each held for 100 ns and read over
+# its last 15 ns. After a code change the bank's off nodes take tens of ns to
+# return to their holds, and the level moves with them, so a 40 ns step was
+# still moving at tt and ss_cold.
 set stair_first 312.5e-9
-set stair_step 40e-9
+set stair_step 100e-9
 set stair_read 15e-9
 
 proc stair_deck {root folder codes} {

@@ -55,27 +55,11 @@ XCH1 hold1 vss sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7 $ 0.50 pF
 XCH2 hold2 vss sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
 
 * comparator input controls
-* The inputs join the holds only while both hold, so neither a track nor a
-* hold starting from its power-up level drags the comparator and, through
-* its floating tail, the other hold. When swap toggles, the inputs first
-* leave the holds, are shorted together and then join the other holds.
-* Shorting them carries half of the previous level over to each hold instead
-* of all of the other one, which halves the loss of held difference.
-* holding: both sample lines low, ready after a delay
-XHoldP1 holding_stack smp1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XHoldP2 holding smp2 holding_stack vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XHoldN1 holding smp1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XHoldN2 holding smp2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XHoldDelay1P holding_delay_n holding vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XHoldDelay1N holding_delay_n holding vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XHoldDelay2P holding_delay holding_delay_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XHoldDelay2N holding_delay holding_delay_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XReadyP1 ready_n holding vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XReadyP2 ready_n holding_delay vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XReadyN1 ready_n holding ready_stack vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XReadyN2 ready_stack holding_delay vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XReadyBufferP ready ready_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XReadyBufferN ready ready_n vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* When swap toggles, the inputs first leave the holds, are shorted together
+* and only then join the other holds. Made before broken, the switches met
+* both holds for a moment, and each input carried the other hold's level
+* onto its new hold. Shorted, each input carries half of the previous
+* difference instead of all of it.
 * order: swap delayed twice, stable while both delays agree
 XOrder1aP order1_n swap vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XOrder1aN order1_n swap vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -98,10 +82,8 @@ XStableN2 stable_down1 order2_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.
 XStableN3 stable order1_n stable_down2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XStableN4 stable_down2 order2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * connect after the short has opened, short after the switches have opened
-XRequestP1 request_n ready vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XRequestP2 request_n stable vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XRequestN1 request_n ready request_stack vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XRequestN2 request_stack stable vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XRequestP1 request_n stable vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRequestN1 request_n stable vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XRequestBufferP request request_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XRequestBufferN request request_n vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XRequestDelay1P request_delay_n request vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
