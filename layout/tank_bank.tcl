@@ -16,6 +16,13 @@ proc place {cell x y {orient 0}} {
     getcell $cell $orient child 0 0
 }
 
+# a rectangle in a frame centred on x, mirrored when m is -1
+proc local {layer x m x1 y1 x2 y2} {
+    set a [expr {$x + $m * $x1}]
+    set b [expr {$x + $m * $x2}]
+    rect $layer [expr {min($a, $b)}] $y1 [expr {max($a, $b)}] $y2
+}
+
 proc pin {name layer x1 y1 x2 y2} {
     box values ${x1}um ${y1}um ${x2}um ${y2}um
     label $name c $layer
@@ -47,6 +54,13 @@ set hold [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p35 \
 set low_switch [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8 \
     w 4 l 0.15 nf 4 viagt 100]
 
+# Restore devices and their delay. One gate contact only, because a second
+# one would be left under the metal1 minimum area.
+set unit_restore [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8_lvt \
+    w 1 l 0.15 nf 1 botc 0]
+set delay_p [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8 w 0.5 l 1 nf 1]
+set delay_n [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 w 0.42 l 1 nf 1]
+
 cellname create tank_bank
 load tank_bank
 
@@ -74,8 +88,25 @@ proc column_x {c} {
     global inner column_pitch cap_half
     expr {-($inner + $cap_half + $c * $column_pitch)}
 }
-set hold_x [expr {[column_x 3] - $cap_half - 4.5}]
+# The holds stand 9 um out from the outer caps to leave room for the
+# restore columns.
+set hold_x [expr {[column_x 3] - $cap_half - 9.0}]
 set spine_x [expr {$hold_x - 4.2}]
+
+# Restore units stand in columns between the holds and the plates, turned so
+# that the gate contact faces away from the caps (m = 1) or towards them
+# (m = -1). Bit 4 has a second, mirrored column outside the first.
+set restore_x [expr {[column_x 3] - $cap_half - 2.46}]
+set restore_pitch 1.58
+set restore_column_pitch 2.26
+proc restore_orient {m} {
+    expr {$m == 1 ? "270" : "90v"}
+}
+
+# delay inverters, left of the spine
+set delay_second [expr {$spine_x - 2.5}]
+set delay_first [expr {$delay_second - 2.9}]
+set vdd_rail [expr {$delay_first - 2.05}]
 
 # slice centres, bit 4 at the bottom
 set ring_half [expr {max($switch_half + 1.1, $hold_end + 0.85)}]
@@ -138,7 +169,7 @@ foreach bit {4 3 2 1 0} {
     rect metal1 [expr {$first - 1.7}] [expr {$gate - 0.39}] [expr {$last + 0.145}] [expr {$gate - 0.16}]
     rect metal1 [expr {$first - 1.7}] [expr {$gate - 0.55}] [expr {$first - 0.6}] $gate
     rect via1 [expr {$first - 1.5}] [expr {$gate - 0.405}] [expr {$first - 1.24}] [expr {$gate - 0.145}]
-    rect metal2 [expr {$hold_x - 3.0}] [expr {$gate - 0.45}] [expr {$first - 1.1}] [expr {$gate - 0.1}]
+    rect metal2 [expr {$delay_first - 0.16}] [expr {$gate - 0.45}] [expr {$first - 1.1}] [expr {$gate - 0.1}]
     pin b$bit metal2 [expr {$hold_x - 3.0}] [expr {$gate - 0.45}] [expr {$hold_x - 2.6}] [expr {$gate - 0.1}]
 
     # hold resistors, one a side, from the outer edge of each plate to vss
@@ -158,7 +189,7 @@ foreach bit {4 3 2 1 0} {
     set hold_ring [expr {$yc + $hold_end + 0.45}]
     set low [expr {min($ring, $hold_ring)}]
     set high [expr {max($ring, $hold_ring) + 0.23}]
-    rect metal1 [expr {$spine_x - 0.5}] $ring [expr {-$hold_x + 2.375}] [expr {$ring + 0.23}]
+    rect metal1 [expr {$delay_first - 1.3}] $ring [expr {-$hold_x + 2.375}] [expr {$ring + 0.23}]
     pair metal1 [expr {$hold_x - 2.375}] $low [expr {$hold_x + 2.375}] $high
     rect metal1 [expr {$spine_x - 0.5}] [expr {$ring - 0.22}] [expr {$spine_x + 0.5}] [expr {$ring + 0.43}]
     rect via1 [expr {$spine_x - 0.4}] [expr {$ring - 0.17}] [expr {$spine_x + 0.4}] [expr {$ring + 0.38}]
@@ -168,6 +199,74 @@ foreach bit {4 3 2 1 0} {
     if {$bit == 4} {
         set spine_bottom [expr {$ring - 0.22}]
     }
+
+    # restore columns, drains onto the hold line, sources to the ring,
+    # the ring to the vss line above
+    set count [expr {min($units, 8)}]
+    set top [expr {$yc + 6.0}]
+    set bottom [expr {$top - ($count - 1) * $restore_pitch}]
+    set columns {}
+    foreach side {1 -1} {
+        lappend columns [expr {$side * $restore_x}] $side
+        if {$units > 8} {
+            lappend columns [expr {$side * ($restore_x - $restore_column_pitch)}] [expr {-$side}]
+        }
+    }
+    foreach {x m} $columns {
+        for {set i 0} {$i < $count} {incr i} {
+            set y [expr {$top - $i * $restore_pitch}]
+            place $unit_restore $x $y [restore_orient $m]
+            local locali $x $m 0.1 [expr {$y - 0.75}] 0.3 [expr {$y - 0.2}]
+            local metal1 $x $m 0.6 [expr {$y + 0.105}] 0.8 [expr {$y + 0.335}]
+            local mcon $x $m -1.215 [expr {$y - 0.085}] -1.045 [expr {$y + 0.085}]
+        }
+        local metal1 $x $m -0.85 [expr {$bottom - 0.145}] -0.505 [expr {$top + 0.145}]
+        local metal1 $x $m 0.8 [expr {min($bottom + 0.105, $yc + 0.5)}] 1.12 [expr {$top + 0.335}]
+        local via1 $x $m 0.83 [expr {$yc + 0.62}] 1.09 [expr {$yc + 0.88}]
+        local metal1 $x $m -1.26 [expr {$bottom - 0.875}] -1.0 [expr {$ring + 0.23}]
+        local via1 $x $m -0.81 [expr {$top - 0.13}] -0.55 [expr {$top + 0.13}]
+        local metal2 $x $m -0.85 [expr {$top - 0.16}] -0.505 [expr {$yc + 8.0}]
+    }
+    if {$units > 8} {
+        pair metal2 [expr {$restore_x - 1.755}] [expr {$top - 0.16}] [expr {$restore_x - 0.505}] [expr {$yc + 8.0}]
+        set reach [expr {-$restore_x + $restore_column_pitch + 0.85}]
+    } else {
+        set reach [expr {-$restore_x + 0.85}]
+    }
+
+    # delay: two inverters, p row below the n row, n rings under the vss line
+    set n_row [expr {$ring + 0.03 - 0.91}]
+    set p_row [expr {$n_row - 3.0}]
+    foreach x [list $delay_first $delay_second] {
+        place $delay_p $x $p_row
+        place $delay_n $x $n_row
+        foreach {y strip} [list $p_row 0.25 $n_row 0.21] {
+            rect locali [expr {$x - 1.2}] [expr {$y - 0.1}] [expr {$x - 0.6}] [expr {$y + 0.1}]
+            rect metal1 [expr {$x + 0.53}] [expr {$y - $strip}] [expr {$x + 1.16}] [expr {$y + $strip}]
+        }
+        rect metal1 [expr {$x - 0.18}] [expr {$p_row + 0.455}] [expr {$x + 0.18}] [expr {$n_row - 0.37}]
+        rect metal1 [expr {$x + 0.84}] [expr {$p_row - 0.25}] [expr {$x + 1.16}] [expr {$n_row + 0.21}]
+        rect mcon [expr {$x - 0.3}] [expr {$n_row + 0.91}] [expr {$x - 0.13}] [expr {$n_row + 1.08}]
+        rect mcon [expr {$x + 0.13}] [expr {$n_row + 0.91}] [expr {$x + 0.3}] [expr {$n_row + 1.08}]
+        rect mcon [expr {$x - 0.3}] [expr {$p_row - 1.165}] [expr {$x - 0.13}] [expr {$p_row - 0.995}]
+        rect mcon [expr {$x + 0.13}] [expr {$p_row - 1.165}] [expr {$x + 0.3}] [expr {$p_row - 0.995}]
+    }
+    rect metal1 [expr {$vdd_rail - 0.25}] [expr {$p_row - 1.195}] [expr {$delay_second + 1.3}] [expr {$p_row - 0.965}]
+    rect metal1 [expr {$vdd_rail - 0.25}] [expr {$p_row - 1.27}] [expr {$vdd_rail + 0.25}] [expr {$p_row - 0.89}]
+    rect via1 [expr {$vdd_rail - 0.13}] [expr {$p_row - 1.21}] [expr {$vdd_rail + 0.13}] [expr {$p_row - 0.95}]
+    if {$bit == 4} {
+        set vdd_bottom [expr {$p_row - 1.25}]
+    }
+
+    # b in, first output to the second gate, second output out on the bd line
+    set joint [expr {$p_row + 0.8}]
+    rect metal2 [expr {$delay_first - 0.16}] [expr {$gate - 0.45}] [expr {$delay_first + 0.16}] [expr {$joint + 0.16}]
+    rect via1 [expr {$delay_first - 0.13}] [expr {$joint - 0.13}] [expr {$delay_first + 0.13}] [expr {$joint + 0.13}]
+    set middle [expr {$p_row + 1.5}]
+    rect metal1 [expr {$delay_first + 0.84}] [expr {$middle - 0.115}] [expr {$delay_second + 0.18}] [expr {$middle + 0.115}]
+    rect via1 [expr {$delay_second + 0.87}] [expr {$n_row - 0.13}] [expr {$delay_second + 1.13}] [expr {$n_row + 0.13}]
+    rect metal2 [expr {$delay_second + 0.84}] [expr {$n_row - 0.16}] [expr {$delay_second + 1.16}] [expr {$yc + 8.0}]
+    rect metal2 [expr {$delay_second + 0.84}] [expr {$yc + 7.7}] $reach [expr {$yc + 8.0}]
 }
 rect metal3 [expr {$spine_x - 0.5}] $spine_bottom [expr {$spine_x + 0.5}] $spine_top
 pin vss metal3 [expr {$spine_x - 0.5}] $spine_bottom [expr {$spine_x + 0.5}] [expr {$spine_bottom + 0.65}]
@@ -198,6 +297,11 @@ rect metal1 -2.3 [expr {$low_y - 2.435}] 0.385 [expr {$low_y - 2.205}]
 rect metal1 -2.3 [expr {$low_y - 2.435}] -2.0 [expr {$low_y + 2.435}]
 pin lo_n metal1 -2.3 [expr {$low_y - 0.5}] -2.0 [expr {$low_y + 0.5}]
 rect metal1 -1.5 [expr {$low_y + 2.715}] 1.5 [expr {$low_y + 3.6}]
+
+# vdd for the delay inverters, from the pin down the left edge
+rect metal1 [expr {$vdd_rail - 0.25}] [expr {$low_y + 2.715}] -1.5 [expr {$low_y + 3.3}]
+rect via1 [expr {$vdd_rail - 0.13}] [expr {$low_y + 2.88}] [expr {$vdd_rail + 0.13}] [expr {$low_y + 3.14}]
+rect metal2 [expr {$vdd_rail - 0.25}] $vdd_bottom [expr {$vdd_rail + 0.25}] [expr {$low_y + 3.3}]
 pin vdd metal1 -1.5 [expr {$low_y + 3.1}] 1.5 [expr {$low_y + 3.6}]
 
 # top plates: one metal4 strip a column, joined above the bank
