@@ -40,19 +40,23 @@ loss (bank_q bench, the bank alone).
 
 | corner | best code | C(27)/C(4) | gain 2.405 GHz (dB) | gain 2.480 GHz (dB) | bank Q |
 |---|---|---|---|---|---|
-| ss_cold_hv | 11 | 1.83 | 23.6 | 23.7 | 58.2 |
-| ss_cold_lowpass | 23 | 1.61 | 21.8 | 22.6 | 63.4 |
-| ss_hot_lowpass | 22 | 1.59 | 16.3 | 16.7 | 40.5 |
-| ff_hot_lv_lowpass | 23 | 1.66 | 16.8 | 17.3 | 48.8 |
-| ff_hot_lv_highpass | 10 | 1.89 | 17.7 | 18.2 | 37.6 |
-| ff_cold_highpass | 11 | 1.91 | 23.6 | 24.4 | 95.5 |
-| ff_hot_highpass | 10 | 1.89 | 18.3 | 18.8 | 42.2 |
-| sf_hot | 11 | 1.91 | 17.5 | 17.8 | 38.8 |
-| fs_cold | 23 | 1.60 | 22.6 | 23.3 | 82.1 |
-| tt (locked) | 15 | 1.74 | 19.7 | 20.3 | 53.5 |
-| ss_cold (locked) | 10 | 1.83 | 22.6 | 23.3 | 47.8 |
-| ss_hot (locked) | 9 | 1.80 | 16.9 | 17.4 | 31.7 |
-| ff_cold (locked) | 25 | 1.68 | 23.0 | 23.1 | 139 |
+| ss_cold_hv | 9 | 1.75 | 23.5 | 23.8 | 58.4 |
+| ss_cold_lowpass | 22 | 1.56 | 21.9 | 22.4 | 63.0 |
+| ss_hot_lowpass | 20 | 1.54 | 16.2 | 16.6 | 40.2 |
+| ff_hot_lv_lowpass | 21 | 1.60 | 16.8 | 17.2 | 48.9 |
+| ff_hot_lv_highpass | 9 | 1.80 | 17.7 | 18.0 | 38.0 |
+| ff_cold_highpass | 10 | 1.83 | 23.8 | 24.2 | 95.2 |
+| ff_hot_highpass | 9 | 1.80 | 18.3 | 18.6 | 42.7 |
+| sf_hot | 9 | 1.82 | 17.4 | 17.8 | 39.0 |
+| fs_cold | 22 | 1.54 | 22.7 | 23.1 | 81.4 |
+| tt (locked) | 14 | 1.67 | 19.7 | 20.1 | 53.6 |
+| ss_cold (locked) | 9 | 1.75 | 22.8 | 23.0 | 48.1 |
+| ss_hot (locked) | 7 | 1.73 | 16.8 | 17.4 | 31.8 |
+| ff_cold (locked) | 23 | 1.61 | 22.9 | 23.3 | 136 |
+
+The tune and bank_q rows above were run again once the bank had its restore devices (see the
+design notes), with lna_core extracted from its layout as well. They span C(27)/C(4) of 1.54 to
+1.83 and best codes of 7 to 23. The bank's own B/G is at least 48.3 (ss_hot).
 
 At the locked corners the whole calibration was also run on the drawn bank, by
 `signoff sim signoff/rein_tank_core.toml calib --corner X` (tank_bank extracted, the other

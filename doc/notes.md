@@ -180,21 +180,22 @@ gave a C(27)/C(4) of 1.33 at tt and best codes from 1 at ss_hot to 31 at ff_cold
 schematic). The off capacitance of each unit is about a third of its on capacitance, so the
 fixed part left too little room for the steps. The units are now 28.7 fF with 12.8 um switches
 and there is no fixed capacitor, because the core, coil, load, detector and wiring give the tank
-more than enough fixed capacitance. Over the locked and crossed corners C(27)/C(4) is now 1.59 to
-1.91 and the best code 9 to 25 (tune bench, extracted), and 9 to 23 with the drawn core's
-capacitance added (the record of crossed corners, last section).
+more than enough fixed capacitance. Over the locked and crossed corners C(27)/C(4) is now 1.54 to
+1.83 and the best code 7 to 23 (tune bench, tank_bank and lna_core extracted, with the restore
+devices of the last note).
 
 **Switch Q below 30 at ss_hot.** Each bit's Q, taken as the capacitance it adds over the loss it
 adds, was 23.5 at ss_hot with the first-cut switch (bank_q bench, schematic) and 29.0 with
 25 fF units and 10 um switches (bank_q, extracted). Ron is highest at 1.62 V and 85 C. The
-switch is now 0.45 um of width per fF of unit, which gives 31.7 at ss_hot (bank_q, extracted).
+switch is now 0.45 um of width per fF of unit, which gives 31.8 at ss_hot (bank_q, extracted,
+with the restore devices).
 
 **Small bits lose less when they turn on.** Bits 0 and 1 lower the bank's loss when switched on
-at the cold and low-passive corners (g_step0_us of -2.2 uS at ff_cold, bank_q, extracted). An off node sits on its
+at the cold and low-passive corners (g_step0_us of -1.9 uS at ff_cold, bank_q, extracted). An off node sits on its
 46 kohm hold with a few fF of junction, so the hold dissipates most near the middle of its RC
 corner, and turning the switch on puts that node at the differential virtual ground. The bank_q
 bench therefore takes a Q only for steps that add loss, and also prints the whole bank's B/G in
-every state, which is at least 46 (ss_hot).
+every state, which is at least 48 (ss_hot, extracted).
 
 **Drain-source coupling in the drawn switches.** With metal1 over the full length of both strips,
 the extraction put 46.6 fF between a4 and c4, about 2.9 fF across every switch, which adds to the
@@ -213,6 +214,50 @@ extracted).
 
 **Unused gate contacts.** The second gate contact of each switch, left unconnected, is under the
 metal1 minimum area (met1.6). Its metal1 is widened to 0.5 um.
+
+**Switch-node kicks during the search.** Every time a bank bit changes, the switch's gate
+capacitance kicks that bit's nodes (a0 to a4, c0 to c4) by 0.2 to 0.3 V, up when the bit turns on
+and down when it turns off. With only the 46 kohm holds, the nodes then crept back to vss with
+time constants of about 5 ns for bit 1 up to 46 ns for bit 4. While they crept, the on-bits' Ron
+and the off-bits' junction capacitance drifted, so det_out kept moving through each 25 ns track
+and track_settling was missed (calib, tank_bank extracted, before the fix). We now pull every
+unit's nodes to vss with an LVT restore device per side, 1 um wide and on while its bit is on. It
+sits at the differential virtual ground, so it costs no Q. Its gate is b delayed by two inverters
+with 1 um channels, 0.6 to 2.5 ns at the falling edge over tt, ss_cold, ss_hot and ff_cold (a
+transient of the bank alone, schematic). The restore device therefore holds the nodes while the
+switch turns off and takes up the charge the switch throws there. It then leaves a kick of its
+own of only about 10 mV. In a hand-run copy of the search transient with the schematic bank (not
+kept in the project), the worst hold move in the last 5 ns of a track was:
+
+| bank | tt (mV) | ss_cold (mV) |
+|---|---|---|
+| holds only | 1.68 | 2.41 |
+| LVT restore devices, gate on b | 0.58 | 1.69 |
+| LVT restore devices, gate on b delayed by two inverters | 0.10 | 0.34 |
+
+With the drawn bank, `signoff sim signoff/rein_tank.toml calib --corner tt,ss_cold` (tank_bank
+extracted, no mismatch) gives:
+
+| figure | tt before | tt after | ss_cold before | ss_cold after |
+|---|---|---|---|---|
+| track_settle_mv | 1.11 | 0.29 | 2.98 | 1.09 |
+| track_error_mv | 0.13 | 0.02 | 0.40 | 0.16 |
+| cal_code / best_code | 13 / 15 | 13 / 14 | 9 / 9 | 9 / 9 |
+| cal_err_db | 0.17 | 0.05 | 0 | 0 |
+| det_mv | 276 | 283 | 666 | 668 |
+| det_ratio | 1.91 | 1.91 | 1.61 | 1.60 |
+
+Over the six mismatch samples of the same run, track_settle_mv is 0.25 to 0.34 at tt and 0.77 to
+1.30 at ss_cold, against 2.7 to 3.2 at ss_cold before the fix. The worst track at ss_cold is now
+the first one after the null, where det_out climbs by about
+420 mV. There the bank's nodes are back at vss within 6 ns and what is left is det_out's own
+slow tail. A restore gate that rises fast and falls slowly changed the worst move by less than
+0.1 mV (hand-run copy of the calib search deck, extracted bank), so the inverters were kept
+symmetric.
+
+In the layout the restore units stand in columns between the holds and the plates, one column
+per side and bit and two for bit 4, and the inverters sit left of the vss spine. The holds moved
+out by 4.5 um to make room, and the bank grew from 8527 to 10035 um^2 (LVS figure).
 
 ## Detector, hold and search
 
