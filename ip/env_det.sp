@@ -80,16 +80,21 @@ XTSN sum det_null sum_gate vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as
 XTSP sum null_n sum_gate vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XCS sum_gate vdd sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ held against vdd, as the source of XPM
 
-* output mirror, gain 60 in three stages
+* output mirror, gain 120 in three stages
 * One stage of this gain would put the output device's gate and Miller
-* capacitance on a 3 to 5 uA diode, a pole near 6 ns. Split 6, 1 and 10,
-* every pole is under 1.5 ns.
+* capacitance on a 3 to 5 uA diode, a pole near 6 ns. Split 6, 2 and 10,
+* every pole is under 1.5 ns. Devices doubled for the low-ohm load are
+* copies of the single ones (B suffix), because the LVT model follows total
+* width and one device of twice the width put the null 15 mV higher.
 XPS sum sum vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small, keeps the sum node fast
 XP1 fold sum vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ gain of 6
 XN1 fold fold vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ fold back to a PMOS output, gain 1
-XN2 return fold vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XN2 return fold vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ gain of 2
+XN2B return fold vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XP3 return return vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ wide enough for a 1 ns pole with XPO's gate on it
+XP3B return return vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
 XPO det_out return vdd vdd sky130_fd_pr__pfet_01v8_lvt w=120 l=0.35 nf=12 ad=17.4 as=20.3 pd=126.9 ps=148.1 $ gain of 10, wide for a low Vdsat at the top
+XPOB det_out return vdd vdd sky130_fd_pr__pfet_01v8_lvt w=120 l=0.35 nf=12 ad=17.4 as=20.3 pd=126.9 ps=148.1
 
 * output source
 * Own bias diode, so the det_out swing that couples through the source gates
@@ -100,21 +105,26 @@ XMB8S source_switch vss vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.
 XCSB source_bias vdd sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XENP enable_n det_en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ own inverter for the source switch
 XENN enable_n det_en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XLS level_source enable_n vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=4 ad=1.16 as=1.45 pd=9.16 ps=11.45 $ switch at the density of XMB2S
-XL0 det_out source_bias level_source vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=2 ad=2.9 as=5.8 pd=22.9 ps=45.8 $ three units keep XMM on with the mirror's least standing current
+XLS level_source enable_n vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=4 ad=1.16 as=1.45 pd=9.16 ps=11.45 $ one switch for three units, at the density of XMB2S
+XLSB level_source enable_n vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=4 ad=1.16 as=1.45 pd=9.16 ps=11.45
+XL0 det_out source_bias level_source vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=2 ad=2.9 as=5.8 pd=22.9 ps=45.8 $ six units keep XMM on with the mirror's least standing current
 XL1 det_out source_bias level_source vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=2 ad=2.9 as=5.8 pd=22.9 ps=45.8
 XL2 det_out source_bias level_source vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=2 ad=2.9 as=5.8 pd=22.9 ps=45.8
+XL3 det_out source_bias level_source vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=2 ad=2.9 as=5.8 pd=22.9 ps=45.8
+XL4 det_out source_bias level_source vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=2 ad=2.9 as=5.8 pd=22.9 ps=45.8
+XL5 det_out source_bias level_source vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=2 ad=2.9 as=5.8 pd=22.9 ps=45.8
 
 * output memory
 * A diode on det_out during the null, then a current source that sinks
 * whatever the mirror, the source and the load left over with the tone off.
 XMM det_out out_gate vss vss sky130_fd_pr__nfet_01v8_lvt w=12 l=1 nf=2 ad=1.74 as=3.48 pd=14.58 ps=29.16 $ narrow, holds the null near 0.8 V at ss_cold
+XMMB det_out out_gate vss vss sky130_fd_pr__nfet_01v8_lvt w=12 l=1 nf=2 ad=1.74 as=3.48 pd=14.58 ps=29.16
 XTON det_out null_late out_gate vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 um, as the sum memory's switch
 XTOP det_out null_late_n out_gate vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XCO out_gate vss sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7 $ 0.5 pF
 
 * load
-XRL det_out vss vss sky130_fd_pr__res_high_po w=1 l=10.5 $ about 3.6 kohm, 2.2 ns with the hold
+XRL det_out vss vss sky130_fd_pr__res_high_po w=2 l=10.5 $ about 1.9 kohm, so a hold that starts 1 V off settles in one track
 
 * wire estimates
 CW_gate_p gate_p vss 2f
