@@ -433,20 +433,29 @@ proc measure::settled_level {times values t1 t2 span tolerance} {
     expr {$sum / [llength $settled]}
 }
 
-# Largest movement (highest less lowest sample) of a held node in the last
-# window seconds before each falling edge of its sample line, that is at the
-# end of each track. Returns the movement and the edge where it was largest.
-proc measure::track_settling {times held sample threshold window} {
+# Start and end of the last span seconds of each track, as a flat list
+proc measure::track_ends {times sample threshold span} {
     set edges [falling_edges $times $sample $threshold]
     if {[llength $edges] == 0} {
         error "measure: the sample line never falls, no track to judge"
     }
-    set worst ""
+    set ends {}
     foreach edge $edges {
-        set start [expr {$edge - $window}]
+        set start [expr {$edge - $span}]
         if {$start < [lindex $times 0]} {
             error "measure: the track ending at $edge starts before the data"
         }
+        lappend ends $start $edge
+    }
+    return $ends
+}
+
+# Largest movement (highest less lowest sample) of a held node in the last
+# window seconds before each falling edge of its sample line, that is at the
+# end of each track. Returns the movement and the edge where it was largest.
+proc measure::track_settling {times held sample threshold window} {
+    set worst ""
+    foreach {start edge} [track_ends $times $sample $threshold $window] {
         set low [interpolate $times $held $start]
         set high $low
         foreach t $times value $held {
@@ -470,16 +479,8 @@ proc measure::track_settling {times held sample threshold window} {
 # so the source's ripple drops out. Returns the largest difference and the
 # edge where it was found.
 proc measure::track_error {times held source sample threshold span} {
-    set edges [falling_edges $times $sample $threshold]
-    if {[llength $edges] == 0} {
-        error "measure: the sample line never falls, no track to judge"
-    }
     set worst ""
-    foreach edge $edges {
-        set start [expr {$edge - $span}]
-        if {$start < [lindex $times 0]} {
-            error "measure: the track ending at $edge starts before the data"
-        }
+    foreach {start edge} [track_ends $times $sample $threshold $span] {
         set difference [expr {abs([mean_between $times $held $start $edge] - [mean_between $times $source $start $edge])}]
         if {$worst eq "" || $difference > [lindex $worst 0]} {
             set worst [list $difference $edge]
