@@ -209,8 +209,8 @@ ones. Findings, with what the design now does:
      - The best code was 1 at ss_hot and 31 at ff_cold, outside the search's 2 to 29, and
        extracted wiring would move the low end below code 0.
      - A bank of 28.7 fF units with 12.8 um switches and no fixed capacitor: C(27)/C(4) of
-       1.58 to 1.88 with both drawn blocks extracted.
-     - tune bench at the locked and nine crossed corners (best code 8 to 23, design record
+       1.54 to 1.83 with both drawn blocks extracted.
+     - tune bench at the locked and nine crossed corners (best code 7 to 23, design record
        of crossed corners); calib best_code at every corner.
    * - R4-4
      - low
@@ -323,8 +323,10 @@ worst corners by hand and with operating-point runs of the kit's devices.
      - low
      - The switch row times only Ron times C_h; the real track is set by det_out's source.
      - The search transient measures how far each hold still moves in the last 5 ns of every
-       track, driven by the detector.
-     - Own row ``track_settling`` at every corner.
+       track, driven by the detector, and how far each hold ends from det_out. The run showed
+       the bank's switch nodes drifting back after every code change, so the bank has restore
+       switches on them.
+     - Own rows ``track_settling`` and ``track_error`` at every corner.
    * - R6-5
      - low
      - Memory gm and the charge left by the transmission gate were understated; at ss_cold

@@ -1,9 +1,13 @@
 # rein-tank design
 
-This page describes the first cut of the whole circuit as it is built, for a colleague who has
-read the specification and the plan. It covers how each block works, where the built circuit
-departs from the plan, and what is still open. Figures name the run that made them. All are
-schematic; nothing is drawn or extracted yet, and the Verilog-A model does not exist yet.
+rein-tank is a common-gate LNA whose LC tank is tuned by a 5-bit capacitor bank, and a small
+calibration loop that picks the bank code at every wake from the level of a -30 dBm tone. This
+page explains how each block works as built, for a colleague who has read the specification
+and the plan, and where the built circuit departs from the plan. lna_core and tank_bank are
+drawn in Magic and every whole-circuit row is simulated with their extracted capacitance;
+env_det, hold_cmp and bias are simulated from their schematics, as the specification draws only
+the core. The Verilog-A model, the logic bench and the OpenROAD flow of the search are not built
+yet.
 
 ## Signal path
 
@@ -17,59 +21,78 @@ are nfet_01v8 of 48/0.5 um at about 0.37 V of overdrive, which keeps their noise
 a short device.
 
 The tank is the lumped coil (two 5 nH halves, Q of 6 at 2.44 GHz and 27 C), the bank, the
-detector's 14 fF couplings, the mixer transconductor pair and the wiring. The bank has 5 bits
-of 13 fF units per side in series with a 3.5 um nfet_01v8 switch, with weights 1 to 16, and a
-fixed 0.22 pF that centres tt near code 13. The low-gain mode is a 16/0.15 um pfet_01v8 across
-the tank (about 210 ohm at tt), turned on by lo_n low.
+detector's 14 fF couplings, the mixer transconductor pair and the wiring. Each bank bit k is
+2^k units per side, a unit being a 28.7 fF MIM in series with a 12.8 um nfet_01v8 switch. There
+is no fixed capacitor, because the core, coil, load, detector and wiring already give the tank
+its fixed part. With the drawn core and bank extracted, C(27)/C(4) is 1.54 to 1.83 over the
+locked and crossed corners and the best code lies between 7 and 23 (tune bench, both blocks
+extracted, record of crossed corners). The switch nodes rest at vss through 46 kohm. A 1 um LVT
+restore switch per unit and side pulls them to vss whenever the bit is on and for 0.6 to 2.5 ns
+after it turns off, so a code change does not leave them drifting through the next track
+(design notes, switch-node kicks).
+The low-gain mode is a 16/0.15 um pfet_01v8 across the tank (about 210 ohm at tt), turned on by
+lo_n low.
 
 ## Calibration
 
-The search runs as in the plan, with two additions. A wake is taken on its rising edge after a
-two-flop synchronizer, so one search runs for each wake whatever the pulse length, and wake
-held high past done starts nothing more. The longest search from a wake edge is therefore 39
-clocks instead of 37, still within 48. From rst_n release it is 37.
+The search runs as in the plan. A wake is taken on its rising edge after a two-flop
+synchronizer, so one search runs for each wake whatever the pulse length. det_null is high for
+the first three of the four settling clocks, and the longest search is 37 clocks from rst_n
+release and 39 from a wake edge, against 48.
 
-The envelope detector is an LVT pair behind 14 fF couplings with a replica that removes the
-quiescent current. The difference current is mirrored by a gain of 20 into 5.2 kohm, with eight
-10 uA units that lift det_out to about 1.07 V at ss_cold with the tone off. Near vdd the units
-and the mirror run out of headroom together, so the level compresses and does not clip.
-det_en gates the tail, the keeper and the level units but never the gate bias.
+The envelope detector is an LVT pair behind 14 fF couplings whose drains are summed, with a
+replica that takes off the quiescent current. Its output would carry the pair's mismatch
+amplified by the mirror, so it is nulled before the first comparison in two steps. While
+det_null is high, the pair's gates are shorted together (the tone is differential, so it is
+removed), a PMOS current memory at the summing node takes up the pair's offset, and a second
+NMOS memory at det_out sinks whatever the mirror and the level source leave over. The output
+memory closes about 7 ns after the sum memory (4 to 12 ns over the corners) so that it also
+stores the sum memory's charge error, and the gate shorts open last. The difference current is
+mirrored with a gain of 120 in three fast stages into 1.9 kohm, so det_out sits near 0.8 to
+0.9 V with the tone off and rises with the tone. The low load lets a hold that starts a volt
+away from det_out settle within its first 25 ns track. The null is driven by the FSM's det_null
+output, so the calib bench's level reads apply exactly the same sequence as the search.
 
-The hold uses PMOS LVT switches (8/0.35 um) with half-size dummies, because det_out stays
-between 1.05 V and vdd less 0.1 V. Clock 2 opens hold 1 and closes hold 2 on the same edge,
-so each switch gate waits for the other control through two slow inverters (break before
-make). Without it the charge kick of hold 2's switch landed on hold 1 and gave a -31 mV
-systematic offset. The StrongARM has nfet_01v8 inputs of 24/0.5 um (12 um2) and latch devices
-of 2 to 3 um2, with a weak tail, and an SR latch of our own transistors follows it.
+The hold takes det_out onto two 0.5 pF MIM holds through LVT transmission gates (8/0.35 um with
+half-size dummies), because the nulled det_out spans about 0.6 to 1.5 V over the corners and
+mismatch and neither device alone conducts over all of it at ss_cold. Each hold switch waits for
+the other hold's control through two slow inverters, so smp1 opens before smp2 closes. When
+swap toggles, the comparator inputs leave the holds, are shorted together for about 0.5 ns and
+then join the other holds. The StrongARM has an LVT NMOS input pair of 48/0.5 um (24 um2) and
+latch devices of 6 and 4 um2. While cmp_clk is low every internal node and the tail are reset to
+vdd, so no static current flows and the pair returns to the holds the charge it drew.
+
+## Layout
+
+lna_core and tank_bank are drawn by one Magic Tcl script each (`layout/lna_core.tcl`,
+`layout/tank_bank.tcl`) from the kit's device generators, and `make layout` writes the GDS into
+build/layout. The core is three rows (sinks, CG pair, cascodes) in one tap frame, mirror-image
+about the axis of symmetry, with dummies at the row ends. The bank repeats one unit capacitor and
+one unit switch, the outp half being the mirror image of the outn half. Both pass DRC and LVS and
+are extracted with wiring capacitance in `signoff run signoff/rein_tank_core.toml`. The pictures
+are layout/lna_core.png and layout/tank_bank.png; the drawing details and every layout failure
+are in the design notes.
 
 ## Where the built circuit departs from the plan
 
 | plan | built | reason |
 |---|---|---|
-| best code 5 to 26 at every corner | 1 at ss_hot, 3 at ss_cold, 13 at tt, 31 at ff_cold (calib bench in CI) | MIM capacitance moves about 11.5% and the coil 5%, so f0 at one code spans about 8.6% each way. A bank with 31 steps of at most 0.8% covers about 10% each way, so the corners reach both ends. The search clamp at 2 and 29 costs 0.05 to 0.3 dB of cal_err (calib bench in CI at ss_hot, ss_cold and ff_cold). |
-| gain at the peak 17 dB at tt | 20 dB at tt, 23 dB at ss_cold | The input is overmatched on purpose for noise, and the detector is sized for the higher swing. |
-| NF 3.5 dB at tt | 4.7 dB at tt, 5.6 dB at ss_hot (noise bench in CI) | The kit's short LVT device has a noise factor near 1.5. The terms are about 0.75 from the CG device, 0.43 from the coil loss and 0.5 from the sink. |
-| LVT Vth about 0.55 V at ss_cold, CG gate near 1.2 V | Vth with body effect about 0.72 V, CG gate at 1.35 V | The margin over vdsat is tightest at ss_hot (0.10 V for the CG device and the sink), not at ss_cold (s11 bench op figures). |
-| 0.3 V of switch overdrive over the det_out window | time constant of at most 5 ns | The time constant is what the 25 ns track needs. It is 1.2 ns at ss_cold (offset bench in CI), also where the overdrive falls below 0.3 V. |
-| detector 180 mV at ss_hot | 221 mV at ss_hot, 453 mV at ss_cold, 664 mV at ff_cold (calib bench in CI) | The conversion follows mobility and the swing squared, so the cold corners see 2 to 3 times the hot level and run in the compressing part of the load. |
+| gain at the peak 17 dB at tt | about 20 dB at tt and 23 dB at the cold corners | The input is overmatched on purpose for noise, and the detector is sized for the higher swing. |
+| NF 3.5 dB at tt | 4.8 dB at tt, 5.8 dB at ss_hot, core extracted (noise bench in CI) | The kit's short LVT device has a noise factor near 1.5. The terms are about 0.75 from the CG device, 0.43 from the coil loss and 0.5 from the sink. |
+| a PMOS-input StrongARM below about 0.75 V of det_out | LVT NMOS input pair | The null keeps det_out above about 0.68 V at ss_cold in every sample, where the LVT pair's offset is still that of the middle of the range (offset bench). |
+| held difference per code near the best code at least 3 times the comparator's 3 sigma offset | met at no corner (doc/det_sweep.md) | The bank steps are 0.7 to 1 % of f0, and with Q near 6 the level near the peak moves by a few mV a code. The search still ends within 0.5 dB of the best code in every run, because the gain is just as flat where the level is. |
+| det_ratio of at least 1.8 at every corner | 1.59 to 1.64 at ss_cold | The level at ss_cold is about 5.6 times that at ss_hot, and the output mirror compresses at its top. The row stays pending. |
 
-## Open design issues
+## Simulation notes that bear on every transient
 
-The detector level against code at tt (``make det-sweep``, tt only) peaks at code 11 with
-414 mV and stays within 4 mV of that from code 10 to 13, while the .ac gain peaks at code 13.
-The flat top comes from the compressing load, and the search lands at 11 (calib at tt), which
-costs 0.075 dB. The held difference near the peak is only a few mV a code, so a comparator
-offset near the row's 12 mV could stop the search two or three codes away.
+Trapezoidal integration lowers the tank's resonance by about (wh)^2/12, which is a whole code
+at a 20 ps step. Every calib transient runs with a 7.9 ps step limit. A limit of exactly 8 or
+10 ps stops ngspice 45 with "timestep too small" on the sources' 0.1 ns grid.
 
-The detector's replica cancels the quiescent current only as well as the pair and replica
-match. Across eight mismatch seeds at tt the tone-off level of det_out spread from 0.58 to 1.62 V
-and det_mv from 39 to 368 mV (hand runs of a detector block bench that is not kept in the
-project). Both holds see the same
-offset, so the comparison itself is not disturbed, but a low det_out leaves the PMOS switches
-with little overdrive and a high one compresses the slope near the best code. A trim or
-auto-zero of the detector level before the search is needed and is not in the plan yet. The
-calib rows run without mismatch, so they do not show this.
+## Checks that stand in for the sign-off command
 
-mu is only just above 1 (1.007 to 1.009 over the corners, stab bench in CI). Near 10 GHz the
-output becomes nearly lossless and mu tends to 1/|S22|. Extraction may take the margin, and
-common-mode stability is not checked yet.
+In the configuration of the drawn core (kind analog), signoff holds a row on the schematic while
+any cell that its bench holds has no layout. The noise and calib benches hold env_det, hold_cmp
+and bias, which the specification does not draw, so core_nf and bank_gain_2405 cannot be met
+there. They stay pending with a reason starting 'tool:'. The same figures with lna_core and
+tank_bank extracted are the rows nf and gain_2405 of the whole circuit, which stand in.

@@ -335,3 +335,57 @@ first -30 dBm window, from 305 ns, then failed its settling check. The windows n
 **calib run time.** The search transient now stops 30 ns after done rises, and the tail is
 440 ns long. A whole calib run took 71 s at tt and 93 to 95 s at the other corners in the last
 `signoff run` (one thread each, schematic), against about 6 minutes before.
+
+**Resonance pulled low by the integration step.** Trapezoidal integration lowers an LC's
+resonance by about (wh)^2/12 for a step h, 0.77 % at 20 ps and 2.44 GHz, which is about one
+bank code. The search transient had no step limit, so in the transients the tank sat about a
+code below its .ac tuning. At tt the tail levels at codes 11, 13, 15 and 17 were 1.139, 1.168,
+1.167 and 1.128 V with a 20 ps limit and 1.121, 1.155, 1.164 and 1.135 V with 3 ps (hand runs
+of the calib decks), so the detector's peak moved about one code toward the .ac gain peak at
+15. det_en does not move the .ac resonance. Every calib transient now runs with a 7.9 ps limit,
+where the shift is about 0.12 %, under a fifth of a code. Limits of 8 or 10 ps divide the
+0.1 ns grid of the sources' corners, and ngspice 45 then stops with "timestep too small" where
+a step lands on a clock edge, so the limit is 7.9 ps. A calib run takes 3.5 to 5 minutes of
+one thread (`signoff sim signoff/rein_tank.toml calib`, build/hand), about three times as long
+as without the limit.
+
+**Tail from the operating point.** The tail deck ramped the supplies from zero as the search
+does and spent 125 ns before the null. It now starts from the operating point with steady
+supplies, runs the same null and reads 125 ns earlier.
+
+**Held difference lost between the two comparisons.** At tt in the first step of a search hold
+1 held 1.1697 V and hold 2 1.1124 V. After the first evaluation hold 1 sat at 1.1471 V and
+hold 2 at 1.1210 V, so 57 mV of held difference had fallen to 26 mV before the swapped
+comparison (calib search deck at tt, hand run). The input switches were made before broken
+when swap toggled, so each comparator input carried one hold's level onto the other, and the
+StrongARM's tail floated between decisions and returned a residue to the holds. The inputs now
+leave the holds, are shorted together for about 0.5 ns and only then join the other holds, and
+the tail is reset to vdd with the other internal nodes while cmp_clk is low. The floating tail
+alone had moved the held difference by 1.4 mV in 50. The input pair is now 48/0.5 um and the
+latch NMOS 12/0.5 um, and the offset's 3 sigma at ss_cold fell from 9.68 to 7.54 mV (offset
+bench, 30 samples, schematic).
+
+**Track settling.** The own row track_settling takes the largest move of either hold in the
+last 5 ns of any track of the search, at most 1 mV. It took four attempts, each recorded with
+the calib bench at the corner named (core and bank extracted unless said otherwise).
+
+| attempt | change | tt | ss_cold |
+|---|---|---|---|
+| 1 | detector mirror in three fast stages, own bias for the output source | 0.6 mV on the first track (schematic) | |
+| 2 | hold and comparator changes above, 7.9 ps step limit | 1.11 mV | 2.98 mV (2.7 to 3.2 over 6 samples) |
+| 3 | restore switches on the bank's switch nodes | 0.29 mV | 1.09 mV (0.77 to 1.30 over 6 samples) |
+| 4 | detector load halved to 1.9 kohm, output current doubled | 0.17 mV | 0.48 mV |
+
+After the second attempt the cause turned out to lie in the bank, not in the detector: every
+bit change kicks the switch nodes by 0.2 to 0.3 V, and they crept back through the 46 kohm
+holds in up to 46 ns (see "Switch-node kicks" under the bank). After the third, every track
+was within 0.5 mV except the first track of each hold. A hold powers up near 0.16 V, about
+1 V below det_out at ss_cold, and when its switch closes det_out is dragged down to about
+0.77 V and recovers with the load times the hold and det_out's own capacitance. At 3.6 kohm
+that was about 2.4 ns, which left about 1 mV of move at the end of the 25 ns track. A hold can
+start anywhere between 0 and vdd at a wake, so the first track must settle from a full-scale
+error. The last mirror stage, the level source and the output memory are now doubled with
+copies of the same devices and the load is halved, so the null level, det_mv and the output
+margin stay where they were while the recovery is about twice as fast. A separate own row,
+track_error, takes the difference between each hold and det_out at the end of its track,
+which shows the switches and holds alone.
