@@ -320,12 +320,15 @@ output memory's device was narrowed so that the nulled det_out stays above about
 ss_cold.
 
 **det_ratio at ss_cold.** At ss_cold the LNA gives about 6 dB more gain at the calibrated code
-than at ss_hot (22.9 against 17.3 dB), and the detector itself converts about 1.6 times more at
--40 C, so the level there is about 5.6 times that at ss_hot. With det_mv of at least 150 mV at
-ss_hot in every sample, a linear level at ss_cold would need about 0.85 V above a null near
-0.8 V on a 1.62 V supply. The output mirror leaves saturation near the top (10 mV of margin
-at -30 dBm) and det_ratio is 1.53 to 1.58 there (calib, 6 samples), against 1.8. The search
-still ends within 0.05 dB of its best code at ss_cold in every sample. The row stays pending.
+than at ss_hot, and the detector itself converts more at -40 C, so the level there is about 3.5
+times that at ss_hot (666 against 190 mV, calib). With det_mv of at least 150 mV at ss_hot in
+every sample, a square-law level at ss_cold needs about 0.7 V above a null near 0.8 V on a
+1.62 V supply, and the output mirror compresses near the top. det_ratio is 1.605 there and
+1.586 to 1.648 over 6 samples (calib, core and bank extracted), against 1.8. What was tried:
+a wider output device for a lower Vdsat at the top (XPO at 120 um, the first rework), the
+hold and comparator rework, which left it at 1.59 to 1.65, and five sizings of the doubled
+output stage, which gave 1.546 to 1.616 (the best, with a lower null level, was not kept). The
+search still ends at its best code at ss_cold in every sample. The row stays pending.
 
 **Tail read inside the short's release.** At ss_hot the gate short opens 12 ns after det_null
 falls, and its charge step takes det_out down to 0.36 V for about 15 ns (block bench). calib's
