@@ -10,46 +10,90 @@ comparator judge a -30 dBm tone, and a search in SystemVerilog at 40 MHz picks t
 ```
  100 ohm differential port (2 x 50 ohm, DC-blocked, 0.2 pF pad and ESD per pin)
       | inp, inn
- [lna_core]   capacitor-cross-coupled CG pair, LVT cascode per side, NMOS sinks
+ [lna_core]   capacitor-cross-coupled CG pair, LVT cascode per side, NMOS sinks   (drawn)
       | outp, outn (tank)
       +-- coil (lumped 10 nH, Q 6, centre tap to vdd, outside the core)
-      +-- [tank_bank]  5-bit MIM bank, low-mode PMOS triode
+      +-- [tank_bank]  5-bit MIM bank with restore switches, low-mode PMOS triode  (drawn)
       +-- mixer transconductor pair (bench load, own supply)
       +-- [env_det] --det_out--> [hold_cmp] --cmp_out--> cal_fsm (40 MHz)
+           nulled by det_null    two 0.5 pF holds, StrongARM, SR latch
  [bias]  cascoded mirrors from iref (20 uA) for lna_core and env_det
- cal_fsm --> code[4:0], det_en, smp1, smp2, swap, cmp_en, lo_n, done
+ cal_fsm --> code[4:0], det_en, det_null, smp1, smp2, swap, cmp_en, lo_n, done
              (through sky130_fd_sc_hd buffers and a NOR for cmp_clk)
 ```
 
 ## Results
 
-Figures from `signoff run signoff/rein_tank.toml` in CI on a clean clone (signoff 1.6c), all
-from the schematic with estimated wire loads; nothing is drawn or extracted yet, and the model
-does not exist yet. Corners: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V,
-85 C), ff_cold (1.98 V, -40 C), with capacitor, resistor and coil spread as locked.
+Figures from `make test` on a clean clone of this revision (`signoff run` of both configurations
+in `signoff/`, signoff 1.6c), with lna_core and tank_bank simulated from their extracted layouts
+(wiring capacitance) and env_det, hold_cmp and bias from their schematics. Where a core row also
+has a schematic figure, it comes from `signoff sim signoff/rein_tank.toml BENCH --schematic` on
+the same revision and stands beside it as "sch". Corners: tt (1.8 V, 27 C), ss_cold (1.62 V,
+-40 C), ss_hot (1.62 V, 85 C), ff_cold (1.98 V, -40 C), with capacitor, resistor and coil
+spread as locked.
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | bench |
 |---|---|---|---|---|---|---|
-| gain at 2.405 GHz, calibrated code | >= 13 dB | 19.66 | 22.86 | 17.24 | 22.35 | calib |
-| gain at 2.480 GHz, calibrated code | >= 13 dB | 20.49 | 23.54 | 17.46 | 23.44 | calib |
-| S11, high mode, band | <= -8 dB | -15.37 | -14.71 | -15.72 | -13.76 | s11 |
-| S11, low mode, band | <= -8 dB | -15.32 | -14.67 | -16.05 | -13.29 | s11 |
-| NF at 2.44 GHz | <= 6.5 dB (5 stretch at tt) | 4.67 | 3.80 | 5.62 | 3.77 | noise |
-| low-mode step | 10 to 18 dB | 13.97 | 14.50 | 11.55 | 16.92 | lowmode |
-| low-mode input P1dB | >= -20 dBm | -1.5 | -2.9 | -4.5 | 0.5 | lowmode |
-| cal_err, gain below the best code | <= 0.5 dB | 0.075 | 0.054 | 0.065 | 0.296 | calib |
-| cal_clocks | <= 48 | 21 | 37 | 37 | 37 | calib |
-| cal_code / best code | | 11 / 13 | 2 / 3 | 2 / 1 | 28 / 31 | calib |
-| detector level, tone on less off | >= 150 mV | 414 | 453 | 221 | 664 | calib |
-| hold and comparator offset, 3 sigma of 30 samples | <= 12 mV | | 5.51 | | | offset |
-| power, high mode | <= 15 mW | 6.29 | | | | power |
-| least mu, 0.1 to 10 GHz | >= 1 | 1.009 | 1.007 | 1.008 | 1.009 | stab |
-| hold switch time constant (own row) | <= 5 ns | | 1.20 | | | offset |
+| gain at 2.405 GHz, calibrated code | >= 13 dB | 19.55 (sch 19.78) | 22.78 (sch 22.77) | 16.83 (sch 16.81) | 22.88 (sch 22.41) | calib |
+| gain at 2.480 GHz, calibrated code | >= 13 dB | 20.28 (sch 20.19) | 23.03 (sch 23.18) | 17.43 (sch 17.43) | 23.26 (sch 23.55) | calib |
+| S11, high mode, band | <= -8 dB | -14.55 (sch -15.43) | -14.04 (sch -14.82) | -14.54 (sch -15.90) | -13.24 (sch -13.71) | s11 |
+| S11, low mode, band | <= -8 dB | -14.59 (sch -15.37) | -14.09 (sch -14.71) | -14.77 (sch -16.21) | -12.97 (sch -13.29) | s11 |
+| NF at 2.44 GHz | <= 6.5 dB (5 stretch at tt) | 4.80 (sch 4.66) | 3.91 (sch 3.80) | 5.82 (sch 5.63) | 3.84 (sch 3.75) | noise |
+| low-mode step | 10 to 18 dB | 13.94 (sch 13.84) | 14.35 (sch 14.26) | 11.43 (sch 11.30) | 16.98 (sch 16.94) | lowmode |
+| low-mode input P1dB | >= -20 dBm | -5.82 (sch -5.72) | -6.37 (sch -6.18) | -6.34 (sch -6.14) | -5.62 (sch -5.59) | lowmode |
+| cal_err, gain below the best code | <= 0.5 dB | 0.05 | 0 | 0 | 0 | calib |
+| calibrated code / best code | | 13 / 14 (sch 21 / 21) | 9 / 9 (sch 15 / 15) | 7 / 7 (sch 13 / 14) | 23 / 23 (sch 29 / 31) | calib |
+| cal_clocks | <= 48 | 17 | 25 | 29 | 25 | calib |
+| detector level, tone on less off | >= 150 mV | 281.6 | 666.2 | 189.6 | 442.7 | calib |
+| hold and comparator offset, 3 sigma of 30 samples | <= 12 mV | | -7.54 to 6.27 | | | offset |
+| power, high mode | <= 15 mW | 6.34 | | | | power |
+| least mu, 0.1 to 10 GHz | >= 1 | 1.015 | 1.013 | 1.015 | 1.014 | stab |
 
-Not built yet, and listed in `signoff/pending`: the layout of lna_core and tank_bank, the
-Verilog-A model and its mismatch runs, the logic bench, reset test and OpenROAD flow of the
-search, the four planted faults and the datasheet. The detector level is not trimmed, and its
-spread with mismatch is an open design issue (see the design description).
+The schematic core has no wiring capacitance, so its best codes lie 6 to 8 codes higher, and
+at ff_cold its search stops at the clamp (29 against 31, 0.27 dB). The bank is centred for the
+drawn core, whose extracted figures are the ones judged.
+
+Rows of our own, same run:
+
+| row | limit | tt | ss_cold | ss_hot | ff_cold | bench |
+|---|---|---|---|---|---|---|
+| common-mode mu, 0.01 to 20 GHz | >= 1 | 1.018 | 1.017 | 1.017 | 1.019 | stab |
+| differential mu, 0.01 to 20 GHz | >= 1 | 1.008 | 1.008 | 1.008 | 1.008 | stab |
+| clock periods with det_null high | exactly 3 | 3 | 3 | 3 | 3 | calib |
+| hold move in the last 5 ns of a track | <= 1 mV | 0.17 | 0.48 | 0.49 | 0.10 | calib |
+| hold against det_out at the end of a track | <= 1 mV | 0.02 | 0.06 | 0.07 | 0.00 | calib |
+| det_ratio, level at -30 over -33 dBm | >= 1.8 | 1.912 | **1.605** | 1.943 | 1.847 | calib |
+| hold switch time constant | <= 5 ns | | 1.74 | | | offset |
+
+Calibration with mismatch, 6 fixed-seed samples at each corner (same run):
+
+| corner | calibrated code, every sample | cal_err | det_mv | det_ratio |
+|---|---|---|---|---|
+| ss_hot | 7, the best code | 0 dB | 181.3 to 193.1 mV | 1.937 to 1.949 |
+| ss_cold | 9, the best code | 0 dB | 623.6 to 686.9 mV | **1.586 to 1.648** |
+| ff_cold | 23, the best code | 0 dB | 402.6 to 455.5 mV | 1.842 to 1.863 |
+
+The drawn core passes DRC and LVS and is extracted in `signoff run
+signoff/rein_tank_core.toml` (lna_core 5439 um2, tank_bank 10035 um2), and its planted layout
+fault is caught by LVS. Both configurations end SIGNOFF OPEN, because everything that is not
+met or not built yet stands in `signoff/pending`: det_ratio at ss_cold (bold above), the
+Verilog-A model and its mismatch sets, the logic bench, the reset test and the OpenROAD flow of
+the search, the model and logic faults, and the datasheet. The core's two rows, core_nf and
+bank_gain_2405, are held open by the sign-off command itself, which judges a row of a drawn
+core on the schematic while the bench also holds blocks that the specification does not draw;
+the same figures with the core extracted are the rows nf and gain_2405 above. The crossed
+corners beyond the locked four are recorded in the record of crossed corners, and the detector
+level against code in the record of the detector sweep.
+
+## Layout
+
+lna_core and tank_bank are drawn by `layout/lna_core.tcl` and `layout/tank_bank.tcl` from the
+kit's device generators. Both pass DRC and LVS in `signoff run signoff/rein_tank_core.toml`, and
+every row of the whole circuit is simulated with their extracted capacitance.
+
+| lna_core | tank_bank |
+|---|---|
+| ![lna_core](layout/lna_core.png) | ![tank_bank](layout/tank_bank.png) |
 
 ## Ports
 
@@ -65,6 +109,7 @@ the analog nodes. Digital inputs are 0/vdd levels from the search logic.
 | code0 to code4 | in | bank code, code4 the MSB; a set bit adds capacitance |
 | lo_n | in | low-gain mode when low |
 | det_en | in | detector on |
+| det_null | in | detector null while high: the pair's gates are shorted and both current memories track |
 | smp1, smp2 | in | hold 1 and hold 2 track while high |
 | swap | in | low: hold 2 on the comparator's positive input; high: hold 1 |
 | cmp_en, clk | in | the comparator evaluates while clk is low and cmp_en is high |
@@ -80,24 +125,27 @@ the analog nodes. Digital inputs are 0/vdd levels from the search logic.
 | wake | in | a rising edge starts one search; it must stay high for at least one clock period |
 | cmp_out | in | comparator decision |
 | mode_lo | in | low-gain mode after done |
-| code[4:0], det_en, smp1, smp2, swap, cmp_en, lo_n | out | to the analog inputs of the same names |
+| code[4:0], det_en, det_null, smp1, smp2, swap, cmp_en, lo_n | out | to the analog inputs of the same names; det_null is high for the first three of the four settling clocks |
 | done | out | the search has ended and the code is held |
 
 ## Commands
 
 | command | what it does |
 |---|---|
-| `make calib` | the main job: calibration from power-up at tt, whole circuit on transistors with the search in d_cosim; prints cal_code, cal_clocks, cal_err_db, gain_2405_db and gain_2480_db |
-| `make test` | builds the search logic, runs the project's own tests (measurement code, post scripts, logic bench, Yosys check), then `signoff run` on every configuration in `signoff/`, and fails on SIGNOFF FAIL |
-| `make det-sweep` | detector level against code at each corner, about 33 minutes a corner (a design record, not part of CI) |
+| `make calib` | the main job: calibration from power-up at tt, whole circuit on transistors with the drawn core extracted and the search in d_cosim; prints cal_code, cal_clocks, cal_err_db, gain_2405_db, gain_2480_db, det_mv and the track figures |
+| `make test` | the tests: builds the search logic and the layout, runs the project's own tests (measurement code, post scripts, logic bench, Yosys check), then `signoff run` on both configurations in `signoff/` side by side, and fails unless each ends in SIGNOFF PASS or SIGNOFF OPEN |
+| `make layout` | draws lna_core and tank_bank in Magic into build/layout; `make layout-png` redraws the pictures |
+| `make det-sweep` | detector level against code at the four locked corners (a design record, not part of CI) |
+| `make crossed` | the short benches at nine crossed corners (a design record, not part of CI); `CROSSED_BENCHES="calib offset"` runs the long ones |
 
 ## Tools
 
 ngspice 45 with XSPICE and its Icarus bridge (ivlng), Icarus Verilog, Yosys with read_slang,
-tclsh 8.6, GNU make, the SKY130 kit under `$PDK_ROOT` (sky130A), and `signoff`, the
-project's sign-off command. `signoff run signoff/rein_tank.toml` ends in one verdict line.
-Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in
-`signoff/pending`, which CI prints. `.ci/run` installs make and Tcl and calls `make test`.
+Magic with the kit's tech files, tclsh 8.6, GNU make, the SKY130 kit under `$PDK_ROOT`
+(sky130A), and `signoff`, the project's sign-off command, which the project needs and does not
+contain. `signoff run CONFIG` ends in one verdict line. Only SIGNOFF PASS is signed off.
+SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, which CI prints, and
+SIGNOFF FAIL fails CI. `.ci/run` installs make and Tcl and calls `make test`.
 
 ## Layout of the repository
 
@@ -105,7 +153,8 @@ Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed 
 |---|---|
 | `ip/` | one SPICE subcircuit a block (lna_core, tank_bank, env_det, hold_cmp, bias), the coil model and `rein_tank.sp`, the level above with the kit logic cells |
 | `rtl/` | `cal_fsm.sv`, the search |
-| `bench/` | ngspice decks, the calibration command (`calib.tcl`), the source network and mixer load, and the measurement code in Tcl (`lib/`, `post/`) |
-| `signoff/` | the configuration, the locked limits (an equal copy) and the pending list |
-| `tests/` | own tests of the measurement code and post scripts, and the logic bench |
-| `doc/` | design review table and design notes |
+| `layout/` | the Magic scripts of lna_core and tank_bank, the picture script and the pictures |
+| `bench/` | ngspice decks, the calibration command (`calib.tcl`), the source network and mixer load, the measurement code in Tcl (`lib/`, `post/`) and the design-record sweeps (`sweep/`) |
+| `signoff/` | both configurations, the locked limits (equal copies) and the pending list |
+| `tests/` | own tests of the measurement code and post scripts, the logic bench, test inputs and the planted faults |
+| `doc/` | design description, design notes, design review table, detector record and crossed-corner record |

@@ -20,16 +20,13 @@ other way. They are defined in `bench/sweep/crossed.toml` and run outside CI by 
 
 ## What was run
 
-Every figure below comes from `signoff sim bench/sweep/crossed.toml BENCH --corner X` with
-tank_bank extracted from its layout (wiring capacitance only) and lna_core, env_det, hold_cmp
-and bias on their schematics, unless a section says otherwise. The crossed corners were run by
-`make crossed`, the locked four by the same command with `--corner tt,ss_cold,ss_hot,ff_cold`.
-Each bench ran once at each corner, without mismatch.
-
-The calib and offset benches were not run at the crossed corners, because the detector, hold and
-search are being reworked. `make crossed CROSSED_BENCHES="calib offset"` runs them once that
-work lands. The noise figure's stretch row and the power row belong to tt alone, so their values
-at other corners are only for information.
+Every figure below comes from `signoff sim bench/sweep/crossed.toml BENCH --corner X` (what
+`make crossed` runs) on the design as it stands: lna_core and tank_bank extracted from their
+layouts with wiring capacitance, the bank with its restore devices, env_det with its 1.9 kohm
+load, and env_det, hold_cmp and bias on their schematics. Each bench ran once at each corner,
+without mismatch. The locked four are in CI and in the README; they appear here only where a
+table compares them. The noise figure's stretch row and the power row belong to tt alone, so
+their values at other corners are only for information.
 
 ## Tank
 
@@ -58,64 +55,63 @@ The tune and bank_q rows above were run again once the bank had its restore devi
 design notes), with lna_core extracted from its layout as well. They span C(27)/C(4) of 1.54 to
 1.83 and best codes of 7 to 23. The bank's own B/G is at least 48.3 (ss_hot).
 
-At the locked corners the whole calibration was also run on the drawn bank, by
-`signoff sim signoff/rein_tank_core.toml calib --corner X` (tank_bank extracted, the other
-blocks on their schematics, the current detector).
+## Signal path and stability
 
-| corner | calibrated code | best code | cal_err (dB) | clocks | gain 2.405 GHz (dB) | gain 2.480 GHz (dB) | det_mv |
-|---|---|---|---|---|---|---|---|
-| tt | 13 | 15 | 0.42 | 17 | 19.04 | 20.23 | 400 |
-| ss_cold | 9 | 10 | 0.29 | 25 | 22.09 | 23.37 | 449 |
-| ss_hot | 7 | 9 | 0.29 | 29 | 16.42 | 17.42 | 215 |
-| ff_cold | 23 | 25 | 0.12 | 25 | 22.44 | 23.51 | 668 |
+| corner | S11 high (dB) | S11 low (dB) | NF (dB) | low step (dB) | low P1dB (dBm) | power (mW) | mu | mu, 0.01 to 20 GHz | mu, common mode |
+|---|---|---|---|---|---|---|---|---|---|
+| ss_cold_hv | -13.55 | -13.48 | 3.846 | 16.55 | -5.709 | 7.169 | 1.013 | 1.008 | 1.018 |
+| ss_cold_lowpass | -14.02 | -13.98 | 4.004 | 13.71 | -5.966 | 5.722 | 1.014 | 1.008 | 1.017 |
+| ss_hot_lowpass | -14.75 | -14.88 | 6.028 | 10.81 | -5.812 | 5.651 | 1.017 | 1.008 | 1.017 |
+| ff_hot_lv_lowpass | -14.86 | -15.02 | 5.768 | 12.12 | -5.717 | 5.649 | 1.018 | 1.009 | 1.018 |
+| ff_hot_lv_highpass | -14.78 | -15.08 | 5.571 | 12.73 | -5.976 | 5.577 | 1.016 | 1.008 | 1.017 |
+| ff_cold_highpass | -13.08 | -12.81 | 3.75 | 17.64 | -5.8 | 7.052 | 1.013 | 1.008 | 1.02 |
+| ff_hot_highpass | -14.8 | -14.94 | 5.465 | 14.1 | -5.712 | 7.108 | 1.016 | 1.008 | 1.018 |
+| sf_hot | -14.98 | -15.21 | 5.677 | 11.57 | -6.281 | 5.427 | 1.015 | 1.007 | 1.016 |
+| fs_cold | -13.29 | -13.14 | 3.89 | 16.97 | -5.518 | 7.385 | 1.015 | 1.009 | 1.019 |
 
-The search still stops up to two codes below the gain's peak, because the detector's peak lies
-below it. With steps of about 1.2% of f0 near the middle of the range, two codes cost 0.42 dB at
-tt, against 0.5 dB allowed.
+Every block works at every crossed corner, and every row that these benches judge is met
+there. The low-mode step comes nearest its limits: 10.81 dB at ss_hot_lowpass, where the PMOS
+is slow and the hot, smaller coil gives the tank its lowest resistance, and 17.64 dB at
+ff_cold_highpass, the other way round. The worst S11 is -12.81 dB (ff_cold_highpass, low mode)
+and the worst NF 6.03 dB (ss_hot_lowpass).
 
-## Other blocks
+## Calibration and comparator
 
-| corner | S11 high (dB) | S11 low (dB) | NF (dB) | low step (dB) | low P1dB (dBm) | power (mW) | mu |
-|---|---|---|---|---|---|---|---|
-| ss_cold_hv | -13.95 | -13.85 | 3.76 | 16.43 | -5.60 | 7.18 | 1.014 |
-| ss_cold_lowpass | -14.71 | -14.51 | 3.91 | 13.58 | -5.88 | 5.73 | 1.016 |
-| ss_hot_lowpass | -15.90 | -16.04 | 5.84 | 10.76 | -5.74 | 5.65 | 1.019 |
-| ff_hot_lv_lowpass | -15.90 | -16.02 | 5.61 | 12.08 | -5.67 | 5.48 | 1.018 |
-| ff_hot_lv_highpass | -16.01 | -16.18 | 5.42 | 12.68 | -5.98 | 5.42 | 1.016 |
-| ff_cold_highpass | -13.77 | -13.12 | 3.67 | 17.54 | -5.79 | 6.95 | 1.013 |
-| ff_hot_highpass | -15.87 | -15.85 | 5.32 | 14.05 | -5.68 | 6.86 | 1.016 |
-| sf_hot | -16.12 | -16.39 | 5.52 | 11.50 | -6.33 | 5.33 | 1.016 |
-| fs_cold | -13.82 | -13.42 | 3.81 | 16.85 | -5.33 | 7.43 | 1.016 |
-| tt (locked) | -15.45 | -15.32 | 4.67 | 13.85 | -5.77 | 6.29 | 1.016 |
-| ss_cold (locked) | -14.84 | -14.67 | 3.81 | 14.22 | -6.31 | 5.64 | 1.014 |
-| ss_hot (locked) | -15.77 | -16.05 | 5.64 | 11.35 | -6.23 | 5.56 | 1.017 |
-| ff_cold (locked) | -13.61 | -13.29 | 3.76 | 16.86 | -5.54 | 7.09 | 1.015 |
+The calib bench runs the whole search from power-up, then reads the detector at the calibrated
+code (`make crossed CROSSED_BENCHES=calib`). The offset bench ran once at each corner without
+mismatch, so it shows that the comparator decides and the holds settle there. Its 3 sigma figure
+needs samples and is taken at the locked corners (record of the detector sweep).
 
-Every block works at every crossed corner and every row that the benches above judge is met
-there. The low-mode step comes nearest its limits. It is 10.76 dB at ss_hot_lowpass, where the PMOS
-is slow and the hot, smaller coil gives the tank its lowest resistance, and 17.54 dB at
-ff_cold_highpass, the other way round. The worst NF is 5.84 dB, also at ss_hot_lowpass.
+| corner | calibrated / best code | cal_err (dB) | clocks | gain 2.405 GHz (dB) | gain 2.480 GHz (dB) | det_mv | det_ratio | track settling (mV) |
+|---|---|---|---|---|---|---|---|---|
+| ss_cold_hv | 9 / 9 | 0.00 | 25 | 23.49 | 23.76 | 844.3 | 1.591 | 0.47 |
+| ss_cold_lowpass | 21 / 22 | 0.08 | 21 | 21.62 | 22.52 | 385.9 | 1.863 | 0.21 |
+| ss_hot_lowpass | 21 / 20 | 0.01 | 21 | 16.22 | 16.54 | 88.3 | 1.976 | 0.06 |
+| ff_hot_lv_lowpass | 21 / 21 | 0.00 | 21 | 16.77 | 17.21 | 80.0 | 1.974 | 0.05 |
+| ff_hot_lv_highpass | 9 / 9 | 0.00 | 25 | 17.70 | 18.01 | 167.7 | 1.938 | 0.25 |
+| ff_cold_highpass | 9 / 10 | 0.14 | 25 | 23.42 | 24.43 | 734.0 | 1.620 | 0.45 |
+| ff_hot_highpass | 9 / 9 | 0.00 | 25 | 18.30 | 18.62 | 214.6 | 1.943 | 0.27 |
+| sf_hot | 9 / 9 | 0.00 | 25 | 17.42 | 17.83 | 185.5 | 1.941 | 0.33 |
+| fs_cold | 21 / 22 | 0.06 | 21 | 22.44 | 23.26 | 471.4 | 1.841 | 0.08 |
 
-## Centring with the core's extracted capacitance
+| corner | offset, worst of three levels (mV) | hold time constant (ns) |
+|---|---|---|
+| ss_cold_hv | -0.55 | 0.76 |
+| ss_cold_lowpass | -1.02 | 1.46 |
+| ss_hot_lowpass | -0.39 | 0.97 |
+| ff_hot_lv_lowpass | -0.23 | 0.73 |
+| ff_hot_lv_highpass | -0.86 | 0.86 |
+| ff_cold_highpass | -0.39 | 0.55 |
+| ff_hot_highpass | -1.17 | 0.63 |
+| sf_hot | -0.86 | 1.12 |
+| fs_cold | 0.08 | 0.51 |
 
-lna_core is not drawn in this branch, so the runs above have the core's schematic. For the
-centring, the tune bench was also run by hand with a copy of the lna_core schematic whose tank
-wire estimates were replaced by the extracted values of the drawn core (outp 2.50 fF and outn
-2.99 fF to vss, 4.94 fF between them, and 10.1 and 9.1 fF to the core's inner nets) and whose
-cascode drain junctions were those of its layout. That copy is not kept in the project. With
-it, the best code and C(27)/C(4) were:
-
-| corner | best code | C(27)/C(4) | corner | best code | C(27)/C(4) |
-|---|---|---|---|---|---|
-| tt | 15 | 1.73 | ss_hot_lowpass | 21 | 1.59 |
-| ss_cold | 10 | 1.81 | ff_hot_lv_lowpass | 22 | 1.65 |
-| ss_hot | 9 | 1.79 | ff_hot_lv_highpass | 10 | 1.88 |
-| ff_cold | 23 | 1.67 | ff_cold_highpass | 11 | 1.89 |
-| ss_cold_hv | 10 | 1.82 | ff_hot_highpass | 10 | 1.88 |
-| ss_cold_lowpass | 23 | 1.61 | sf_hot | 10 | 1.90 |
-| fs_cold | 23 | 1.59 | | | |
-
-The best code stays within 9 to 23 at all thirteen corners, so there are five codes of margin
-below and four above for the detector's switches and the difference between this estimate and
-the drawn core. Once lna_core is drawn in the project, its layout key goes into
-`bench/sweep/crossed.toml` and these runs are repeated with it.
+The search ends within 0.14 dB of its best code at every crossed corner, in at most 25 clocks,
+and every track settles. Two detector figures miss there, and both are listed as pending
+items of our own. det_mv is 80.0 mV at ff_hot_lv_lowpass and 88.3 mV at ss_hot_lowpass
+against at least 150 mV. Those corners put the low-resistance load and the low coupling
+capacitance at 85 C, where the pair converts least, and the level follows the load resistor
+and the square of the coupling. A detector gain that tracks that spread (a trim from the level
+of the first comparison, or a load that tracks the coupling) is not in the plan yet. det_ratio
+is 1.591 at ss_cold_hv and 1.620 at ff_cold_highpass, the cold corners with the highest levels,
+the same compression as at the locked ss_cold.
