@@ -81,7 +81,8 @@ are in the design notes.
 | NF 3.5 dB at tt | 4.8 dB at tt, 5.8 dB at ss_hot, core extracted (noise bench in CI) | The kit's short LVT device has a noise factor near 1.5. The terms are about 0.75 from the CG device, 0.43 from the coil loss and 0.5 from the sink. |
 | a PMOS-input StrongARM below about 0.75 V of det_out | LVT NMOS input pair | The null keeps det_out above about 0.68 V at ss_cold in every sample, where the LVT pair's offset is still that of the middle of the range (offset bench). |
 | held difference near the best code at least 3 times the comparator's 3 sigma offset | met at tt, ss_cold and ff_cold; 23.5 and 16.6 mV against 23.7 mV at ss_hot (record of the detector sweep) | The level is lowest at ss_hot and the peak is flat with Q near 6. A wrong decision there costs at most 0.35 dB, and the search ends at its best code at ss_hot in the calib runs. The item stays pending. |
-| det_ratio of at least 1.8 at every corner | 1.59 to 1.64 at ss_cold | The level at ss_cold is about 5.6 times that at ss_hot, and the output mirror compresses at its top. The row stays pending. |
+| det_mv of at least 150 mV, also at the crossed corners | 80.0 mV at ff_hot_lv_lowpass and 88.3 mV at ss_hot_lowpass (record of crossed corners) | The level follows the load resistor and the square of the coupling capacitance, and those corners put both low at 85 C. The search still ends at or next to its best code there. A gain that tracks this spread is not in the plan yet, and the item stays pending. |
+| det_ratio of at least 1.8 at every corner | 1.605 at ss_cold, 1.586 to 1.648 over its samples, and 1.59 and 1.62 at the two coldest crossed corners | The level at ss_cold is about 3.5 times that at ss_hot, and the output mirror compresses at its top. The row stays pending. |
 
 ## Simulation notes that bear on every transient
 
