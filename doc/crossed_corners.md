@@ -21,10 +21,13 @@ other way. They are defined in `bench/sweep/crossed.toml` and run outside CI by 
 ## What was run
 
 Every figure below comes from `signoff sim bench/sweep/crossed.toml BENCH --corner X` (what
-`make crossed` runs) on the design as it stands: lna_core and tank_bank extracted from their
-layouts with wiring capacitance, the bank with its restore devices, env_det with its 1.9 kohm
-load, and env_det, hold_cmp and bias on their schematics. Each bench ran once at each corner,
-without mismatch. The locked four are in CI and in the README; they appear here only where a
+`make crossed` runs), with lna_core and tank_bank extracted from their layouts with wiring
+capacitance, the bank with its restore devices, and env_det, hold_cmp and bias on their
+schematics. The calib and offset runs are of the design as it stands. The tank, signal-path
+and stability runs were made before the detector's load was halved to 1.9 kohm. That change
+touches only the detector's output stage, which none of those benches drives (the detector is
+off and its 14 fF couplings are unchanged), and they were not run again. Each bench ran once
+at each corner, without mismatch. The locked four are in CI and in the README; they appear here only where a
 table compares them. The noise figure's stretch row and the power row belong to tt alone, so
 their values at other corners are only for information.
 
