@@ -8,25 +8,34 @@ CORNERS := tt ss_cold ss_hot ff_cold
 comma := ,
 space := $(subst ,, )
 
-.PHONY: build rtl rtl-test synth-check layout layout-png calib own-tests signoff test det-sweep crossed clean
+.PHONY: build rtl rtl-test model synth-check layout layout-png calib own-tests signoff test det-sweep crossed clean
 
-build: rtl
+build: rtl model
 
-# search logic for d_cosim, and its bench
-rtl: build/rtl/cal_fsm.vvp build/rtl/tb_cal_fsm.vvp
+# search logic for d_cosim, and its reset test
+rtl: build/rtl/cal_fsm.vvp build/rtl/tb_cal_reset.vvp
 
 # d_cosim takes the ports of the only root module, so cal_fsm is compiled alone
 build/rtl/cal_fsm.vvp: rtl/cal_fsm.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -Wall -s cal_fsm -o $@ $<
 
-build/rtl/tb_cal_fsm.vvp: rtl/cal_fsm.sv tests/rtl/tb_cal_fsm.sv
+build/rtl/tb_cal_reset.vvp: rtl/cal_fsm.sv tests/rtl/tb_cal_reset.sv
 	mkdir -p build/rtl
-	iverilog -g2012 -s tb_cal_fsm -o $@ $^
+	iverilog -g2012 -Wall -s tb_cal_reset -o $@ $^
 
-rtl-test: build/rtl/tb_cal_fsm.vvp
-	vvp -n $< | tee build/rtl/tb_cal_fsm.log
-	grep -q '^[0-9]* passed, 0 failed$$' build/rtl/tb_cal_fsm.log
+rtl-test: build/rtl/tb_cal_reset.vvp
+	vvp -n $< | tee build/rtl/tb_cal_reset.log
+	grep -q '^[0-9]* passed, 0 failed$$' build/rtl/tb_cal_reset.log
+
+# Verilog-A models for the search bench
+MODELS := $(patsubst model/%.va,%,$(wildcard model/*.va))
+
+model: $(MODELS:%=build/model/%.osdi)
+
+build/model/%.osdi: model/%.va
+	mkdir -p build/model
+	openvaf $< -o $@
 
 # drawn core: one Magic script a cell, run in build/layout so that its
 # scratch files stay there

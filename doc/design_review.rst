@@ -5,7 +5,8 @@ The plan was reviewed by reading and hand calculation before any circuit existed
 second reading of the plan and the specification followed. Each finding below is a failing
 case worked through the plan at its worst corner. The table gives its severity, the fix that
 the design now carries, and the test or run that covers it. Test names are those printed by
-``make test``; bench figures are those printed by ``signoff run signoff/rein_tank.toml``.
+``make test``; bench figures are those printed by ``signoff run signoff/rein_tank.toml``. The
+cases of the logic bench (``rtl``) are named as in its log, ``rtl.log`` in its run folder.
 
 First review
 ------------
@@ -28,8 +29,8 @@ First review
        two centres. At most 8 steps (37 clocks from rst_n). The calib transient runs a
        fixed 48 clocks plus 100 ns, so a search that never ends still prints a failing
        figure.
-     - Logic bench cases ``rtl_best_odd_17`` and ``rtl_best_even_16`` (zero offset), with
-       ``rtl_every_best_code`` for codes 2 to 29; ``search_never_done`` for the reading
+     - Logic bench cases ``best_odd_17`` and ``best_even_16`` (zero offset), with
+       ``every_best_code`` for codes 2 to 29; ``search_never_done`` for the reading
        of a search that never ends; calib (cal_clocks, cal_err) at every corner.
    * - DR-2
      - high
@@ -109,8 +110,8 @@ Second review
        start a search after every search.
      - A rising edge of wake, after a two-flop synchronizer, clears done and starts one
        search, whatever the pulse length.
-     - Logic bench cases ``rtl_wake_held_past_done``, ``rtl_wake_one_clock_pulse`` and
-       ``rtl_wake_high_then_low``.
+     - Logic bench cases ``wake_held_past_done``, ``wake_one_clock_pulse`` and
+       ``wake_high_then_low``.
 
 Review of the built first cut
 -----------------------------
@@ -156,9 +157,15 @@ by hand calculation and two operating-point runs of the kit's devices. Findings:
      - A wake pulse shorter than a clock can fall between two edges and be missed. Wake
        already high at rst_n release restarts the search about 3 clocks in (done near 41
        clocks).
-     - Open. wake must stay high for at least one clock period, as the port table in the
-       README says. A set/reset capture of short pulses is left for the logic work.
-     - Logic bench cases ``rtl_wake_one_clock_pulse`` and ``rtl_wake_held_past_done``.
+     - The rising edge of wake sets a flop asynchronously, and that flop feeds the two-flop
+       synchronizer in place of wake. The start pulse clears it, so every edge starts one
+       search whatever the pulse length, with the same timing as before for a long pulse.
+       A wake already high at the release is no edge and restarts nothing.
+     - Logic bench cases ``short_wake_1ns_at_1ns`` to ``short_wake_1ns_at_23ns`` (1 ns
+       pulses at five phases of the clock), ``short_wake_300ps_at_10ns``,
+       ``wake_one_clock_pulse`` and ``wake_held_past_done``; reset test cases
+       ``reset_wake_high_throughout``, ``reset_wake_edge_during_reset`` and
+       ``reset_wake_edge_pending``.
    * - R3-5
      - low
      - The cold corners run the detector in its compressing part, so the held difference
@@ -248,8 +255,8 @@ Review of the changed plan
      - The calib tail applies the search's own det_en and det_null sequence before it reads
        the tone-on and tone-off levels, and prints the tone-off level against det_out at
        the end of the null window (``det_off_shift_mv``).
-     - ``det_level_mismatch`` in every sample; logic bench cases ``rtl_null_from_reset``,
-       ``rtl_null_after_wake`` and ``rtl_null_reset_mid_window``.
+     - ``det_level_mismatch`` in every sample; logic bench cases ``null_from_reset``,
+       ``null_after_wake`` and ``null_reset_mid_window``.
    * - R5-2
      - medium
      - The bank's figures disagreed, and a one-code miss costs 0.05 to 0.12 dB.

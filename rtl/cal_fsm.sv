@@ -1,7 +1,8 @@
 // We re-centre the LC tank by comparing the detector level held at two codes four apart,
-// c-2 and c+2, around a centre c that starts at 16 after reset or a wake edge. The
-// comparator judges each pair in both input orders, so c moves two codes toward the
-// larger level only when both orders agree, and the search ends at c when they disagree.
+// c-2 and c+2, around a centre c that starts at 16 after reset or a rising edge of wake,
+// however short the pulse. The comparator judges each pair in both input orders, so c
+// moves two codes toward the larger level only when both orders agree, and the search
+// ends at c when they disagree.
 // A move that would undo the one before ends it at the odd code between the two centres,
 // and eight steps end it in any case, after which the code is held and done is raised.
 // The detector is nulled with det_null high for the first three of the four settling
@@ -49,13 +50,26 @@ module cal_fsm (
     logic       moved;
     logic       direct_high;
 
-    // wake synchronizer and edge detect
+    // wake capture, synchronizer and edge detect
+    logic       wake_seen;
+    logic       wake_clear;
     logic [2:0] wake_sync;
     logic       wake_start;
 
+    // A wake pulse shorter than a clock can fall between two edges, so its
+    // rising edge sets wake_seen asynchronously. The start pulse clears it,
+    // and an edge that arrives during that clock is served by the search
+    // that starts at the next one.
+    assign wake_clear = ~rst_n | wake_start;
+
+    always_ff @(posedge wake or posedge wake_clear) begin
+        if (wake_clear) wake_seen <= 1'b0;
+        else            wake_seen <= 1'b1;
+    end
+
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) wake_sync <= 3'b000;
-        else        wake_sync <= {wake_sync[1:0], wake};
+        else        wake_sync <= {wake_sync[1:0], wake_seen};
     end
 
     assign wake_start = wake_sync[1] & ~wake_sync[2];

@@ -1,7 +1,9 @@
-# Own tests: measurement code, post scripts and the search logic
+# Own tests: measurement code, post scripts and the reset test of the search logic
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root bench lib measure.tcl]
+source [file join $root bench lib netlist.tcl]
+source [file join $root bench lib logic.tcl]
 
 set passed 0
 set failed 0
@@ -73,26 +75,21 @@ foreach file [lsort [glob -directory [file join $root tests meas] *.test.tcl]] {
     source $file
 }
 
-# Search logic bench, whose lines are PASS or FAIL
-set bench [file join $root build rtl tb_cal_fsm.vvp]
+# Reset test of the search logic in Icarus
+set bench [file join $root build rtl tb_cal_reset.vvp]
 if {![file exists $bench]} {
-    record rtl_bench 0 "no $bench (run make build)"
+    record reset_test 0 "no $bench (run make build)"
 } elseif {[catch {exec vvp -n $bench} output]} {
-    record rtl_bench 0 "vvp failed: [lindex [split $output \n] end]"
+    record reset_test 0 "vvp failed: [lindex [split $output \n] end]"
+} elseif {[catch {logic::icarus_cases $output} reset]} {
+    record reset_test 0 $reset
 } else {
-    set lines 0
-    foreach line [split $output "\n"] {
-        if {[regexp {^PASS (\S+)} $line -> name]} {
-            record rtl_$name 1 ""
-            incr lines
-        } elseif {[regexp {^FAIL (\S+?):? (.*)$} $line -> name why]} {
-            record rtl_$name 0 $why
-            incr lines
-        }
+    foreach entry [dict get $reset cases] {
+        lassign $entry name ok why
+        record reset_$name $ok $why
     }
-    if {$lines == 0} {
-        record rtl_bench 0 "the bench printed no case"
-    }
+    set unknown [dict get $reset unknown]
+    record reset_unknown_outputs [expr {$unknown eq "0"}] "unknown outputs: '$unknown'"
 }
 
 if {[llength $misses] > 0} {

@@ -77,8 +77,8 @@ The drawn core passes DRC and LVS and is extracted in `signoff run
 signoff/rein_tank_core.toml` (lna_core 5439 um2, tank_bank 10035 um2), and its planted layout
 fault is caught by LVS. Both configurations end SIGNOFF OPEN, because everything that is not
 met or not built yet stands in `signoff/pending`: det_ratio at ss_cold (bold above), the
-Verilog-A model and its mismatch sets, the logic bench, the reset test and the OpenROAD flow of
-the search, the model and logic faults, and the datasheet. The core's two rows, core_nf and
+Verilog-A model and its mismatch sets, the OpenROAD flow of the search, the model fault, and
+the datasheet. The core's two rows, core_nf and
 bank_gain_2405, are held open by the sign-off command itself, which judges a row of a drawn
 core on the schematic while the bench also holds blocks that the specification does not draw;
 the same figures with the core extracted are the rows nf and gain_2405 above. The crossed
@@ -122,7 +122,7 @@ the analog nodes. Digital inputs are 0/vdd levels from the search logic.
 |---|---|---|
 | clk | in | 40 MHz |
 | rst_n | in | asynchronous reset; its release starts a search |
-| wake | in | a rising edge starts one search; it must stay high for at least one clock period |
+| wake | in | a rising edge starts one search, however short the pulse |
 | cmp_out | in | comparator decision |
 | mode_lo | in | low-gain mode after done |
 | code[4:0], det_en, det_null, smp1, smp2, swap, cmp_en, lo_n | out | to the analog inputs of the same names; det_null is high for the first three of the four settling clocks |
@@ -133,14 +133,14 @@ the analog nodes. Digital inputs are 0/vdd levels from the search logic.
 | command | what it does |
 |---|---|
 | `make calib` | the main job: calibration from power-up at tt, whole circuit on transistors with the drawn core extracted and the search in d_cosim; prints cal_code, cal_clocks, cal_err_db, gain_2405_db, gain_2480_db, det_mv and the track figures |
-| `make test` | the tests: builds the search logic and the layout, runs the project's own tests (measurement code, post scripts, logic bench, Yosys check), then `signoff run` on both configurations in `signoff/` side by side, and fails unless each ends in SIGNOFF PASS or SIGNOFF OPEN |
+| `make test` | the tests: builds the search logic, the Verilog-A models and the layout, runs the project's own tests (measurement code, post scripts, reset test of the search, Yosys check), then `signoff run` on both configurations in `signoff/` side by side, and fails unless each ends in SIGNOFF PASS or SIGNOFF OPEN |
 | `make layout` | draws lna_core and tank_bank in Magic into build/layout; `make layout-png` redraws the pictures |
 | `make det-sweep` | detector level against code at the four locked corners (a design record, not part of CI) |
 | `make crossed` | the short benches at nine crossed corners (a design record, not part of CI); `CROSSED_BENCHES="calib offset"` runs the long ones |
 
 ## Tools
 
-ngspice 45 with XSPICE and its Icarus bridge (ivlng), Icarus Verilog, Yosys with read_slang,
+ngspice 45 with XSPICE and its Icarus bridge (ivlng), Icarus Verilog, OpenVAF, Yosys with read_slang,
 Magic with the kit's tech files, tclsh 8.6, GNU make, the SKY130 kit under `$PDK_ROOT`
 (sky130A), and `signoff`, the project's sign-off command, which the project needs and does not
 contain. `signoff run CONFIG` ends in one verdict line. Only SIGNOFF PASS is signed off.
@@ -153,8 +153,9 @@ SIGNOFF FAIL fails CI. `.ci/run` installs make and Tcl and calls `make test`.
 |---|---|
 | `ip/` | one SPICE subcircuit a block (lna_core, tank_bank, env_det, hold_cmp, bias), the coil model and `rein_tank.sp`, the level above with the kit logic cells |
 | `rtl/` | `cal_fsm.sv`, the search |
+| `model/` | Verilog-A models: the front end against code, mode and amplitude (`rein_tank.va`), and the dual hold and comparator preamp of the logic bench (`hold_cmp.va`) |
 | `layout/` | the Magic scripts of lna_core and tank_bank, the picture script and the pictures |
-| `bench/` | ngspice decks, the calibration command (`calib.tcl`), the source network and mixer load, the measurement code in Tcl (`lib/`, `post/`) and the design-record sweeps (`sweep/`) |
+| `bench/` | ngspice decks, the calibration command (`calib.tcl`), the logic bench (`rtl.tcl`) and its deck generator (`lib/search_deck.tcl`), the source network and mixer load, the measurement code in Tcl (`lib/`, `post/`) and the design-record sweeps (`sweep/`) |
 | `signoff/` | both configurations, the locked limits (equal copies) and the pending list |
-| `tests/` | own tests of the measurement code and post scripts, the logic bench, test inputs and the planted faults |
+| `tests/` | own tests of the measurement code and post scripts, the reset test of the search, test inputs and the planted faults |
 | `doc/` | design description, design notes, design review table, detector record and crossed-corner record |

@@ -6,8 +6,7 @@ page explains how each block works as built, for a colleague who has read the sp
 and the plan, and where the built circuit departs from the plan. lna_core and tank_bank are
 drawn in Magic and every whole-circuit row is simulated with their extracted capacitance;
 env_det, hold_cmp and bias are simulated from their schematics, as the specification draws only
-the core. The Verilog-A model, the logic bench and the OpenROAD flow of the search are not built
-yet.
+the core. The Verilog-A model and the OpenROAD flow of the search are not built yet.
 
 ## Signal path
 
@@ -35,8 +34,10 @@ lo_n low.
 
 ## Calibration
 
-The search runs as in the plan. A wake is taken on its rising edge after a two-flop
-synchronizer, so one search runs for each wake whatever the pulse length. det_null is high for
+The search runs as in the plan. The rising edge of wake sets a capture flop asynchronously,
+the capture passes through a two-flop synchronizer, and the start pulse clears it again. So one
+search runs for each wake edge whatever the pulse length, even a pulse that falls between two
+clock edges, and a long pulse starts at the same clock as before. det_null is high for
 the first three of the four settling clocks, and the longest search is 37 clocks from rst_n
 release and 39 from a wake edge, against 48.
 
@@ -72,6 +73,47 @@ one unit switch, the outp half being the mirror image of the outn half. Both pas
 are extracted with wiring capacitance in `signoff run signoff/rein_tank_core.toml`. The pictures
 are layout/lna_core.png and layout/tank_bank.png; the drawing details and every layout failure
 are in the design notes.
+
+## Logic bench
+
+The `rtl` bench runs cal_fsm in d_cosim against the Verilog-A model of the front end, with a
+behavioural dual hold and comparator (`model/hold_cmp.va`). Each hold is a 0.5 pF capacitor
+charged through a 2 kohm switch whose conductance follows smp1 or smp2 smoothly, swap picks
+the preamp's input order, and the comparator's offset enters as a voltage `vos` added to its
++ input. The decision itself is an XSPICE latch that is transparent while cmp_clk = !clk &
+cmp_en is high and holds while it is low, so cmp_out changes only in the low phase of clk,
+as in the StrongARM and its SR latch. The tone is a baseband level, so a search costs about
+1600 time points, and 500 searches run in one transient in about 25 s.
+
+`bench/lib/search_deck.tcl` writes one deck that runs many searches in one transient. The first
+starts from the release of rst_n and each later one from a wake edge, and the per-run values
+of cerr0 to cerr4, det_os and vos are piecewise-constant sources that step while the FSM sits in
+done. Each run gets 50 clocks after its first search clock, so a search that overruns the
+48 allowed is still read. The digital nodes are written as a VCD by `eprvcd`, and every check
+reads them there. The same generator serves the model's mismatch sets.
+
+A plant with a given best code is made by setting the coil inductance so that the gains at the
+two neighbours of that code are equal. One DC sweep of 301 model instances over the code finds
+those values. Searches land on the best code when it is odd. When it is even, the first
+comparison at that centre is decided by the small asymmetry of the tank around its peak, so the
+search may step once and end on the odd code beside it, and the bench allows one code there.
+
+The comparator can stay metastable through one of the FSM's sampling edges. An adc_bridge with
+one threshold never gives an unknown (a level at the threshold reads 0), and d_cosim passes an
+unknown input to Icarus as x, which cal_fsm would keep in direct_high and which Icarus then
+takes as false in every if. Neither is what a flop does, so the bench holds cmp_out 40 mV
+below or above the threshold of the FSM's bridge from the low phase before the sampling edge
+until 5 ns after it, and the FSM takes 0 or 1 as a real flop would. We run it at the first
+step's direct and swapped edges with the best code at the start centre, where a comparator
+can be metastable at all. Each of the four runs must end within 48 clocks with no unknown
+output and a code inside the clamp, within one code of the best, because a wrong decision there
+moves the centre once and the reversal rule brings it back to the odd code between.
+
+The reset test (`tests/rtl/tb_cal_reset.sv`) runs in Icarus alone, because it drives unknown
+inputs, which the bridges cannot. It samples every output each nanosecond from the first reset
+on and counts the samples with any output unknown. The bench prints that count as
+`unknown_outputs` and the number of failed cases, its own and the reset test's, as `failures`.
+The case names and their reasons are in `rtl.log` in the run folder.
 
 ## Where the built circuit departs from the plan
 
