@@ -8,9 +8,9 @@ CORNERS := tt ss_cold ss_hot ff_cold
 comma := ,
 space := $(subst ,, )
 
-.PHONY: build rtl rtl-test synth-check layout layout-png calib own-tests signoff test det-sweep crossed clean
+.PHONY: build rtl model rtl-test synth-check layout layout-png calib own-tests signoff test det-sweep crossed clean
 
-build: rtl
+build: rtl model
 
 # search logic for d_cosim, and its bench
 rtl: build/rtl/cal_fsm.vvp build/rtl/tb_cal_fsm.vvp
@@ -23,6 +23,13 @@ build/rtl/cal_fsm.vvp: rtl/cal_fsm.sv
 build/rtl/tb_cal_fsm.vvp: rtl/cal_fsm.sv tests/rtl/tb_cal_fsm.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -s tb_cal_fsm -o $@ $^
+
+# front-end model for ngspice
+model: build/model/rein_tank.osdi
+
+build/model/%.osdi: model/%.va
+	mkdir -p build/model
+	openvaf $< -o $@
 
 rtl-test: build/rtl/tb_cal_fsm.vvp
 	vvp -n $< | tee build/rtl/tb_cal_fsm.log
