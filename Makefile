@@ -59,9 +59,18 @@ synth-check:
 	yosys -q -l build/rtl/synth.log \
 		-p 'read_slang rtl/cal_fsm.sv; synth -top cal_fsm; check -assert; select -assert-none t:$$_DLATCH* t:$$dlatch*'
 
-# main job: calibration from power-up at typical
-calib: build
-	signoff sim signoff/rein_tank.toml calib --corner tt
+# Main job: calibration from power-up at typical. signoff keeps a command's
+# stderr in its run folder, so the phase lines are followed from there.
+CALIB_OUT := build/calib
+
+calib: build layout
+	rm -rf $(CALIB_OUT)
+	mkdir -p $(CALIB_OUT)
+	signoff sim signoff/rein_tank.toml calib --corner tt --samples 0 --out $(CALIB_OUT) \
+		> $(CALIB_OUT)/summary.log 2>&1 & pid=$$!; \
+	tail --pid=$$pid -n +1 -F $(CALIB_OUT)/spec/calib/tt/command.log 2>/dev/null \
+		| grep --line-buffered '^calib: ' & \
+	status=0; wait $$pid || status=$$?; wait; cat $(CALIB_OUT)/summary.log; exit $$status
 
 own-tests: build synth-check
 	tclsh tests/run_tests.tcl

@@ -4,14 +4,9 @@ set root [pwd]
 set here [file dirname [file normalize [info script]]]
 source [file join $here lib measure.tcl]
 source [file join $here lib netlist.tcl]
+source [file join $here lib circuit.tcl]
 
-proc need {name} {
-    global env
-    if {![info exists env($name)] || $env($name) eq ""} {
-        error "calib: $name is unset; run this bench through signoff"
-    }
-    return $env($name)
-}
+namespace import circuit::need circuit::digital_level circuit::finish
 
 # Bench timing
 set clock_period 25e-9
@@ -51,48 +46,6 @@ set block 1.6393e-9
 set settle_tolerance 1e-3
 set edge_margin 0.15
 
-# Shared part of every deck: models, cells, source, load and supplies,
-# ramped with the reference from zero or steady
-proc common_part {root folder ramp} {
-    set header [need SIGNOFF_HEADER]
-    set cells [need SIGNOFF_NETLIST]
-    set text "* rein_tank calibration\n"
-    append text ".include $header\n.include $cells\n"
-    append text [netlist::flatten [file join $root ip rein_tank.sp] $root]
-    append text [netlist::flatten [file join $root bench load source.sp] $root]
-    append text [netlist::flatten [file join $root bench load mixer_gm.sp] $root]
-    if {$ramp} {
-        append text "
-vsup vdd 0 pwl(0 0 100n {vdd})
-iref 0 iref pwl(0 0 100n 20u)
-"
-    } else {
-        append text "
-vsup vdd 0 {vdd}
-iref 0 iref 20u
-"
-    }
-    append text {
-vmix vdd_mix 0 {vdd}
-
-* 100 ohm source and the mixer load
-rref en 0 1G
-xsrc ep en inp inn 0 source_net
-xload outp outn vdd_mix 0 mixer_gm
-
-xdut inp inn outp outn iref vdd 0 code0 code1 code2 code3 code4
-+ det_en det_null smp1 smp2 swap cmp_en lo_n clk cmp_out det_out rein_tank
-}
-    return $text
-}
-
-proc digital_level {node value} {
-    if {$value} {
-        return "v$node $node 0 {vdd}\n"
-    }
-    return "v$node $node 0 0\n"
-}
-
 # Search logic in d_cosim, loaded from a link in the run folder because
 # ngspice lowercases the path. The bridges drive kit cells only. One threshold
 # for both levels of the clock bridge, because an unknown between two
@@ -114,20 +67,7 @@ atoanalog [code4_d code3_d code2_d code1_d code0_d det_en_d det_null_d smp1_d sm
 }
 }
 
-# Kit cells that the deck uses, the corner's parameters again (the last
-# .param of a name wins in ngspice), then the control block
-proc finish {body control} {
-    set corner ".param vdd=[need SIGNOFF_VDD]\n.param lcoil_scale=[need SIGNOFF_LCOIL_SCALE]\n"
-    return "$body\n[netlist::kit_cells $body]\n$corner\n$control\n.end\n"
-}
-
-set control_head "
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-option numdgt=7
-"
+set control_head [circuit::control_head]
 
 # 40 MHz clock and rst_n through 50 ohm
 proc clock_part {} {
@@ -146,7 +86,7 @@ rrst rst_source rst_pin 50
 proc transient_deck {root folder vdd} {
     global clock_period release_time clocks_allowed tone_peak tone_frequency control_head step_limit
     set stop [expr {$release_time + $clocks_allowed * $clock_period + 100e-9}]
-    set text [common_part $root $folder 1]
+    set text [circuit::common_part $root 1]
     append text "
 * tone on from the start
 vtp ep 0 sin(0 $tone_peak $tone_frequency)
@@ -182,7 +122,7 @@ wrdata search.dat $nodes
 proc tail_deck {root folder code} {
     global tone_peak tone_frequency control_head null_start null_end step_33 step_off tail_stop
     global step_limit tail_advance
-    set text [common_part $root $folder 0]
+    set text [circuit::common_part $root 0]
     set factor [expr {pow(10.0, -3.0 / 20.0)}]
     set start [expr {$null_start - $tail_advance}]
     set end [expr {$null_end - $tail_advance}]
@@ -216,59 +156,6 @@ linearize $nodes
 wrdata tail.dat $nodes
 .endc"
     finish $text $control
-}
-
-# 32-code .ac over the band through the same kit cells
-proc ac_deck {root folder vdd} {
-    global control_head
-    set text [common_part $root $folder 0]
-    append text "
-vtp ep 0 dc 0 ac 0.5
-vtn en 0 dc 0 ac 0.5 180
-vclk clk 0 0
-"
-    for {set bit 0} {$bit < 5} {incr bit} {
-        append text [digital_level code$bit 0]
-    }
-    foreach {node value} {det_en 0 det_null 0 smp1 0 smp2 0 swap 0 cmp_en 0 lo_n 1} {
-        append text [digital_level $node $value]
-    }
-    set control $control_head
-    for {set code 0} {$code < 32} {incr code} {
-        for {set bit 0} {$bit < 5} {incr bit} {
-            set level [expr {(($code >> $bit) & 1) ? $vdd : 0}]
-            append control "alter vcode$bit dc = $level\n"
-        }
-        append control "ac lin 76 2.405e9 2.480e9\n"
-        append control "let gain = v(outp,outn) / v(inp,inn)\n"
-        append control [format "wrdata ac_%02d.dat gain\n" $code]
-        append control "destroy all\n"
-    }
-    append control ".endc"
-    finish $text $control
-}
-
-# Gain at 2.44 GHz of every code from the .ac files: codes, centre gains,
-# best code and its gain
-proc code_gains {folder vdd} {
-    global root
-    set files {}
-    for {set each 0} {$each < 32} {incr each} {
-        lappend files [format ac_%02d.dat $each]
-    }
-    netlist::write_file ac.sp [ac_deck $root $folder $vdd]
-    netlist::run $folder ac.sp $files
-    set codes {}
-    set centre {}
-    set edges {}
-    for {set each 0} {$each < 32} {incr each} {
-        set ac [measure::read_table [lindex $files $each]]
-        lappend codes $each
-        lappend centre [measure::gain_db_at $ac gain 2.44e9]
-        lappend edges [list [measure::gain_db_at $ac gain 2.405e9] [measure::gain_db_at $ac gain 2.480e9]]
-    }
-    lassign [measure::best_code $codes $centre] best best_gain
-    list $centre $edges $best $best_gain
 }
 
 # Settled detector levels of the tail, with the edge check
@@ -329,7 +216,7 @@ set stair_read 15e-9
 
 proc stair_deck {root folder codes} {
     global tone_peak tone_frequency control_head null_start null_end stair_first stair_step step_limit
-    set text [common_part $root $folder 1]
+    set text [circuit::common_part $root 1]
     set rise [expr {$null_start + 100e-12}]
     set fall [expr {$null_end + 100e-12}]
     append text "
@@ -370,7 +257,7 @@ proc sweep {} {
     set vdd [need SIGNOFF_VDD]
     cd $folder
 
-    lassign [code_gains $folder $vdd] centre edges best best_gain
+    lassign [circuit::code_gains $root $folder $vdd] centre edges best best_gain
     set codes {}
     for {set code [expr {max(0, $best - 6)}]} {$code <= min(31, $best + 6)} {incr code} {
         lappend codes $code
@@ -416,6 +303,22 @@ proc sweep {} {
     measure::figure det_null_v $null_level
 }
 
+# Progress on stderr: each phase as it starts, and the time it took
+set phase_name ""
+set phase_start 0
+proc phase {name} {
+    global phase_name phase_start
+    set now [clock milliseconds]
+    if {$phase_name ne ""} {
+        puts stderr [format "calib: %s took %.0f s" $phase_name [expr {($now - $phase_start) / 1000.0}]]
+    }
+    set phase_name $name
+    set phase_start $now
+    if {$name ne ""} {
+        puts stderr "calib: $name"
+    }
+}
+
 proc main {} {
     global root release_time clock_period clocks_allowed block
     set folder [need SIGNOFF_DIR]
@@ -430,6 +333,7 @@ proc main {} {
     set threshold [expr {$vdd / 2.0}]
 
     # search from power-up
+    phase "search transient"
     netlist::write_file search.sp [transient_deck $root $folder $vdd]
     netlist::run $folder search.sp search.dat
     set table [measure::read_table search.dat]
@@ -465,13 +369,16 @@ proc main {} {
     }
 
     # detector level at the calibrated code
+    phase "detector tail"
     netlist::write_file tail.sp [tail_deck $root $folder $code]
     netlist::run $folder tail.sp tail.dat
     set levels [tail_levels tail.dat $vdd]
     set margin [output_margin tail.dat]
 
     # gain against code
-    lassign [code_gains $folder $vdd] centre edges best best_gain
+    phase "code sweep"
+    lassign [circuit::code_gains $root $folder $vdd] centre edges best best_gain
+    phase ""
     lassign [lindex $edges $code] low_edge high_edge
 
     set on [dict get $levels on]
