@@ -8,7 +8,7 @@ CORNERS := tt ss_cold ss_hot ff_cold
 comma := ,
 space := $(subst ,, )
 
-.PHONY: build rtl rtl-test synth-check layout layout-png calib own-tests signoff test det-sweep crossed clean
+.PHONY: build rtl rtl-test synth-check flow layout layout-png calib own-tests signoff test det-sweep crossed clean
 
 build: rtl
 
@@ -27,6 +27,11 @@ build/rtl/tb_cal_fsm.vvp: rtl/cal_fsm.sv tests/rtl/tb_cal_fsm.sv
 rtl-test: build/rtl/tb_cal_fsm.vvp
 	vvp -n $< | tee build/rtl/tb_cal_fsm.log
 	grep -q '^[0-9]* passed, 0 failed$$' build/rtl/tb_cal_fsm.log
+
+# search logic through the stock OpenROAD flow into build/flow, with its
+# slack at the slow and fast corners and its route DRC count
+flow:
+	tclsh flow/run.tcl
 
 # drawn core: one Magic script a cell, run in build/layout so that its
 # scratch files stay there

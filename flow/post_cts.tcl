@@ -1,0 +1,13 @@
+# Timing repair on the built tree
+
+set ::clock_tree_built 1
+source $::env(CAL_FSM_SDC)
+
+estimate_parasitics -placement
+repair_timing_helper
+
+set result [catch {detailed_placement} message]
+if {$result != 0} {
+    error "detailed placement after repair failed: $message"
+}
+check_placement -verbose
