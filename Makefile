@@ -8,7 +8,7 @@ CORNERS := tt ss_cold ss_hot ff_cold
 comma := ,
 space := $(subst ,, )
 
-.PHONY: build rtl rtl-test model synth-check layout layout-png calib own-tests signoff test det-sweep crossed clean
+.PHONY: build rtl model rtl-test synth-check flow layout layout-png calib own-tests signoff test det-sweep crossed clean
 
 build: rtl model
 
@@ -28,14 +28,17 @@ rtl-test: build/rtl/tb_cal_reset.vvp
 	vvp -n $< | tee build/rtl/tb_cal_reset.log
 	grep -q '^[0-9]* passed, 0 failed$$' build/rtl/tb_cal_reset.log
 
-# Verilog-A models for the search bench
-MODELS := $(patsubst model/%.va,%,$(wildcard model/*.va))
-
-model: $(MODELS:%=build/model/%.osdi)
+# front-end model, and the hold and comparator of the logic bench
+model: build/model/rein_tank.osdi build/model/hold_cmp.osdi
 
 build/model/%.osdi: model/%.va
 	mkdir -p build/model
 	openvaf $< -o $@
+
+# search logic through the stock OpenROAD flow into build/flow, with its
+# slack at the slow and fast corners and its route DRC count
+flow:
+	tclsh flow/run.tcl
 
 # drawn core: one Magic script a cell, run in build/layout so that its
 # scratch files stay there
@@ -61,9 +64,18 @@ synth-check:
 	yosys -q -l build/rtl/synth.log \
 		-p 'read_slang rtl/cal_fsm.sv; synth -top cal_fsm; check -assert; select -assert-none t:$$_DLATCH* t:$$dlatch*'
 
-# main job: calibration from power-up at typical
-calib: build
-	signoff sim signoff/rein_tank.toml calib --corner tt
+# Main job: calibration from power-up at typical. signoff keeps a command's
+# stderr in its run folder, so the phase lines are followed from there.
+CALIB_OUT := build/calib
+
+calib: build layout
+	rm -rf $(CALIB_OUT)
+	mkdir -p $(CALIB_OUT)
+	signoff sim signoff/rein_tank.toml calib --corner tt --samples 0 --out $(CALIB_OUT) \
+		> $(CALIB_OUT)/summary.log 2>&1 & pid=$$!; \
+	tail --pid=$$pid -n +1 -F $(CALIB_OUT)/spec/calib/tt/command.log 2>/dev/null \
+		| grep --line-buffered '^calib: ' & \
+	status=0; wait $$pid || status=$$?; wait; cat $(CALIB_OUT)/summary.log; exit $$status
 
 own-tests: build synth-check
 	tclsh tests/run_tests.tcl
