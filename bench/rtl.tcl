@@ -15,8 +15,10 @@ set tone_peak 28.28e-3
 # The front end's coil inductance moves its best code.
 set coil_parameter l_coil
 
-# Largest held difference is under 0.6 V at every corner, so an offset of
-# 0.6 V puts every comparison inside the dead band.
+# At its defaults the model's detector level at the best code is 0.26 to
+# 0.47 V over these plants, so an offset of 0.6 V exceeds every held
+# difference and keeps every comparison inside the dead band. 12 mV is the
+# offset row's 3 sigma limit.
 set large_offset 0.6
 set moderate_offset 12e-3
 
