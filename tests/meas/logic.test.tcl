@@ -168,3 +168,43 @@ test coil_balance_edge_code {
     set values {1.0 1.1}
     fails {logic::balanced_value $values [scan_gains $values] 31} "*no neighbour*"
 }
+
+# Deck plans and their results
+source [file join $root bench lib search_deck.tcl]
+
+test deck_plan_starts {
+    set plan [search_deck::plan {{} {} {start reset reset_at {15 3}}}]
+    near [dict get [lindex $plan 0] start_time] 78e-9 1e-15
+    near [dict get [lindex $plan 0] first_edge] 87.5e-9 1e-15
+    set wake [lindex $plan 1]
+    near [expr {[dict get $wake first_edge] - [dict get $wake start_time]}] 58.5e-9 1e-15
+    set reset [lindex $plan 2]
+    near [expr {[dict get $reset first_edge] - [dict get $reset start_time]}] 9.5e-9 1e-15
+    equal [llength [dict get $reset events]] 2
+}
+test deck_plan_bad_start {
+    fails {search_deck::plan {{} {start power}}} "*not reset or wake*"
+}
+
+proc deck_case {log} {
+    global cases
+    set plan [list [dict create index 0 start_time 10e-9 end 125e-9]]
+    search_deck::results $plan [file join $cases rtl_search search.vcd] \
+        [netlist::read_file [file join $cases rtl_deck_log $log]]
+}
+test deck_results_known_answer {
+    set result [lindex [lindex [deck_case good.log] 1] 0]
+    equal [dict get $result code] 17
+    equal [dict get $result clocks] 4
+    near [dict get $result gain_db] 24.23998 1e-9
+    near [dict get $result best_db] 24.39773 1e-9
+}
+test deck_results_missing {
+    fails {deck_case missing.log} "*no best_db_0*"
+}
+test deck_results_garbled {
+    fails {deck_case garbled.log} "*gain_db_0 reads*"
+}
+test deck_results_pwl_warning {
+    fails {deck_case pwl_warning.log} "*non-increasing*"
+}

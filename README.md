@@ -77,9 +77,8 @@ The drawn core passes DRC and LVS and is extracted in `signoff run
 signoff/rein_tank_core.toml` (lna_core 5439 um2, tank_bank 10035 um2), and its planted layout
 fault is caught by LVS. Both configurations end SIGNOFF OPEN, because everything that is not
 met or not built yet stands in `signoff/pending`: det_ratio at ss_cold (bold above), the
-Verilog-A model and its mismatch sets, the OpenROAD flow of the search, the model fault, and
-the datasheet. The core's two rows, core_nf and
-bank_gain_2405, are held open by the sign-off command itself, which judges a row of a drawn
+model's mismatch sets and the datasheet. The core's two rows, core_nf and bank_gain_2405, are
+held open by the sign-off command itself, which judges a row of a drawn
 core on the schematic while the bench also holds blocks that the specification does not draw;
 the same figures with the core extracted are the rows nf and gain_2405 above. The crossed
 corners beyond the locked four are recorded in the record of crossed corners, and the detector

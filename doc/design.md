@@ -6,7 +6,8 @@ page explains how each block works as built, for a colleague who has read the sp
 and the plan, and where the built circuit departs from the plan. lna_core and tank_bank are
 drawn in Magic and every whole-circuit row is simulated with their extracted capacitance;
 env_det, hold_cmp and bias are simulated from their schematics, as the specification draws only
-the core. The Verilog-A model and the OpenROAD flow of the search are not built yet.
+the core. The search logic is judged in d_cosim around the Verilog-A model of the front end
+(see Logic bench below).
 
 ## Signal path
 
