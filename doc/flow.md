@@ -17,8 +17,8 @@ change to the search is routed at the next run without any change here.
 
 The core is sized for 35% utilisation at an aspect ratio of 1 with a 2 um margin, which gives a
 die of 88.5 x 88.5 um. Port buffers, the clock tree and hold repair bring the core to 43%.
-Placement density is 0.55, and the power grid is the platform's own. The last run had 286
-cells besides taps and fillers, 39 of them flip-flops.
+Placement density is 0.55, and the power grid is the platform's own. The first run, before the
+short-wake capture, had 286 cells besides taps and fillers, 39 of them flip-flops.
 
 ## Constraints
 
@@ -29,11 +29,13 @@ output has a 10 fF load.
 
 | port | clock edge | max delay (ns) | min delay (ns) |
 |---|---|---|---|
-| rst_n, wake, mode_lo | rise | 5.0 | 0.5 |
+| rst_n, mode_lo | rise | 5.0 | 0.5 |
 | cmp_out | fall | 5.0 | 0.5 |
 | every output | rise | 5.0 | 0.0 |
 
-cmp_out is timed from the falling edge because the comparator decides while clk is low. That
+wake is a clock of its own in an asynchronous group with clk, because its rising edge sets the
+short-wake capture flop directly and the two-flop synchronizer takes that flop into the clk
+domain. cmp_out is timed from the falling edge because the comparator decides while clk is low. That
 leaves the path from cmp_out into the next centre and code 7.5 ns less time than the others,
 and it is the worst setup path at both corners.
 
@@ -63,15 +65,15 @@ are in `tests/meas/flow.test.tcl`.
 
 ## Results
 
-From `signoff sim signoff/rein_tank.toml flow` on the RTL as committed, in about 80 s of wall
-time on two threads (`NUM_CORES = 2`, one thread for each timing session):
+From `make flow` on the RTL with the short-wake capture, in 72 s of wall time on two threads
+(`NUM_CORES = 2`, one thread for each timing session):
 
 | figure | value | limit |
 |---|---|---|
-| setup_slack_slow_ns | 3.6609 | at least 0 |
-| hold_slack_slow_ns | 0.2002 | at least 0 |
-| setup_slack_fast_ns | 6.2125 | at least 0 |
-| hold_slack_fast_ns | 0.1608 | at least 0 |
+| setup_slack_slow_ns | 3.6622 | at least 0 |
+| hold_slack_slow_ns | 0.5125 | at least 0 |
+| setup_slack_fast_ns | 6.2139 | at least 0 |
+| hold_slack_fast_ns | 0.1603 | at least 0 |
 | route_drc_violations | 0 | at most 0 |
 
 The worst setup path at the slow corner runs from cmp_out through the step decision to
