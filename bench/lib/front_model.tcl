@@ -290,12 +290,12 @@ proc front_model::worst_difference {model circuit} {
     list $worst $worst_code
 }
 
-# Model card from a parameter dict
-proc front_model::card {parameters} {
+# Model parameters as name=value pairs, and as a model card
+proc front_model::assignments {parameters} {
     set names {l_coil r_coil c_coil gm_re gm_im g_core c_core g_bank c_bank
         c_bit0 c_bit1 c_bit2 c_bit3 c_bit4 g_bit0 g_bit1 g_bit2 g_bit3 g_bit4
         g_low c_low g_load c_load k_in k_det v_sat v_null v_rest r_det}
-    set text ".model front rein_tank_front freq=[set front_model::tone]"
+    set text "freq=[set front_model::tone]"
     foreach name $names {
         if {![dict exists $parameters $name]} {
             error "front_model: no parameter $name"
@@ -303,6 +303,10 @@ proc front_model::card {parameters} {
         append text " $name=[format %.8g [dict get $parameters $name]]"
     }
     return $text
+}
+
+proc front_model::card {parameters} {
+    return ".model front rein_tank_front [assignments $parameters]"
 }
 
 # The model at every code in one operating point, through the compiled
