@@ -8,7 +8,7 @@ CORNERS := tt ss_cold ss_hot ff_cold
 comma := ,
 space := $(subst ,, )
 
-.PHONY: build rtl model rtl-test synth-check flow layout layout-png calib own-tests signoff test det-sweep crossed clean
+.PHONY: build rtl model rtl-test synth-check flow layout layout-png calib own-tests signoff test datasheet-table det-sweep crossed clean
 
 build: rtl model
 
@@ -93,6 +93,11 @@ signoff: build layout
 	exit $$status
 
 test: build layout own-tests signoff
+
+# Results table of doc/datasheet.md, from the values that the last make test
+# or make signoff left in build/signoff
+datasheet-table:
+	tclsh doc/datasheet_table.tcl
 
 # detector level against code at each corner, the corners side by side
 det-sweep: build

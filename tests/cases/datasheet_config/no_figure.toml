@@ -1,0 +1,5 @@
+kind = "models"
+
+[[spec]]
+name = "gain"
+min = 13

@@ -1,0 +1,6 @@
+kind = "models"
+
+[[spec]]
+name = "gain"
+figure = "calib.gain_db"
+min = "13"

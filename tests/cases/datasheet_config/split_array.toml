@@ -1,0 +1,8 @@
+kind = "models"
+
+[[spec]]
+name = "gain"
+figure = "calib.gain_db"
+min = 13
+corners = ["tt",
+    "ss_cold"]

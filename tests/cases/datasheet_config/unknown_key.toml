@@ -1,0 +1,7 @@
+kind = "models"
+
+[[spec]]
+name = "gain"
+figure = "calib.gain_db"
+min = 13
+at = {temp = [-40, 85]}
