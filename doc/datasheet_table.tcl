@@ -83,8 +83,8 @@ proc datasheet::parse {type text where} {
 }
 
 # Keeps a finished [[spec]] or [[corner]] block
-proc datasheet::keep {variable block entry where} {
-    upvar 1 $variable config
+proc datasheet::keep {target block entry where} {
+    upvar 1 $target config
     if {$block eq "spec"} {
         foreach key {name figure} {
             if {![dict exists $entry $key]} {
@@ -120,14 +120,14 @@ proc datasheet::read_config {root path {config {kind "" corners {} specs {}}}} {
         }
 
         # headers: [[spec]] and [[corner]] are read, [table] sections skipped
-        if {[regexp {^\[\[([a-z_]+)\]\]$} $line -> header] || [regexp {^(\[[a-z_]+\])$} $line -> header]} {
+        if {[regexp {^\[\[([\w.-]+)\]\]$} $line -> header] || [regexp {^(\[[\w.-]+\])$} $line -> header]} {
             keep config $block $entry $where
             set block $header
             set entry {}
             continue
         }
 
-        if {![regexp {^([a-z_]+)\s*=\s*(.*)$} $line -> key text]} {
+        if {![regexp {^([\w-]+)\s*=\s*(.*)$} $line -> key text]} {
             error "datasheet: $where: unread line '$line'"
         }
         if {$block eq "" && $key eq "include"} {
@@ -154,14 +154,13 @@ proc datasheet::fields {line where} {
     while 1 {
         if {[string index $rest 0] eq "\""} {
             set ok [regexp {^"((?:[^"]|"")*)"(,|$)(.*)$} $rest -> field separator rest]
-            set field [string map {{""} {"}} $field]
         } else {
             set ok [regexp {^([^,"]*)(,|$)(.*)$} $rest -> field separator rest]
         }
         if {!$ok} {
             error "datasheet: $where: garbled line '$line'"
         }
-        lappend fields $field
+        lappend fields [string map {{""} {"}} $field]
         if {$separator eq ""} {
             return $fields
         }

@@ -117,6 +117,9 @@ test datasheet_unknown_bench {
 test datasheet_csv_unclosed_quote {
     fails {datasheet::read_values [file join $cases datasheet_garbled unclosed_quote.csv]} "*line 2: garbled line*"
 }
+test datasheet_csv_unclosed_first_field {
+    fails {datasheet::read_values [file join $cases datasheet_garbled unclosed_first.csv]} "*line 2: garbled line*"
+}
 test datasheet_csv_stray_quote {
     fails {datasheet::read_values [file join $cases datasheet_garbled stray_quote.csv]} "*line 2: garbled line*"
 }
