@@ -30,9 +30,9 @@ set null_end 287.6e-9
 # Detector reads: -30 dBm, then -33 dBm, then no tone. Each level is taken
 # over a window where det_out has settled, in blocks of four tone periods.
 # The times are those of a search from power-up. The tail starts from the
-# operating point with steady supplies, so it runs the same null and reads
-# 125 ns earlier.
-set tail_advance 125e-9
+# operating point with steady supplies and the tone on, so it runs the same
+# null 200 ns earlier, once the tank has rung up for 12 ns.
+set tail_advance 200e-9
 set step_33 350e-9
 set step_off 395e-9
 set windows {

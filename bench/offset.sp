@@ -49,12 +49,16 @@ rck cksrc cmp_clk 50
 xdut det_out smp1 smp2 swap cmp_clk vdd 0 cmp_out hold_cmp
 cout cmp_out 0 5f
 
+* 1 in a mismatch sample
+vmismatch mismatch_flag 0 {MC_MM_SWITCH}
+
 .control
 set wr_singlescale
 set wr_vecnames
 op
 let vddv = v(vdd)
 set vsup = "$&vddv"
+let mismatch = v(mismatch_flag)
 
 * bisection at each level, 9 trials from +-40 mV (0.16 mV steps)
 * The decision is the latched output at the end of the run, read directly
@@ -115,19 +119,25 @@ end
 * through 50 ohm so that only the switch is timed. Steps of 10 mV at 10 and
 * 35 ns reach hold 1 and hold 2. The inputs join the holds 10 mV apart once
 * both hold, and cross over to the other hold after swap rises at 70 ns.
-alterparam mode = 1
-let top = $vsup - 0.15
-set top = "$&top"
-set index = 0
-foreach lvl 0.65 0.78 0.9 1.05 1.2 1.35 $top
-  alterparam level = $lvl
-  reset
-  tran 20p 100n
-  linearize v(xdut.hold1) v(xdut.hold2) v(xdut.in_p) v(xdut.in_n) v(xdut.crossed)
-  wrdata settle_{$index}.dat v(xdut.hold1) v(xdut.hold2) v(xdut.in_p) v(xdut.in_n) v(xdut.crossed)
-  destroy $curplot
-  let index = $index + 1
-  set index = "$&index"
+* The settling row holds the nominal circuit, so a mismatch sample leaves
+* these runs out and says so in a file that the post script reads.
+if mismatch > 0.5
+  echo "settling runs left out in a mismatch sample" > settle_skipped.txt
+else
+  alterparam mode = 1
+  let top = $vsup - 0.15
+  set top = "$&top"
+  set index = 0
+  foreach lvl 0.65 0.78 0.9 1.05 1.2 1.35 $top
+    alterparam level = $lvl
+    reset
+    tran 20p 100n
+    linearize v(xdut.hold1) v(xdut.hold2) v(xdut.in_p) v(xdut.in_n) v(xdut.crossed)
+    wrdata settle_{$index}.dat v(xdut.hold1) v(xdut.hold2) v(xdut.in_p) v(xdut.in_n) v(xdut.crossed)
+    destroy $curplot
+    let index = $index + 1
+    set index = "$&index"
+  end
 end
 
 echo "offset_bracket_ok = $bracket"

@@ -12,30 +12,9 @@ set steps {
 }
 set swap_time 70e-9
 
-run_post {
-    set folder [run_folder]
-
-    # offset at each level; the row takes the one furthest from zero
-    set worst ""
-    foreach index {0 1 2} name {low middle high} {
-        set table [measure::read_table [file join $folder offset_$index.dat]]
-        set trial_levels [measure::column $table level_mv]
-        if {[llength $trial_levels] != $trials} {
-            error "offset_$index.dat has [llength $trial_levels] trials, $trials expected"
-        }
-        set integers {}
-        foreach decision [measure::column $table decision] {
-            lappend integers [expr {int($decision)}]
-        }
-        set offset [measure::trip_point $trial_levels $integers]
-        measure::figure offset_${name}_mv $offset
-        if {$worst eq "" || abs($offset) > abs($worst)} {
-            set worst $offset
-        }
-    }
-    measure::figure offset_mv $worst
-
-    # seven levels across the det_out range
+# Slowest switch time constant of the seven settling runs
+proc settle_figure {folder} {
+    global settle_levels steps swap_time
     set slowest ""
     for {set index 0} {$index < $settle_levels} {incr index} {
         set settle [measure::read_table [file join $folder settle_$index.dat]]
@@ -70,4 +49,37 @@ run_post {
         }
     }
     measure::figure settle_tau_ns [expr {1e9 * $slowest}]
+}
+
+run_post {
+    set folder [run_folder]
+
+    # offset at each level; the row takes the one furthest from zero
+    set worst ""
+    foreach index {0 1 2} name {low middle high} {
+        set table [measure::read_table [file join $folder offset_$index.dat]]
+        set trial_levels [measure::column $table level_mv]
+        if {[llength $trial_levels] != $trials} {
+            error "offset_$index.dat has [llength $trial_levels] trials, $trials expected"
+        }
+        set integers {}
+        foreach decision [measure::column $table decision] {
+            lappend integers [expr {int($decision)}]
+        }
+        set offset [measure::trip_point $trial_levels $integers]
+        measure::figure offset_${name}_mv $offset
+        if {$worst eq "" || abs($offset) > abs($worst)} {
+            set worst $offset
+        }
+    }
+    measure::figure offset_mv $worst
+
+    # seven levels across the det_out range, run only on the nominal circuit
+    if {[file exists [file join $folder settle_skipped.txt]]} {
+        if {[llength [glob -nocomplain -directory $folder settle_*.dat]] > 0} {
+            error "settling runs both left out and present"
+        }
+    } else {
+        settle_figure $folder
+    }
 }

@@ -308,6 +308,23 @@ test post_settle_crossed_never_closes {
     settle_file [file join $folder settle_2.dat] none ""
     fails {run_post_script offset.tcl $folder} "*never close*"
 }
+test post_settle_left_out_in_a_sample {
+    set folder [offset_folder settle_sample {2.0 -3.0 1.0} 9]
+    foreach file [glob -directory $folder settle_*.dat] {
+        file delete $file
+    }
+    write_rows [file join $folder settle_skipped.txt] "settling runs left out in a mismatch sample" {}
+    set figures [run_post_script offset.tcl $folder]
+    near [dict get $figures offset_mv] -3.0 0.1
+    if {[dict exists $figures settle_tau_ns]} {
+        error "a sample printed settle_tau_ns"
+    }
+}
+test post_settle_left_out_and_present {
+    set folder [offset_folder settle_both {0.0 0.0 0.0} 9]
+    write_rows [file join $folder settle_skipped.txt] "settling runs left out in a mismatch sample" {}
+    fails {run_post_script offset.tcl $folder} "*both left out and present*"
+}
 test post_settle_missing_run {
     set folder [offset_folder settle_missing {0.0 0.0 0.0} 9]
     file delete [file join $folder settle_6.dat]
