@@ -106,7 +106,7 @@ proc datasheet::read_config {root path {config {kind "" corners {} specs {}}}} {
     set types {
         name string figure string about string unit string statistic string
         reason string cell string min number max number samples integer
-        stretch boolean corners strings
+        stretch boolean corners strings out_of_reach strings
     }
     set block ""
     set entry {}
@@ -274,6 +274,9 @@ proc datasheet::row_line {spec kind corners records} {
     }
     if {[dict exists $spec stretch] && [dict get $spec stretch]} {
         append about " (stretch)"
+    }
+    if {[dict exists $spec out_of_reach] && [llength [dict get $spec out_of_reach]] > 0} {
+        append about " (out of reach, unmet)"
     }
     set cells [list $about [limit $spec]]
     foreach corner $corners {

@@ -36,6 +36,10 @@ test datasheet_range_limit {
     equal [sheet_line [sheet_table datasheet_known sheet] "Low mode step"] \
         "| Low mode step | 10 to 18 dB | 13.94 | 14.35 | 11.43 | 16.98 | extracted core | lowmode |"
 }
+test datasheet_out_of_reach_marked {
+    equal [sheet_line [sheet_table datasheet_known sheet] "Detector ratio (out of reach, unmet)"] \
+        "| Detector ratio (out of reach, unmet) | >= 1.8 | 1.912 | 1.605 | 1.943 | 1.847 | extracted core | calib |"
+}
 test datasheet_stretch_kept_once {
     equal [sheet_line [sheet_table datasheet_known sheet] "Noise figure, typical (stretch)"] \
         "| Noise figure, typical (stretch) | <= 5 dB | 4.803 |  |  |  | extracted core | noise |"
@@ -54,7 +58,7 @@ test datasheet_flow_view {
 }
 test datasheet_analog_netlist_view {
     set table [sheet_table datasheet_known {sheet core}]
-    equal [llength [split $table "\n"]] 12
+    equal [llength [split $table "\n"]] 13
     equal [sheet_line $table "Noise figure, core extracted"] \
         "| Noise figure, core extracted | <= 6.5 dB | 4.803 | 3.906 | 5.822 | 3.841 | schematic | noise |"
 }

@@ -58,6 +58,13 @@ min = 10
 max = 18
 
 [[spec]]
+name = "ratio"
+figure = "calib.det_ratio"
+about = "Detector ratio"
+min = 1.8
+out_of_reach = ["first record", "second record", "third record"]
+
+[[spec]]
 name = "nf_typical"
 figure = "noise.nf_db"
 about = "Noise figure, typical (stretch)"

@@ -323,12 +323,23 @@ ss_cold.
 than at ss_hot, and the detector itself converts more at -40 C, so the level there is about 3.5
 times that at ss_hot (666 against 190 mV, calib). With det_mv of at least 150 mV at ss_hot in
 every sample, a square-law level at ss_cold needs about 0.7 V above a null near 0.8 V on a
-1.62 V supply, and the output mirror compresses near the top. det_ratio is 1.605 there and
-1.586 to 1.648 over 6 samples (calib, core and bank extracted), against 1.8. What was tried:
-a wider output device for a lower Vdsat at the top (XPO at 120 um, the first rework), the
-hold and comparator rework, which left it at 1.59 to 1.65, and five sizings of the doubled
-output stage, which gave 1.546 to 1.616 (the best, with a lower null level, was not kept). The
-search still ends at its best code at ss_cold in every sample. The row stays pending.
+1.62 V supply, and the output mirror compresses near the top. Three attempts were made on the
+detector's output, each run with `signoff sim signoff/rein_tank.toml calib` and 6 mismatch
+samples at ss_cold:
+
+| attempt | det_ratio at ss_cold |
+|---|---|
+| output device XPO widened to 120 um for a lower Vdsat at the top, gain 60 into 3.6 kohm | 1.53 to 1.58 |
+| load halved to 1.9 kohm, output stage doubled with copies, gain 120 (the design now) | 1.605 nominal, 1.586 to 1.648 |
+| five sizings of the doubled output stage | 1.546 to 1.616 nominal |
+
+The best of the five sizings lowered the null level and was not kept. A ratio of 1.8 at ss_cold
+needs a detector whose conversion falls as the LNA's gain and the pair's transconductance rise
+in the cold, so that the level at ss_cold sits lower on its load. That is a change of the
+detector's architecture, not of its sizes. The search still ends at its best code at ss_cold in
+every sample (calib) and in all 500 model runs (model_mc), so the compression costs no
+calibration accuracy. The rows det_ratio and det_ratio_mismatch are marked out of reach with
+these three records and stay printed as unmet.
 
 **Tail read inside the short's release.** At ss_hot the gate short opens 12 ns after det_null
 falls, and its charge step takes det_out down to 0.36 V for about 15 ns (block bench). calib's
