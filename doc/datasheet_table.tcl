@@ -64,14 +64,10 @@ proc datasheet::parse {type text where} {
             set value [expr {$text eq "true"}]
         }
         strings {
-            set ok [regexp {^\[(.*)\]$} $text -> inner]
+            set item {"[^"\\]*"}
+            set ok [regexp "^\\\[\\s*($item\\s*(,\\s*$item\\s*)*,?)?\\s*\\\]\$" $text]
             set value {}
-            foreach item [expr {$ok ? [split $inner ,] : {}}] {
-                set item [string trim $item]
-                if {![regexp {^"([^"\\]*)"$} $item -> entry]} {
-                    set ok [expr {$ok && $item eq ""}]
-                    continue
-                }
+            foreach {whole entry} [regexp -all -inline {"([^"\\]*)"} $text] {
                 lappend value $entry
             }
         }

@@ -148,6 +148,9 @@ test datasheet_config_no_figure {
 test datasheet_config_split_array {
     fails {datasheet::read_config $root tests/cases/datasheet_config/split_array.toml} "*line 7: unread value*"
 }
+test datasheet_config_unseparated_array {
+    fails {datasheet::read_config $root tests/cases/datasheet_config/unseparated_array.toml} "*line 7: unread value*"
+}
 test datasheet_no_markers {
     fails {datasheet::replace [file join $cases datasheet_known no_end.md] "| table |"} "*needs one line*"
 }

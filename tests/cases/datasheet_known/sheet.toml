@@ -62,7 +62,7 @@ name = "ratio"
 figure = "calib.det_ratio"
 about = "Detector ratio"
 min = 1.8
-out_of_reach = ["first record", "second record", "third record"]
+out_of_reach = ["first record, with a comma", "second record", "third record"]
 
 [[spec]]
 name = "nf_typical"
