@@ -8,7 +8,7 @@ CORNERS := tt ss_cold ss_hot ff_cold
 comma := ,
 space := $(subst ,, )
 
-.PHONY: build rtl rtl-test synth-check layout layout-png calib own-tests signoff test det-sweep crossed clean
+.PHONY: build rtl rtl-test synth-check layout layout-png calib own-tests signoff test det-sweep crossed plots clean
 
 build: rtl
 
@@ -87,6 +87,17 @@ CROSSED_FLAGS :=
 crossed: build layout
 	signoff sim bench/sweep/crossed.toml $(CROSSED_BENCHES) --corner $(CROSSED_CORNERS) \
 		-j 3 $(CROSSED_FLAGS) --out build/crossed 2>&1 | tee build/crossed.log
+
+# Datasheet plots, outside CI: the data from bench/sweep/plots.toml at the
+# four corners, two runs at a time, then doc/img from the scripts in doc/plots.
+# The old runs are removed first so that a failed run can't leave stale data.
+PLOT_BENCHES := curves detsweep compression
+
+plots: build layout
+	rm -rf build/plots
+	signoff sim bench/sweep/plots.toml $(PLOT_BENCHES) --corner $(subst $(space),$(comma),$(CORNERS)) \
+		-j 2 --out build/plots 2>&1 | tee build/plots.log
+	tclsh doc/plots/plots.tcl build/plots doc/img
 
 clean:
 	rm -rf build
