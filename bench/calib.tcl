@@ -111,6 +111,8 @@ if done_now > $threshold
   stop when time > \$extra
   resume
 end
+let end_time = time\[length(time) - 1\]
+echo \"\$&end_time\" > search_end.txt
 linearize $nodes
 wrdata search.dat $nodes
 .endc"
@@ -336,7 +338,9 @@ proc main {} {
     phase "search transient"
     netlist::write_file search.sp [transient_deck $root $folder $vdd]
     netlist::run $folder search.sp search.dat
-    set table [measure::read_table search.dat]
+    # linearize fills the stopped run's last stretch up to its planned end
+    # with zeros, so the table ends where the run did
+    set table [measure::until [measure::read_table search.dat] [measure::read_number search_end.txt]]
     set times [measure::column $table time]
     set bits {}
     for {set bit 0} {$bit < 5} {incr bit} {

@@ -72,6 +72,39 @@ proc measure::read_table {path} {
     return $table
 }
 
+# The table's rows up to time t_end
+proc measure::until {table t_end} {
+    set times [column $table time]
+    set count 0
+    foreach t $times {
+        if {$t > $t_end * (1.0 + 1e-9)} {
+            break
+        }
+        incr count
+    }
+    if {$count < 2} {
+        error "measure: fewer than two rows up to $t_end"
+    }
+    foreach name [dict get $table names] {
+        dict set table columns $name [lrange [dict get $table columns $name] 0 [expr {$count - 1}]]
+    }
+    return $table
+}
+
+# A file that holds one number
+proc measure::read_number {path} {
+    if {![file exists $path]} {
+        error "measure: no file $path"
+    }
+    set handle [open $path r]
+    set text [string trim [read $handle]]
+    close $handle
+    if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text]} {
+        error "measure: $path holds '$text', not a number"
+    }
+    return $text
+}
+
 proc measure::column {table name} {
     if {![dict exists $table columns $name]} {
         error "measure: no column '$name' (have [dict get $table names])"

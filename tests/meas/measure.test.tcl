@@ -526,3 +526,40 @@ test high_clocks_bad_period {
     lassign [null_case 212.6e-9 287.6e-9 600e-9] times values
     fails {measure::high_clocks $times $values 0.9 200e-9 0} "*must be positive*"
 }
+
+# Rows up to an end time, and a file of one number
+test until_cuts_after_end {
+    set folder [file join $root build tests until]
+    file mkdir $folder
+    set path [file join $folder run.dat]
+    set handle [open $path w]
+    puts $handle "time v(done) v(done)x"
+    foreach t {0 1e-9 2e-9 3e-9 4e-9} done {0 1 1 0 0} {
+        puts $handle "$t $done 5"
+    }
+    close $handle
+    set table [measure::until [measure::read_table $path] 2e-9]
+    equal [measure::column $table time] {0 1e-9 2e-9}
+    equal [measure::column $table v(done)] {0 1 1}
+}
+test until_too_early {
+    set table [measure::read_table [file join $root build tests until run.dat]]
+    fails {measure::until $table -1e-9} "*fewer than two rows*"
+}
+test read_number_known {
+    set path [file join $root build tests until end.txt]
+    set handle [open $path w]
+    puts $handle " 6.55e-07"
+    close $handle
+    equal [measure::read_number $path] 6.55e-07
+}
+test read_number_garbled {
+    set path [file join $root build tests until garbled.txt]
+    set handle [open $path w]
+    puts $handle "end_time = 6.55e-07"
+    close $handle
+    fails {measure::read_number $path} "*not a number*"
+}
+test read_number_missing {
+    fails {measure::read_number [file join $root build tests until absent.txt]} "*no file*"
+}
