@@ -69,13 +69,12 @@ synth-check:
 CALIB_OUT := build/calib
 
 calib: build layout
-	rm -rf $(CALIB_OUT)
-	mkdir -p $(CALIB_OUT)
+	rm -rf $(CALIB_OUT) $(CALIB_OUT).log
 	signoff sim signoff/rein_tank.toml calib --corner tt --samples 0 --out $(CALIB_OUT) \
-		> $(CALIB_OUT)/summary.log 2>&1 & pid=$$!; \
+		> $(CALIB_OUT).log 2>&1 & pid=$$!; \
 	tail --pid=$$pid -n +1 -F $(CALIB_OUT)/spec/calib/tt/command.log 2>/dev/null \
 		| grep --line-buffered '^calib: ' & \
-	status=0; wait $$pid || status=$$?; wait; cat $(CALIB_OUT)/summary.log; exit $$status
+	status=0; wait $$pid || status=$$?; wait; cat $(CALIB_OUT).log; exit $$status
 
 own-tests: build synth-check
 	tclsh tests/run_tests.tcl

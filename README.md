@@ -134,14 +134,18 @@ the analog nodes. Digital inputs are 0/vdd levels from the search logic.
 | `make calib` | the main job: calibration from power-up at tt, whole circuit on transistors with the drawn core extracted and the search in d_cosim; prints cal_code, cal_clocks, cal_err_db, gain_2405_db, gain_2480_db, det_mv and the track figures |
 | `make test` | the tests: builds the search logic, the Verilog-A models and the layout, runs the project's own tests (measurement code, post scripts, reset test of the search, Yosys check), then `signoff run` on both configurations in `signoff/` side by side, and fails unless each ends in SIGNOFF PASS or SIGNOFF OPEN |
 | `make layout` | draws lna_core and tank_bank in Magic into build/layout; `make layout-png` redraws the pictures |
+| `make flow` | the search logic through the stock OpenROAD flow into build/flow, with its slacks at the slow and fast Liberty corners and the route's DRC count (also a bench of `make test`) |
+| `make plots` | the datasheet's curves at the four locked corners into doc/img (outside CI, about 20 to 30 minutes); needs gnuplot |
+| `make datasheet-table` | writes the datasheet's table of results from the values that the last `make test` left in build/signoff |
 | `make det-sweep` | detector level against code at the four locked corners (a design record, not part of CI) |
 | `make crossed` | the short benches at nine crossed corners (a design record, not part of CI); `CROSSED_BENCHES="calib offset"` runs the long ones |
 
 ## Tools
 
 ngspice 45 with XSPICE and its Icarus bridge (ivlng), Icarus Verilog, OpenVAF, Yosys with read_slang,
-Magic with the kit's tech files, tclsh 8.6, GNU make, the SKY130 kit under `$PDK_ROOT`
-(sky130A), and `signoff`, the project's sign-off command, which the project needs and does not
+Magic with the kit's tech files, OpenROAD with the OpenROAD-flow-scripts under `$FLOW_HOME`,
+tclsh 8.6, GNU make, gnuplot for `make plots` only, the SKY130 kit under `$PDK_ROOT`
+(sky130A, with sky130_fd_sc_hd), and `signoff`, the project's sign-off command, which the project needs and does not
 contain. `signoff run CONFIG` ends in one verdict line. Only SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, which CI prints, and
 SIGNOFF FAIL fails CI. `.ci/run` installs make and Tcl and calls `make test`.
@@ -152,9 +156,10 @@ SIGNOFF FAIL fails CI. `.ci/run` installs make and Tcl and calls `make test`.
 |---|---|
 | `ip/` | one SPICE subcircuit a block (lna_core, tank_bank, env_det, hold_cmp, bias), the coil model and `rein_tank.sp`, the level above with the kit logic cells |
 | `rtl/` | `cal_fsm.sv`, the search |
+| `flow/` | the OpenROAD configuration, constraints and timing scripts of the search, and `run.tcl`, which runs them |
 | `model/` | Verilog-A models: the front end against code, mode and amplitude (`rein_tank.va`), and the dual hold and comparator preamp of the logic bench (`hold_cmp.va`) |
 | `layout/` | the Magic scripts of lna_core and tank_bank, the picture script and the pictures |
 | `bench/` | ngspice decks, the calibration command (`calib.tcl`), the logic bench (`rtl.tcl`) and its deck generator (`lib/search_deck.tcl`), the source network and mixer load, the measurement code in Tcl (`lib/`, `post/`) and the design-record sweeps (`sweep/`) |
 | `signoff/` | both configurations, the locked limits (equal copies) and the pending list |
 | `tests/` | own tests of the measurement code and post scripts, the reset test of the search, test inputs and the planted faults |
-| `doc/` | design description, design notes, design review table, detector record and crossed-corner record |
+| `doc/` | datasheet, design description, model description, design notes, design review table, flow record, detector record and crossed-corner record; `img/` holds the datasheet's curves and `plots/` their gnuplot scripts |

@@ -7,7 +7,8 @@ and the plan, and where the built circuit departs from the plan. lna_core and ta
 drawn in Magic and every whole-circuit row is simulated with their extracted capacitance;
 env_det, hold_cmp and bias are simulated from their schematics, as the specification draws only
 the core. The search logic is judged in d_cosim around the Verilog-A model of the front end
-(see Logic bench below).
+(see Logic bench below), and the model's own equations and parameters are described in the
+model description.
 
 ## Signal path
 
@@ -115,6 +116,30 @@ inputs, which the bridges cannot. It samples every output each nanosecond from t
 on and counts the samples with any output unknown. The bench prints that count as
 `unknown_outputs` and the number of failed cases, its own and the reset test's, as `failures`.
 The case names and their reasons are in `rtl.log` in the run folder.
+
+## Front-end model and mismatch sets
+
+The Verilog-A front end (`model/rein_tank.va`) sums the tank's admittances at the tone (coil,
+core output, bank at code 0 plus a step for each bit, low-mode triode, mixer pair and detector
+input) and divides the core's transadmittance by them, and its detector is a square law with
+soft compression. The model bench takes every parameter from block runs at the corner and holds
+the model's gain at each of the 32 codes to the transistors' .ac (model description).
+
+The model_mc bench first measures three spreads on the transistor blocks at its corner, with
+every sample its own instance in one deck: the comparator's trip point from one ramp of 17
+steps across +-12 mV per sample, both holds refreshed on every step as in the search (8
+samples), the detector's tone-off level after the null (8 samples), and each bank bit's
+capacitance step (16 samples). It then draws 500 dies from those spreads with a fixed seed and
+runs 500 searches with the model, the behavioural holds and cal_fsm in d_cosim in one transient,
+each from a wake edge. A die counts when its search ends within 48 clocks at a code within
+0.25 dB of its own best code.
+
+## Search logic through OpenROAD
+
+cal_fsm is routed on sky130_fd_sc_hd by the stock OpenROAD flow from `flow/`, repaired at a
+slow and a fast Liberty corner with a 5% derate, and timed on the routed layout with one
+corner loaded at a time (flow record). The short-wake capture flop is clocked by wake, so wake is
+a clock of its own, asynchronous to clk, in the constraints.
 
 ## Where the built circuit departs from the plan
 

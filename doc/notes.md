@@ -54,6 +54,32 @@ parameters at the end of each deck, as signoff does.
 find ... at=104n`. A failed meas keeps its old value, so a failure would have repeated the
 previous trial's decision silently. The decision is now the last point of the latched output.
 
+**Zeros at the end of the search table.** The calib search transient stops 30 ns after done
+rises, but `linearize` fills the rest of the planned 1.5 us with zeros and one last row of the
+final values, so a reader of the end of search.dat saw the bits at zero. The deck now writes the
+run's last time to search_end.txt, and the table is cut there before any figure is read.
+
+**Shorter runs.** The calib tail started from the operating point but still waited 87.6 ns
+before the null, as the search does after its supply ramp. It now runs the null 12.6 ns after
+time zero, once the tank has rung up, and takes about a quarter less time with the same levels
+(ss_hot: det_mv 189.6 mV and det_ratio 1.943 before and after). The low-mode compression sweep
+now takes -40 dBm for the small-signal gain and then 2 dB steps from -20 to +2 dBm, 13 runs in
+place of 24. The gain is flat within 0.1 dB up to -16 dBm and 1 dB down by -4 dBm at every
+corner, so P1dB is read between the same two points as before (tt: -5.817 dBm both ways). The
+offset bench's settling runs check the nominal circuit, so a mismatch sample leaves them out
+and writes settle_skipped.txt, which the post script requires in place of the settling data.
+
+**Model parameters.** The coil's series L was first read from its admittance at 10 MHz alone.
+Its shunt capacitance still shows there and made L 0.3 % low, which the model's own test with a
+known coil caught. The fit now takes the shunt off and repeats. The model's gain then lies
+within 0.06 dB of the transistors' at every code and corner (model bench).
+
+**Comparator spread from a ramp.** The first ramp tracked hold 1 once and then compared it with
+hold 2 on every step. Hold 1 was never refreshed, so the comparator's kickback built up on it
+and every one of 16 samples at ss_cold tripped 1.5 to 11.5 mV low (mean -7.1 mV). Each step now
+refreshes both holds, as the search does, and the mean is -1.7 mV with a sigma of 1.6 mV over 8
+samples (model_mc at ss_cold).
+
 ## Logic and co-simulation
 
 **Search landed at code 14 in 7 clocks.** The adc_bridge on the clock had two thresholds, and
