@@ -16,20 +16,11 @@ set comparator_samples 8
 set detector_samples 8
 set bank_samples 16
 
-proc built {path} {
-    global root
-    set full [file join $root $path]
-    if {![file exists $full]} {
-        error "no $path (run make build)"
-    }
-    return $full
-}
-
 proc main {} {
     global root runs draw_seed loss_limit tone_emf comparator_samples detector_samples bank_samples
     set folder [circuit::need SIGNOFF_DIR]
     set vdd [circuit::need SIGNOFF_VDD]
-    set front_osdi [built build/model/rein_tank.osdi]
+    set front_osdi [netlist::built $root build/model/rein_tank.osdi]
     set links {
         cal_fsm.vvp build/rtl/cal_fsm.vvp
         front.osdi build/model/rein_tank.osdi
@@ -37,7 +28,7 @@ proc main {} {
     }
     cd $folder
     foreach {link path} $links {
-        set target [built $path]
+        set target [netlist::built $root $path]
         file delete $link
         file link -symbolic $link $target
     }

@@ -48,15 +48,6 @@ proc setting {name} {
     return $env($name)
 }
 
-proc built {path} {
-    global root
-    set full [file join $root $path]
-    if {![file exists $full]} {
-        error "no $path (run make build)"
-    }
-    return $full
-}
-
 # Default of a parameter in the model's source
 proc model_default {path name} {
     set text [netlist::read_file $path]
@@ -370,11 +361,11 @@ proc main {} {
         front.osdi build/model/rein_tank.osdi
         hold.osdi build/model/hold_cmp.osdi
     }
-    set reset_test [built build/rtl/tb_cal_reset.vvp]
-    set source [built model/rein_tank.va]
+    set reset_test [netlist::built $root build/rtl/tb_cal_reset.vvp]
+    set source [netlist::built $root model/rein_tank.va]
     cd $folder
     foreach {link path} $links {
-        set target [built $path]
+        set target [netlist::built $root $path]
         file delete $link
         file link -symbolic $link $target
     }

@@ -12,6 +12,15 @@ proc netlist::read_file {path} {
     return $text
 }
 
+# A file that make builds, under the project's root
+proc netlist::built {root path} {
+    set full [file join $root $path]
+    if {![file exists $full]} {
+        error "no $path (run make build)"
+    }
+    return $full
+}
+
 proc netlist::write_file {path text} {
     set handle [open $path w]
     puts -nonewline $handle $text
