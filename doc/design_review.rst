@@ -282,7 +282,13 @@ Review of the changed plan
      - medium
      - CI time of 30 to 45 minutes on 8 cores with the new sets.
      - Both configurations run side by side, calib stops 30 ns after done, the tail reads
-       only settled windows, the offset bench bisects coarse then fine.
+       only settled windows and starts its null 200 ns earlier, the offset bench bisects coarse
+       then fine and leaves its settling runs out of mismatch samples, the low-mode sweep
+       starts at -20 dBm after its small-signal point, and model_mc runs its 500 searches in
+       one transient. Open: the whole of CI took 2369 s (39.5 minutes) on 8 cores with the
+       model, model_mc, logic bench and flow added, against the 30 minutes aimed at. Each
+       calib run is three times longer since the 7.9 ps step limit, and 26 of them run (4
+       corners in each configuration and 18 mismatch samples).
      - CI wall time, given with each landing.
 
 Review of the detector null

@@ -24,13 +24,15 @@ comparator judge a -30 dBm tone, and a search in SystemVerilog at 40 MHz picks t
 
 ## Results
 
-Figures from `make test` on a clean clone of this revision (`signoff run` of both configurations
-in `signoff/`, signoff 1.6c), with lna_core and tank_bank simulated from their extracted layouts
-(wiring capacitance) and env_det, hold_cmp and bias from their schematics. Where a core row also
-has a schematic figure, it comes from `signoff sim signoff/rein_tank.toml BENCH --schematic` on
-the same revision and stands beside it as "sch". Corners: tt (1.8 V, 27 C), ss_cold (1.62 V,
--40 C), ss_hot (1.62 V, 85 C), ff_cold (1.98 V, -40 C), with capacitor, resistor and coil
-spread as locked.
+Figures from one run of `.ci/run` (`make test`: `signoff run` of both configurations in
+`signoff/`, signoff 1.6c) on a clean clone of revision a1e6d9f, green in 2369 s on 8 cores.
+Later revisions change documents, the pending list and the records of the det_ratio attempts
+only. lna_core and tank_bank are simulated from their extracted layouts (wiring capacitance)
+and env_det, hold_cmp and bias from their schematics. Where a core row also has a schematic
+figure, it comes from `signoff sim signoff/rein_tank.toml BENCH --schematic` on the design of
+the previous release, which this revision does not change, and stands beside it as "sch".
+Corners: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C), ff_cold (1.98 V,
+-40 C), with capacitor, resistor and coil spread as locked. The [datasheet](doc/datasheet.md) has every row.
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | bench |
 |---|---|---|---|---|---|---|
@@ -48,6 +50,12 @@ spread as locked.
 | hold and comparator offset, 3 sigma of 30 samples | <= 12 mV | | -7.54 to 6.27 | | | offset |
 | power, high mode | <= 15 mW | 6.34 | | | | power |
 | least mu, 0.1 to 10 GHz | >= 1 | 1.015 | 1.013 | 1.015 | 1.014 | stab |
+| model gain against the transistors, 32 codes (model) | <= 0.5 dB | 0.0074 | 0.0046 | 0.0131 | 0.0094 | model |
+| model runs within 0.25 dB of the best code, 500 dies (model, stretch) | >= 95 % | | 100 | 100 | | model_mc |
+| logic bench failures and unknown outputs after reset (RTL) | 0 | 0 and 0 | | | | rtl |
+| routed logic, setup / hold slack, slow corner | >= 0 ns | 3.66 / 0.51 | | | | flow |
+| routed logic, setup / hold slack, fast corner | >= 0 ns | 6.21 / 0.16 | | | | flow |
+| routed logic, detailed-route DRC violations | 0 | 0 | | | | flow |
 
 The schematic core has no wiring capacitance, so its best codes lie 6 to 8 codes higher, and
 at ff_cold its search stops at the clamp (29 against 31, 0.27 dB). The bank is centred for the
@@ -75,14 +83,18 @@ Calibration with mismatch, 6 fixed-seed samples at each corner (same run):
 
 The drawn core passes DRC and LVS and is extracted in `signoff run
 signoff/rein_tank_core.toml` (lna_core 5439 um2, tank_bank 10035 um2), and its planted layout
-fault is caught by LVS. Both configurations end SIGNOFF OPEN, because everything that is not
-met or not built yet stands in `signoff/pending`: det_ratio at ss_cold (bold above), the
-model's mismatch sets and the datasheet. The core's two rows, core_nf and bank_gain_2405, are
-held open by the sign-off command itself, which judges a row of a drawn
-core on the schematic while the bench also holds blocks that the specification does not draw;
-the same figures with the core extracted are the rows nf and gain_2405 above. The crossed
-corners beyond the locked four are recorded in the record of crossed corners, and the detector
-level against code in the record of the detector sweep.
+fault is caught by LVS. The three planted faults of the whole circuit (a bias slip caught by
+S11, the two top bank bits crossed at the level above, caught by the model's agreement, and
+the reversal compare turned round in the search, caught by the logic bench) are caught too.
+Both configurations end SIGNOFF OPEN, and only what stands in `signoff/pending` is open:
+det_ratio at ss_cold (bold above), which three recorded attempts show out of reach with the
+detector's present architecture and which is marked so; the core's two rows, core_nf and
+bank_gain_2405, which the sign-off command itself holds on the schematic while the bench also
+holds blocks that the specification does not draw (the same figures with the core extracted
+are the rows nf and gain_2405 above); and three findings outside CI, the detector level and
+det_ratio at some crossed corners (record of crossed corners) and the held difference at
+ss_hot (record of the detector sweep). The [datasheet](doc/datasheet.md) has every row at
+every corner with its view, the curves and the model's figures.
 
 ## Layout
 

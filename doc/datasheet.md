@@ -43,8 +43,10 @@ ff_cold (1.98 V, -40 C), with the capacitor, resistor and coil spread of the spe
 
 ## Results
 
-Every figure below comes from `make test` on a clean clone of the revision named under it
-(`signoff run` of both configurations in `signoff/`). The view column says what was
+Every figure below comes from one run of `.ci/run` (`make test`, which runs `signoff run` on
+both configurations in `signoff/`) on a clean clone of revision a1e6d9f, which took 2369 s on
+8 cores. The later revisions change documents, the pending list and the records of the
+det_ratio attempts only. The view column says what was
 simulated. "extracted core" means lna_core and tank_bank from their extracted layouts
 (capacitance) with env_det, hold_cmp and bias from their schematics, which is the view that
 every binding row of the whole circuit is judged on. "model" is the Verilog-A front end with
@@ -130,7 +132,17 @@ The Verilog-A front end (model description) takes every parameter from block run
 corner and is compared with the whole circuit's 32-code .ac at 2.44 GHz, core and bank
 extracted. Figures from the model bench of the run named under the results table.
 
-MODEL_TABLE
+| corner | largest difference | at code | best code, transistors / model | best gain, transistors / model | detector level at the best code, model |
+|---|---|---|---|---|---|
+| tt | 0.0074 dB | 24 | 14 / 14 | 20.04 / 20.04 dB | 273.4 mV |
+| ss_cold | 0.0046 dB | 24 | 9 / 9 | 23.09 / 23.10 dB | 650.5 mV |
+| ss_hot | 0.0131 dB | 1 | 7 / 7 | 17.18 / 17.19 dB | 184.4 mV |
+| ff_cold | 0.0094 dB | 31 | 23 / 23 | 23.25 / 23.25 dB | 413.3 mV |
+
+The model's detector level comes from the detector block alone, and it lies 2.4 to 6.6 % below
+of the calib bench's det_mv at the calibrated code (281.6, 666.2, 189.6 and 442.7 mV). The
+planted fault that crosses the two top bank bits at the level above moves the largest
+difference to 3.4 to 6.4 dB, and the row fails as it should.
 
 ## Calibration yield over mismatch
 
@@ -138,14 +150,28 @@ The model_mc bench measures the comparator's, detector's and bank's spreads on t
 blocks at its corner, draws 500 dies from them with a fixed seed and runs the 500 searches with
 the model and cal_fsm in d_cosim. Figures from the run named under the results table.
 
-YIELD_TABLE
+| corner | dies within 0.25 dB | worst loss | comparator offset, mean and sigma | detector tone-off level, sigma | bank bit capacitance, sigma |
+|---|---|---|---|---|---|
+| ss_cold | 500 of 500 (100 %) | 0 dB | 1.69 mV, 1.59 mV (8 samples) | 28.9 mV (8 samples) | 0.14 % (bit 0) to 0.036 % (bit 4) (16 samples) |
+| ss_hot | 500 of 500 (100 %) | 0 dB | 1.31 mV, 1.59 mV (8 samples) | 30.3 mV (8 samples) | 0.14 % (bit 0) to 0.049 % (bit 3) (16 samples) |
+
+Every die ends on its own best code. The comparator's spread comes from a ramp of 1.5 mV
+steps, so its sigma is known to about a quarter with 8 samples, and the offset bench's 30
+samples give a sigma of about 2.3 mV at ss_cold. With the held differences near the peak of
+17 to 24 mV at ss_hot (record of the detector sweep), a sigma of that size still leaves every
+comparison near the peak on the right side. The 500 searches take about 21 s of ngspice, and
+the three spreads about 6 minutes of one thread a corner.
 
 ## Search logic
 
-cal_fsm passes its self-checking bench around the model (51 searches in d_cosim and the
-cases of the reset test) with no failed check and no unknown output, and the reset test in
-Icarus finds no unknown output. The OpenROAD flow routes it on sky130_fd_sc_hd with no DRC
-violation, and its slacks with a 5% derate are in the results table (flow record).
+cal_fsm passes its self-checking bench around the model (51 searches in d_cosim, which cover
+every best code from 2 to 29, large and moderate comparator offsets, resets and wakes of every
+kind including pulses of 300 ps, and a comparator that stays metastable through a sampling
+edge) with no failed check, and the reset test in Icarus finds no unknown output. The
+planted fault that turns the reversal compare round fails 22 of those checks. The stock
+OpenROAD flow routes the search on sky130_fd_sc_hd (88.5 x 88.5 um) with no DRC violation,
+and with a 5% derate its worst setup slack is 3.66 ns at the slow corner and its worst hold
+slack 0.16 ns at the fast corner (flow record).
 
 ## Not met
 

@@ -61,3 +61,37 @@ whole-circuit curve that the model is compared with (`bench/lib/front_model.tcl`
 
 The whole-circuit figure that the model is held to is the transistors' gain at 2.44 GHz
 over the 32 codes, high mode, from the same kind of .ac as the calib bench's.
+
+## Agreement
+
+The model bench at each corner, from the run of `.ci/run` on a clean clone of a1e6d9f (model
+against the whole circuit with lna_core and tank_bank extracted):
+
+| corner | largest difference over the 32 codes | best code, transistors / model |
+|---|---|---|
+| tt | 0.0074 dB | 14 / 14 |
+| ss_cold | 0.0046 dB | 9 / 9 |
+| ss_hot | 0.0131 dB | 7 / 7 |
+| ff_cold | 0.0094 dB | 23 / 23 |
+
+The gain agrees this closely because a linear network's gain at the tank is exactly the core's
+transadmittance over the sum of the admittances there, and the bank's bits are separate
+devices in parallel, so their steps add. What is left is the small common-mode part of the
+drawn layouts' asymmetry, which a differential admittance does not hold. The detector is less
+exact: its level at the best code lies 2.4 to 6.6 % below the calib bench's det_mv, because
+the model's square law is fitted at the best code's swing and 3 dB below it, and the
+detector block is driven from an ideal tank swing rather than through the tank. The fit's own
+error at 6 dB below the best code's swing is 0.13 to 9.4 mV (largest at ss_cold, where the
+detector compresses).
+
+## Mismatch sets
+
+model_mc takes the comparator's offset, the detector's tone-off level and each bank bit's
+capacitance step from transistor runs at its corner (8, 8 and 16 samples, each its own
+instance in one deck with mismatch on), draws 500 dies from those spreads with a fixed seed,
+and runs the 500 searches with cal_fsm in d_cosim in one transient. The comparator's spread
+comes from one ramp a sample of 17 steps across +-12 mV, in which both holds are refreshed on
+every step as in the search. In the run above, every one of the 500 dies at ss_cold and at
+ss_hot ends on its own best code (cal_yield_pct 100 at both), with a comparator offset of
+1.69 and 1.31 mV mean and 1.59 mV sigma. The 500 searches take about 21 s of ngspice and the
+spreads about 6 minutes a corner.
