@@ -140,7 +140,7 @@ extracted. Figures from the model bench of the run named under the results table
 | ff_cold | 0.0094 dB | 31 | 23 / 23 | 23.25 / 23.25 dB | 413.3 mV |
 
 The model's detector level comes from the detector block alone, and it lies 2.4 to 6.6 % below
-of the calib bench's det_mv at the calibrated code (281.6, 666.2, 189.6 and 442.7 mV). The
+the calib bench's det_mv at the calibrated code (281.6, 666.2, 189.6 and 442.7 mV). The
 planted fault that crosses the two top bank bits at the level above moves the largest
 difference to 3.4 to 6.4 dB, and the row fails as it should.
 
@@ -180,7 +180,7 @@ slack 0.16 ns at the fast corner (flow record).
 | det_ratio at ss_cold, nominal and over 6 samples | 1.586 to 1.648 against at least 1.8 | The detector compresses at ss_cold, where its level is about 3.5 times that at ss_hot. Three recorded attempts on its output stage reached 1.616 at best (design notes, det_ratio at ss_cold), and the row is marked out of reach. The search still ends at its best code there. |
 | detector level at two crossed corners (outside CI) | 80.0 mV at ff_hot_lv_lowpass, 88.3 mV at ss_hot_lowpass, against at least 150 mV | Low-resistance load and low coupling capacitance at 85 C (record of crossed corners). The search still ends within 0.01 dB of its best code there. |
 | det_ratio at two crossed corners (outside CI) | 1.591 at ss_cold_hv, 1.620 at ff_cold_highpass | The same compression as at ss_cold. |
-| held difference next to the detector peak at ss_hot (outside CI) | 23.5 and 16.6 mV against three times the offset's 3 sigma (23.7 mV) | record of the detector sweep. The model's 500 mismatch runs at ss_hot all end on their best code. |
+| held difference next to the detector peak at ss_hot (outside CI) | 23.5 and 16.6 mV against three times the offset's 3 sigma (23.7 mV) | See the record of the detector sweep. The model's 500 mismatch runs at ss_hot all end on their best code. |
 
 The two rows of the core configuration, core_nf and bank_gain_2405, stay open because the
 sign-off command judges them on the schematic. Their figures with the core extracted are met
