@@ -1,8 +1,24 @@
 # Cases for bench/lib/logic.tcl
 
+source [file join $cases rtl_waves.tcl]
+
+# Path of a written waveform, put under build/tests first; a name with no
+# waveform gives a path that does not exist
+proc wave_file {folder file} {
+    global root rtl_waves
+    set path [file join $root build tests rtl_waves $folder $file]
+    file delete $path
+    if {[dict exists $rtl_waves $folder/$file]} {
+        file mkdir [file dirname $path]
+        set handle [open $path w]
+        puts -nonewline $handle [dict get $rtl_waves $folder/$file]
+        close $handle
+    }
+    return $path
+}
+
 proc vcd_case {folder file} {
-    global cases
-    logic::read_vcd [file join $cases $folder $file]
+    logic::read_vcd [wave_file $folder $file]
 }
 
 # Waveform reading
@@ -81,7 +97,7 @@ set protocol_roles {
 }
 proc protocol_case {folder first second} {
     global cases protocol_roles
-    set wave [logic::read_vcd [file join $cases $folder protocol.vcd]]
+    set wave [logic::read_vcd [wave_file $folder protocol.vcd]]
     set found [logic::protocol $wave $protocol_roles 0 50e-9]
     equal [llength $found] 2
     equal [lindex $found 0 1] $first
@@ -189,7 +205,7 @@ test deck_plan_bad_start {
 proc deck_case {log} {
     global cases
     set plan [list [dict create index 0 start_time 10e-9 end 125e-9]]
-    search_deck::results $plan [file join $cases rtl_search search.vcd] \
+    search_deck::results $plan [wave_file rtl_search search.vcd] \
         [netlist::read_file [file join $cases rtl_deck_log $log]]
 }
 test deck_results_known_answer {
