@@ -25,7 +25,10 @@ best gain at 2.44 GHz. In this run the two codes differ only at tt (13 against 1
 
 ## Figures of the run
 
-These are the figures that the benches printed for the committed images.
+These are the figures that the benches printed for the committed images, from the commands of
+`make plots` run seven at a time on this revision (15 minutes on 8 cores). The compression
+sweep now starts at -20 dBm after its small-signal point at -40 dBm, so its plot has fewer
+points below -20 dBm than before, with the same P1dB.
 
 | corner | calibrated code | best code | peak gain | peak at | gain at 2.405 / 2.480 GHz | S11 in band, high / low | NF at 2.44 GHz | detector peak |
 |---|---|---|---|---|---|---|---|---|
