@@ -44,9 +44,8 @@ ff_cold (1.98 V, -40 C), with the capacitor, resistor and coil spread of the spe
 ## Results
 
 Every figure below comes from one run of `.ci/run` (`make test`, which runs `signoff run` on
-both configurations in `signoff/`) on a clean clone of revision a1e6d9f, which took 2369 s on
-8 cores. The later revisions change documents, the pending list and the records of the
-det_ratio attempts only. The view column says what was
+both configurations in `signoff/`) on a clean clone of revision 16d14a2, which took 2334 s on
+8 cores. The revision after it changes documents only. The view column says what was
 simulated. "extracted core" means lna_core and tank_bank from their extracted layouts
 (capacitance) with env_det, hold_cmp and bias from their schematics, which is the view that
 every binding row of the whole circuit is judged on. "model" is the Verilog-A front end with
