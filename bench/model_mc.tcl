@@ -88,7 +88,7 @@ proc main {} {
     set handle [open searches.dat w]
     puts $handle "run code clocks ended gain_db best_db loss_db vos_mv det_os_mv"
     foreach result $results entry $plan_runs index [spreads::iota $runs] {
-        set loss [expr {max(0.0, [dict get $result best_db] - [dict get $result gain_db])}]
+        set loss [expr {[dict get $result best_db] - [dict get $result gain_db]}]
         lappend losses $loss
         lappend ended [dict get $result ended]
         puts $handle [format "%d %s %s %s %.4f %.4f %.4f %.3f %.3f" $index [dict get $result code] \

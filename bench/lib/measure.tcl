@@ -6,6 +6,10 @@ namespace eval measure {
 
 # Table reading
 
+proc measure::is_number {text} {
+    regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text
+}
+
 # Reads a wrdata file written with wr_singlescale and wr_vecnames. A complex
 # vector fills two columns under one name (real, then imaginary), so a name
 # that repeats on the next column is taken as complex.
@@ -49,7 +53,7 @@ proc measure::read_table {path} {
             error "measure: $path line $number has [llength $fields] fields, header has $width"
         }
         foreach field $fields {
-            if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $field]} {
+            if {![is_number $field]} {
                 error "measure: $path line $number: '$field' is not a number"
             }
         }
@@ -99,7 +103,7 @@ proc measure::read_number {path} {
     set handle [open $path r]
     set text [string trim [read $handle]]
     close $handle
-    if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text]} {
+    if {![is_number $text]} {
         error "measure: $path holds '$text', not a number"
     }
     return $text
