@@ -285,7 +285,7 @@ Review of the changed plan
        only settled windows and starts its null 200 ns earlier, the offset bench bisects coarse
        then fine and leaves its settling runs out of mismatch samples, the low-mode sweep
        starts at -20 dBm after its small-signal point, and model_mc runs its 500 searches in
-       one transient. Open: the whole of CI took 2334 s (38.9 minutes) on 8 cores with the
+       one transient. Open: the whole of CI took 2334 to 3001 s (39 to 50 minutes) on 8 cores with the
        model, model_mc, logic bench and flow added, against the 30 minutes aimed at. Each
        calib run is three times longer since the 7.9 ps step limit, and 26 of them run (4
        corners in each configuration and 18 mismatch samples).

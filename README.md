@@ -25,8 +25,8 @@ comparator judge a -30 dBm tone, and a search in SystemVerilog at 40 MHz picks t
 ## Results
 
 Figures from one run of `.ci/run` (`make test`: `signoff run` of both configurations in
-`signoff/`, signoff 1.6c) on a clean clone of revision 16d14a2, green in 2334 s on 8 cores.
-The revision after it changes documents only. lna_core and tank_bank are simulated from their extracted layouts (wiring capacitance)
+`signoff/`, signoff 1.6c) on a clean clone of revision 2a600c6, green in 3001 s on 8 cores
+(2334 s for the same benches on 16d14a2). The revision after it changes documents only. lna_core and tank_bank are simulated from their extracted layouts (wiring capacitance)
 and env_det, hold_cmp and bias from their schematics. Where a core row also has a schematic
 figure, it comes from `signoff sim signoff/rein_tank.toml BENCH --schematic` on the design of
 the previous release, which this revision does not change, and stands beside it as "sch".

@@ -44,7 +44,7 @@ ff_cold (1.98 V, -40 C), with the capacitor, resistor and coil spread of the spe
 ## Results
 
 Every figure below comes from one run of `.ci/run` (`make test`, which runs `signoff run` on
-both configurations in `signoff/`) on a clean clone of revision 16d14a2, which took 2334 s on
+both configurations in `signoff/`) on a clean clone of revision 2a600c6, which took 3001 s on
 8 cores. The revision after it changes documents only. The view column says what was
 simulated. "extracted core" means lna_core and tank_bank from their extracted layouts
 (capacitance) with env_det, hold_cmp and bias from their schematics, which is the view that

@@ -64,7 +64,7 @@ over the 32 codes, high mode, from the same kind of .ac as the calib bench's.
 
 ## Agreement
 
-The model bench at each corner, from the run of `.ci/run` on a clean clone of 16d14a2 (model
+The model bench at each corner, from the run of `.ci/run` on a clean clone of 2a600c6 (model
 against the whole circuit with lna_core and tank_bank extracted):
 
 | corner | largest difference over the 32 codes | best code, transistors / model |
