@@ -8,8 +8,8 @@ foreach library {measure netlist logic search_deck} {
 
 set clock_period $search_deck::period
 set clocks_allowed 48
-set wake_clocks_max 39
-set reset_clocks_max 37
+set wake_clocks_max 42
+set reset_clocks_max 40
 set tone_peak 28.28e-3
 
 # The front end's coil inductance moves its best code.
@@ -26,18 +26,18 @@ set moderate_offset 12e-3
 set code_bits {code0_d code1_d code2_d code3_d code4_d}
 set roles {
     smp1 smp1_d smp2 smp2_d swap swap_d cmp_en cmp_en_d det_en det_en_d
-    det_null det_null_d done done_d lo_n lo_n_d rst_n rst_n_d
+    det_null det_null_d det_set det_set_d done done_d lo_n lo_n_d rst_n rst_n_d
 }
-set fsm_outputs [concat $code_bits {det_en_d det_null_d smp1_d smp2_d swap_d cmp_en_d lo_n_d done_d}]
+set fsm_outputs [concat $code_bits {det_en_d det_null_d det_set_d smp1_d smp2_d swap_d cmp_en_d lo_n_d done_d}]
 
-# code, det_en, det_null, smp1, smp2, swap, cmp_en, done after each of the
-# first 13 edges from a release, best code 17: wait, step at 16, step at 18,
-# reversal
-set schedule_names [concat [lreverse $code_bits] {det_en_d det_null_d smp1_d smp2_d swap_d cmp_en_d done_d}]
+# code, det_en, det_null, det_set, smp1, smp2, swap, cmp_en, done after each
+# of the first 16 edges from a release, best code 17: null, level set, step
+# at 16, step at 18, reversal
+set schedule_names [concat [lreverse $code_bits] {det_en_d det_null_d det_set_d smp1_d smp2_d swap_d cmp_en_d done_d}]
 set schedule {
-    {16 1100000} {16 1100000} {16 1100000} {16 1000000} {14 1010000} {18 1001000}
-    {18 1000010} {18 1000110} {16 1010000} {20 1001000} {20 1000010} {20 1000110}
-    {17 0000001}
+    {16 11000000} {16 11000000} {16 11000000} {16 10100000} {16 10100000} {16 10100000}
+    {16 10100000} {14 10010000} {18 10001000} {18 10100010} {18 10100110} {16 10010000}
+    {20 10001000} {20 10100010} {20 10100110} {17 00000001}
 }
 
 proc setting {name} {
@@ -77,49 +77,53 @@ proc judge {result best tolerance limit} {
     return ""
 }
 
-# Null window from the edge samples of det_en, det_null and smp1: det_null
-# rises with det_en, stays three clocks and falls a clock before smp1.
+# Null and level-set windows from the edge samples of det_en, det_null,
+# det_set and smp1: det_null rises with det_en and stays three clocks, det_set
+# follows for four, and smp1 rises at the next edge.
 proc null_window {samples en_expected} {
     set en_edge 0
-    set first 0
-    set last 0
-    set count 0
     set smp1_edge 0
+    set null_edges {}
+    set set_edges {}
     set index 0
     foreach row $samples {
         incr index
-        lassign $row det_en det_null smp1
+        lassign $row det_en det_null det_set smp1
         if {$det_en eq "1" && $en_edge == 0} {
             set en_edge $index
         }
-        if {$det_null eq "1"} {
-            if {$first == 0} {
-                set first $index
-            }
-            set last $index
-            incr count
-        }
         if {$smp1 eq "1" && $smp1_edge == 0} {
             set smp1_edge $index
+        }
+        if {$smp1_edge == 0 && $det_null eq "1"} {
+            lappend null_edges $index
+        }
+        if {$smp1_edge == 0 && $det_set eq "1"} {
+            lappend set_edges $index
         }
     }
     if {$en_edge != $en_expected} {
         return "det_en rose at edge $en_edge, $en_expected expected"
     }
-    if {$count != 3} {
-        return "det_null high for $count clocks, 3 expected"
+    set expected_null [list $en_edge [expr {$en_edge + 1}] [expr {$en_edge + 2}]]
+    if {$null_edges ne $expected_null} {
+        return "det_null high on edges [join $null_edges {, }], $expected_null expected"
     }
-    if {$first != $en_edge || $last - $first != 2} {
-        return "det_null high on edges $first to $last, det_en from $en_edge"
+    set expected_set {}
+    for {set edge [expr {$en_edge + 3}]} {$edge <= $en_edge + 6} {incr edge} {
+        lappend expected_set $edge
     }
-    if {$smp1_edge != $last + 2} {
-        return "smp1 rose at edge $smp1_edge, det_null last high at $last"
+    if {$set_edges ne $expected_set} {
+        return "det_set high on edges [join $set_edges {, }] before smp1, $expected_set expected"
+    }
+    if {$smp1_edge != $en_edge + 7} {
+        return "smp1 rose at edge $smp1_edge, [expr {$en_edge + 7}] expected"
     }
     return ""
 }
 
 proc null_samples {wave run count} {
-    logic::edge_samples $wave clk_d [dict get $run start_time] $count {det_en_d det_null_d smp1_d} 1e-9
+    logic::edge_samples $wave clk_d [dict get $run start_time] $count {det_en_d det_null_d det_set_d smp1_d} 1e-9
 }
 
 proc levels_at {wave names t} {
@@ -132,9 +136,9 @@ proc levels_at {wave names t} {
 
 proc reset_values {wave t} {
     set code [logic::bus_at $wave $::code_bits $t]
-    set levels [levels_at $wave {det_en_d det_null_d smp1_d smp2_d swap_d cmp_en_d lo_n_d done_d} $t]
-    if {$code ne "16" || $levels ne {0 0 0 0 0 0 1 0}} {
-        return "code $code, det_en det_null smp1 smp2 swap cmp_en lo_n done [join $levels {}] in reset"
+    set levels [levels_at $wave {det_en_d det_null_d det_set_d smp1_d smp2_d swap_d cmp_en_d lo_n_d done_d} $t]
+    if {$code ne "16" || $levels ne {0 0 0 0 0 0 0 1 0}} {
+        return "code $code, det_en det_null det_set smp1 smp2 swap cmp_en lo_n done [join $levels {}] in reset"
     }
     return ""
 }
@@ -171,7 +175,7 @@ proc event_times {run which} {
 
 proc step_schedule {wave run} {
     global schedule schedule_names
-    set samples [logic::edge_samples $wave clk_d [dict get $run start_time] 13 $schedule_names 1e-9]
+    set samples [logic::edge_samples $wave clk_d [dict get $run start_time] 16 $schedule_names 1e-9]
     set index 0
     foreach row $samples expected $schedule {
         incr index
@@ -185,7 +189,7 @@ proc step_schedule {wave run} {
         }
         set levels [join [lrange $row 5 end] ""]
         if {[list $code $levels] ne $expected} {
-            return "edge $index: code $code, det_en det_null smp1 smp2 swap cmp_en done $levels, expected $expected"
+            return "edge $index: code $code, det_en det_null det_set smp1 smp2 swap cmp_en done $levels, expected $expected"
         }
     }
     return ""
@@ -204,11 +208,11 @@ proc check {name plant run result wave} {
             return [step_schedule $wave $run]
         }
         null_from_reset {
-            return [null_window [null_samples $wave $run 8] 1]
+            return [null_window [null_samples $wave $run 11] 1]
         }
         null_after_wake {
             return [first_reason \
-                {null_window [null_samples $wave $run 12] 3} \
+                {null_window [null_samples $wave $run 15] 3} \
                 {judge $result $best 0 $wake_clocks_max}]
         }
         null_reset_mid_window {
@@ -216,7 +220,7 @@ proc check {name plant run result wave} {
             return [first_reason \
                 {expr {[levels_at $wave {det_en_d det_null_d} $at] eq {0 0} ? "" :
                     "det_null or det_en still high 1 ns into the reset"}} \
-                {null_window [null_samples $wave $run 8] 1} \
+                {null_window [null_samples $wave $run 11] 1} \
                 {judge $result $best 0 $reset_clocks_max}]
         }
         reset_mid_search {
@@ -236,7 +240,7 @@ proc check {name plant run result wave} {
         longest_search {
             return [first_reason \
                 {judge $result $best 0 $reset_clocks_max} \
-                {expr {$clocks == 37 ? "" : "$clocks clocks, 37 expected"}}]
+                {expr {$clocks == 40 ? "" : "$clocks clocks, 40 expected"}}]
         }
         dead_band {
             return [first_reason \
@@ -260,7 +264,7 @@ proc check {name plant run result wave} {
             set end [expr {[dict get $run end] - 1e-9}]
             return [first_reason \
                 {judge $result $best 0 $wake_clocks_max} \
-                {expr {$clocks == 19 ? "" : "$clocks clocks, 19 expected"}} \
+                {expr {$clocks == 22 ? "" : "$clocks clocks, 22 expected"}} \
                 {expr {[llength $rises] == 1 ? "" : "done rose [llength $rises] times while wake was high and after it fell"}} \
                 {level_check $wave done_d $end 1 "done fell after the search"} \
                 {expr {[logic::bus_at $wave $::code_bits $end] == $best ? "" : "the code moved after the search"}}]
@@ -306,10 +310,10 @@ proc plants {} {
     dict set plants 16 [list \
         [list {} [concat $first {best_even_16 near}]] \
         [list [list vos $large_offset] {offset_large_positive dead_band}] \
-        {{meta {8 0}} {metastable_direct_takes_0 metastable}} \
-        {{meta {8 1}} {metastable_direct_takes_1 metastable}} \
-        {{meta {9 0}} {metastable_swapped_takes_0 metastable}} \
-        {{meta {9 1}} {metastable_swapped_takes_1 metastable}}]
+        {{meta {11 0}} {metastable_direct_takes_0 metastable}} \
+        {{meta {11 1}} {metastable_direct_takes_1 metastable}} \
+        {{meta {12 0}} {metastable_swapped_takes_0 metastable}} \
+        {{meta {12 1}} {metastable_swapped_takes_1 metastable}}]
     dict set plants 3 [list \
         [list {} [concat $first {best_near_low_clamp_3 near}]] \
         {{start reset} {longest_search longest_search}}]

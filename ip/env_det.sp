@@ -1,6 +1,6 @@
 * env_det: square-law envelope detector with a two-stage current-memory null
 
-.subckt env_det outp outn det_en det_null vb_det vdd vss det_out
+.subckt env_det outp outn det_en det_null det_set vb_det vdd vss det_out
 
 * bias from the 10 uA unit, always on
 XMB1 pbias vb_det vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of the bias diode, 10 uA

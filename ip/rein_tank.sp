@@ -3,17 +3,17 @@
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include ip/coil.sp
 
-* Digital inputs (code0..4 det_en det_null smp1 smp2 swap cmp_en lo_n clk) come from the
+* Digital inputs (code0..4 det_en det_null det_set smp1 smp2 swap cmp_en lo_n clk) come from the
 * search logic at 0/vdd levels; every analog node is driven by a kit cell.
 .subckt rein_tank inp inn outp outn iref vdd vss
-+ code0 code1 code2 code3 code4 det_en det_null smp1 smp2 swap cmp_en lo_n clk
++ code0 code1 code2 code3 code4 det_en det_null det_set smp1 smp2 swap cmp_en lo_n clk
 + cmp_out det_out
 
 * signal path
 xcore inp inn outp outn vb_cg vb_cas vb_sink vdd vss lna_core
 xbank outp outn b0 b1 b2 b3 b4 lo_a vdd vss tank_bank
 xcoil outp outn vdd coil
-xdet outp outn det_a null_a vb_det vdd vss det_out env_det
+xdet outp outn det_a null_a set_a vb_det vdd vss det_out env_det
 xhold det_out smp1_a smp2_a swap_a cmp_clk vdd vss cmp_out hold_cmp
 xbias iref vdd vss vb_cg vb_cas vb_sink vb_det bias
 
@@ -28,6 +28,7 @@ xbuflo lo_n vss vss vdd vdd lo_a sky130_fd_sc_hd__buf_2
 * detector and hold drivers
 xbufdet det_en vss vss vdd vdd det_a sky130_fd_sc_hd__buf_2
 xbufnull det_null vss vss vdd vdd null_a sky130_fd_sc_hd__buf_2
+xbufset det_set vss vss vdd vdd set_a sky130_fd_sc_hd__buf_2
 xbufs1 smp1 vss vss vdd vdd smp1_a sky130_fd_sc_hd__buf_2
 xbufs2 smp2 vss vss vdd vdd smp2_a sky130_fd_sc_hd__buf_2
 xbufsw swap vss vss vdd vdd swap_a sky130_fd_sc_hd__buf_2
@@ -44,6 +45,7 @@ cb4 b4 vss 3f
 clo lo_a vss 3f
 cdet det_a vss 3f
 cnull null_a vss 3f
+cset set_a vss 3f
 cs1 smp1_a vss 3f
 cs2 smp2_a vss 3f
 csw swap_a vss 3f

@@ -5,8 +5,9 @@
 // ends at c when they disagree.
 // A move that would undo the one before ends it at the odd code between the two centres,
 // and eight steps end it in any case, after which the code is held and done is raised.
-// The detector is nulled with det_null high for the first three of the four settling
-// clocks, so it has one clock with the tone before hold 1 first tracks.
+// The detector is nulled with det_null high for the first three of the seven settling
+// clocks, and det_set is high for the other four at code 16 and in the two compare clocks
+// of every step, while the detector sets its level on the tone and the holds are isolated.
 
 `timescale 1ns / 1ps
 
@@ -19,6 +20,7 @@ module cal_fsm (
     output logic [4:0] code,
     output logic       det_en,
     output logic       det_null,
+    output logic       det_set,
     output logic       smp1,
     output logic       smp2,
     output logic       swap,
@@ -30,7 +32,8 @@ module cal_fsm (
     localparam logic [4:0] START_CODE  = 5'd16;
     localparam logic [4:0] LOW_CLAMP   = 5'd2;
     localparam logic [4:0] HIGH_CLAMP  = 5'd29;
-    localparam logic [2:0] WAIT_CLOCKS = 3'd4;
+    localparam logic [2:0] NULL_CLOCKS = 3'd3;
+    localparam logic [2:0] WAIT_CLOCKS = 3'd7;
     localparam logic [3:0] MAX_STEPS   = 4'd8;
 
     typedef enum logic [2:0] {
@@ -110,6 +113,7 @@ module cal_fsm (
             code        <= START_CODE;
             det_en      <= 1'b0;
             det_null    <= 1'b0;
+            det_set     <= 1'b0;
             smp1        <= 1'b0;
             smp2        <= 1'b0;
             swap        <= 1'b0;
@@ -127,6 +131,7 @@ module cal_fsm (
             code        <= START_CODE;
             det_en      <= 1'b1;
             det_null    <= 1'b1;
+            det_set     <= 1'b0;
             smp1        <= 1'b0;
             smp2        <= 1'b0;
             swap        <= 1'b0;
@@ -140,10 +145,12 @@ module cal_fsm (
                         state    <= TRACK_LOW;
                         code     <= centre - 5'd2;
                         det_null <= 1'b0;
+                        det_set  <= 1'b0;
                         smp1     <= 1'b1;
                     end else begin
                         wait_count <= wait_count + 3'd1;
-                        det_null   <= (wait_count + 3'd1 != WAIT_CLOCKS);
+                        det_null   <= (wait_count + 3'd1 <= NULL_CLOCKS);
+                        det_set    <= (wait_count + 3'd1 > NULL_CLOCKS);
                     end
                 end
 
@@ -155,10 +162,11 @@ module cal_fsm (
                 end
 
                 TRACK_HIGH: begin
-                    state  <= COMPARE_DIRECT;
-                    smp2   <= 1'b0;
-                    swap   <= 1'b0;
-                    cmp_en <= 1'b1;
+                    state   <= COMPARE_DIRECT;
+                    smp2    <= 1'b0;
+                    swap    <= 1'b0;
+                    cmp_en  <= 1'b1;
+                    det_set <= 1'b1;
                 end
 
                 COMPARE_DIRECT: begin
@@ -170,6 +178,7 @@ module cal_fsm (
                 COMPARE_SWAPPED: begin
                     swap       <= 1'b0;
                     cmp_en     <= 1'b0;
+                    det_set    <= 1'b0;
                     step_count <= step_count + 4'd1;
 
                     if (!(high_larger | low_larger)) begin
@@ -202,6 +211,7 @@ module cal_fsm (
                     state    <= FINISHED;
                     det_en   <= 1'b0;
                     det_null <= 1'b0;
+                    det_set  <= 1'b0;
                     smp1   <= 1'b0;
                     smp2   <= 1'b0;
                     swap   <= 1'b0;

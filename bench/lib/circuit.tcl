@@ -52,7 +52,7 @@ xsrc ep en inp inn 0 source_net
 xload outp outn vdd_mix 0 mixer_gm
 
 xdut inp inn outp outn iref vdd 0 code0 code1 code2 code3 code4
-+ det_en det_null smp1 smp2 swap cmp_en lo_n clk cmp_out det_out rein_tank
++ det_en det_null det_set smp1 smp2 swap cmp_en lo_n clk cmp_out det_out rein_tank
 }
     return $text
 }
@@ -82,7 +82,7 @@ vclk clk 0 0
     for {set bit 0} {$bit < 5} {incr bit} {
         append text [digital_level code$bit 0]
     }
-    foreach {node value} {det_en 0 det_null 0 smp1 0 smp2 0 swap 0 cmp_en 0 lo_n 1} {
+    foreach {node value} {det_en 0 det_null 0 det_set 0 smp1 0 smp2 0 swap 0 cmp_en 0 lo_n 1} {
         append text [digital_level $node $value]
     }
     set control [control_head]

@@ -149,7 +149,7 @@ vtln tln 0 dc {vdd} ac 0.5 180
 * detector input, off as in the whole circuit's .ac
 iref4 0 iref4 20u
 xbias4 iref4 vdd 0 cg4 cas4 sink4 det4 bias
-xdet tdp tdn det_a null_a det4 vdd 0 det_out env_det
+xdet tdp tdn det_a null_a 0 det4 vdd 0 det_out env_det
 xbufdet 0 0 0 vdd vdd det_a sky130_fd_sc_hd__buf_2
 xbufnull 0 0 0 vdd vdd null_a sky130_fd_sc_hd__buf_2
 cdet det_a 0 3f
@@ -226,7 +226,7 @@ proc front_model::detector_deck {root amplitude} {
 vsup vdd 0 {vdd}
 iref 0 iref 20u
 xbias iref vdd 0 cg cas sink vb_det bias
-xdet outp outn det_a null_a vb_det vdd 0 det_out env_det
+xdet outp outn det_a null_a 0 vb_det vdd 0 det_out env_det
 xbufdet det_en 0 0 vdd vdd det_a sky130_fd_sc_hd__buf_2
 xbufnull det_null 0 0 vdd vdd null_a sky130_fd_sc_hd__buf_2
 cdet det_a 0 3f

@@ -206,10 +206,10 @@ proc logic::edge_samples {wave clock start count names delay} {
 
 # Protocol of the outputs, judged after every change within from..to while
 # rst_n is high. Signals are named by their roles in the dict names (smp1
-# smp2 swap cmp_en det_en det_null done lo_n rst_n). Returns the violations
+# smp2 swap cmp_en det_en det_null det_set done lo_n rst_n). Returns the violations
 # as {time rule}, in time order.
 proc logic::protocol {wave names from to} {
-    set roles {smp1 smp2 swap cmp_en det_en det_null done lo_n rst_n}
+    set roles {smp1 smp2 swap cmp_en det_en det_null det_set done lo_n rst_n}
     foreach role $roles {
         if {![dict exists $names $role]} {
             error "logic: the protocol needs a signal for $role"
@@ -249,6 +249,12 @@ proc logic::protocol {wave names from to} {
         }
         if {$det_null eq "1" && "1" in [list $smp1 $smp2 $cmp_en $done]} {
             lappend rules "det_null high while sampling, comparing or done"
+        }
+        if {$det_set eq "1" && $det_en ne "1"} {
+            lappend rules "det_set high with the detector off"
+        }
+        if {$det_set eq "1" && "1" in [list $det_null $smp1 $smp2 $done]} {
+            lappend rules "det_set high while nulling, sampling or done"
         }
         foreach rule $rules {
             lappend violations [list $time $rule]

@@ -490,6 +490,16 @@ proc measure::track_ends {times sample threshold span} {
 # Largest movement (highest less lowest sample) of a held node in the last
 # window seconds before each falling edge of its sample line, that is at the
 # end of each track. Returns the movement and the edge where it was largest.
+# Level of a hold over the last span of each of its tracks, as {edge level}
+# pairs in time order
+proc measure::held_levels {times held sample threshold span} {
+    set levels {}
+    foreach {start edge} [track_ends $times $sample $threshold $span] {
+        lappend levels $edge [mean_between $times $held $start $edge]
+    }
+    return $levels
+}
+
 proc measure::track_settling {times held sample threshold window} {
     set worst ""
     foreach {start edge} [track_ends $times $sample $threshold $window] {

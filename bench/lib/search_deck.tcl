@@ -19,7 +19,7 @@ namespace eval search_deck {
     }
 
     # FSM outputs in d_cosim's order, and their names in the VCD
-    variable outputs {code4 code3 code2 code1 code0 det_en det_null smp1 smp2 swap cmp_en lo_n done}
+    variable outputs {code4 code3 code2 code1 code0 det_en det_null det_set smp1 smp2 swap cmp_en lo_n done}
 }
 
 # Rising clock edges are at (k + 1/2) periods.
@@ -214,6 +214,7 @@ nfront b4 b3 b2 b1 b0 lo_n det_en det_null ain cerr4 cerr3 cerr2 cerr1 cerr0 det
 .model front rein_tank_front [dict get $options front]
 nhold det_out smp1 smp2 swap vos pre hold1 hold2 vdd 0 holds
 .model holds hold_cmp
+rset det_set 0 1meg
 "
     # Bridges with one threshold, because one between two thresholds gives
     # an unknown, which d_cosim passes to Icarus as x.

@@ -134,7 +134,7 @@ xbufnull det_null 0 0 vdd vdd null_a sky130_fd_sc_hd__buf_2
     for {set sample 0} {$sample < $samples} {incr sample} {
         append text "iref$sample 0 iref$sample 20u\n"
         append text "xbias$sample iref$sample vdd 0 cg$sample cas$sample sink$sample vb$sample bias\n"
-        append text "xdet$sample outp outn det_a null_a vb$sample vdd 0 out$sample env_det\n"
+        append text "xdet$sample outp outn det_a null_a 0 vb$sample vdd 0 out$sample env_det\n"
         append text "cload$sample out$sample 0 60f\n"
         lappend nodes v(out$sample)
     }

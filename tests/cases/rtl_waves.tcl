@@ -41,6 +41,7 @@ $var wire 1 & det_null_d $end
 $var wire 1 ' done_d $end
 $var wire 1 ( lo_n_d $end
 $var wire 1 ) rst_n_d $end
+$var wire 1 * det_set_d $end
 $enddefinitions $end
 $dumpvars
 0!
@@ -52,6 +53,7 @@ $dumpvars
 0'
 1(
 1)
+0*
 $end
 #10
 1!
@@ -83,6 +85,7 @@ $var wire 1 & det_null_d $end
 $var wire 1 ' done_d $end
 $var wire 1 ( lo_n_d $end
 $var wire 1 ) rst_n_d $end
+$var wire 1 * det_set_d $end
 $enddefinitions $end
 $dumpvars
 0!
@@ -94,6 +97,7 @@ $dumpvars
 0'
 1(
 1)
+0*
 $end
 #10
 1'
@@ -113,6 +117,44 @@ $end
 #41
 1'
 1%
+}
+dict set rtl_waves rtl_protocol_set/protocol.vcd {$timescale 1 ns $end
+$var wire 1 ! smp1_d $end
+$var wire 1 " smp2_d $end
+$var wire 1 # swap_d $end
+$var wire 1 $ cmp_en_d $end
+$var wire 1 % det_en_d $end
+$var wire 1 & det_null_d $end
+$var wire 1 ' done_d $end
+$var wire 1 ( lo_n_d $end
+$var wire 1 ) rst_n_d $end
+$var wire 1 * det_set_d $end
+$enddefinitions $end
+$dumpvars
+0!
+0"
+0#
+0$
+1%
+0&
+0'
+1(
+1)
+0*
+$end
+#5
+1*
+#10
+1!
+#12
+0!
+#20
+0*
+#25
+0%
+1*
+#27
+0*
 }
 dict set rtl_waves rtl_search/search.vcd {$date search of four clocks $end
 $timescale 1 ps $end

@@ -93,7 +93,7 @@ test unknown_bus_and_times {
 # Protocol: the same two violations in both orders, and none in reset
 set protocol_roles {
     smp1 smp1_d smp2 smp2_d swap swap_d cmp_en cmp_en_d det_en det_en_d
-    det_null det_null_d done done_d lo_n lo_n_d rst_n rst_n_d
+    det_null det_null_d det_set det_set_d done done_d lo_n lo_n_d rst_n rst_n_d
 }
 proc protocol_case {folder first second} {
     global cases protocol_roles
@@ -110,6 +110,15 @@ test protocol_first_order {
 }
 test protocol_last_order {
     protocol_case rtl_protocol_last "search outputs active after done" "smp1 and smp2 both high"
+}
+test protocol_set_window {
+    set wave [vcd_case rtl_protocol_set protocol.vcd]
+    set found [logic::protocol $wave $protocol_roles 0 50e-9]
+    equal [llength $found] 2
+    equal [lindex $found 0 1] "det_set high while nulling, sampling or done"
+    near [lindex $found 0 0] 10e-9 1e-15
+    equal [lindex $found 1 1] "det_set high with the detector off"
+    near [lindex $found 1 0] 25e-9 1e-15
 }
 test protocol_window {
     set wave [vcd_case rtl_protocol_first protocol.vcd]

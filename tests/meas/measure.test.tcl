@@ -522,6 +522,24 @@ test track_error_before_data {
     lassign [error_case 0.0 0.0] times held source sample
     fails {measure::track_error $times $held $source $sample 0.9 40e-9} "*before the data*"
 }
+test held_levels_each_track {
+    lassign [error_case 0.25 -0.4] times held source sample
+    set levels [measure::held_levels $times $held $sample 0.9 1.6393e-9]
+    equal [llength $levels] 4
+    near [lindex $levels 0] 35e-9 0.2e-9
+    near [lindex $levels 1] 1.25 1e-6
+    near [lindex $levels 2] 85e-9 0.2e-9
+    near [lindex $levels 3] 0.6 1e-6
+}
+test held_levels_no_track {
+    lassign [error_case 0.0 0.0] times held source sample
+    set low [lmap value $sample {expr {0.0}}]
+    fails {measure::held_levels $times $held $low 0.9 1.6393e-9} "*never falls*"
+}
+test held_levels_before_data {
+    lassign [error_case 0.0 0.0] times held source sample
+    fails {measure::held_levels $times $held $sample 0.9 40e-9} "*before the data*"
+}
 test high_clocks_bad_period {
     lassign [null_case 212.6e-9 287.6e-9 600e-9] times values
     fails {measure::high_clocks $times $values 0.9 200e-9 0} "*must be positive*"

@@ -13,11 +13,11 @@ module tb_cal_reset;
     logic       cmp_out;
     logic       mode_lo;
     logic [4:0] code;
-    logic       det_en, det_null, smp1, smp2, swap, cmp_en, lo_n, done;
+    logic       det_en, det_null, det_set, smp1, smp2, swap, cmp_en, lo_n, done;
 
     cal_fsm dut (
         .clk(clk), .rst_n(rst_n), .wake(wake), .cmp_out(cmp_out), .mode_lo(mode_lo),
-        .code(code), .det_en(det_en), .det_null(det_null), .smp1(smp1), .smp2(smp2), .swap(swap),
+        .code(code), .det_en(det_en), .det_null(det_null), .det_set(det_set), .smp1(smp1), .smp2(smp2), .swap(swap),
         .cmp_en(cmp_en), .lo_n(lo_n), .done(done)
     );
 
@@ -25,11 +25,11 @@ module tb_cal_reset;
 
     // Icarus gets $isunknown of a concatenation wrong, so reduce the outputs instead.
     function automatic bit outputs_unknown();
-        return (^{code, det_en, det_null, smp1, smp2, swap, cmp_en, lo_n, done}) === 1'bx;
+        return (^{code, det_en, det_null, det_set, smp1, smp2, swap, cmp_en, lo_n, done}) === 1'bx;
     endfunction
 
     function automatic bit at_reset_values();
-        return code === 5'd16 && det_en === 1'b0 && det_null === 1'b0 && smp1 === 1'b0 &&
+        return code === 5'd16 && det_en === 1'b0 && det_null === 1'b0 && det_set === 1'b0 && smp1 === 1'b0 &&
                smp2 === 1'b0 && swap === 1'b0 && cmp_en === 1'b0 && lo_n === 1'b1 && done === 1'b0;
     endfunction
 
@@ -110,13 +110,13 @@ module tb_cal_reset;
     always @(posedge done) rises++;
 
     // Release rst_n and wait for done and some clocks more. Exactly one
-    // search of at most 37 clocks must have run.
+    // search of at most 40 clocks must have run.
     task automatic single_search(input int after, output string outcome);
         rises = 0;
         release_reset();
         wait_done(clocks);
         repeat (after) @(posedge clk);
-        if (clocks == 0 || clocks > 37) outcome = $sformatf("%0d clocks to done", clocks);
+        if (clocks == 0 || clocks > 40) outcome = $sformatf("%0d clocks to done", clocks);
         else if (rises != 1) outcome = $sformatf("done rose %0d times", rises);
         else outcome = "";
     endtask
@@ -158,7 +158,7 @@ module tb_cal_reset;
 
         // reset asserted between edges at every clock of a search
         why = "";
-        for (int at = 1; at <= 40; at++) begin
+        for (int at = 1; at <= 43; at++) begin
             rst_n = 1'b0;
             repeat (2) @(posedge clk);
             release_reset();

@@ -18,7 +18,7 @@ comparator judge a -30 dBm tone, and a search in SystemVerilog at 40 MHz picks t
       +-- [env_det] --det_out--> [hold_cmp] --cmp_out--> cal_fsm (40 MHz)
            nulled by det_null    two 0.5 pF holds, StrongARM, SR latch
  [bias]  cascoded mirrors from iref (20 uA) for lna_core and env_det
- cal_fsm --> code[4:0], det_en, det_null, smp1, smp2, swap, cmp_en, lo_n, done
+ cal_fsm --> code[4:0], det_en, det_null, det_set, smp1, smp2, swap, cmp_en, lo_n, done
              (through sky130_fd_sc_hd buffers and a NOR for cmp_clk)
 ```
 
@@ -120,6 +120,7 @@ the analog nodes. Digital inputs are 0/vdd levels from the search logic.
 | lo_n | in | low-gain mode when low |
 | det_en | in | detector on |
 | det_null | in | detector null while high: the pair's gates are shorted and both current memories track |
+| det_set | in | detector level set while high: the detector moves its attenuation so that det_out stands a set step above its null, and holds it while low |
 | smp1, smp2 | in | hold 1 and hold 2 track while high |
 | swap | in | low: hold 2 on the comparator's positive input; high: hold 1 |
 | cmp_en, clk | in | the comparator evaluates while clk is low and cmp_en is high |
@@ -135,7 +136,7 @@ the analog nodes. Digital inputs are 0/vdd levels from the search logic.
 | wake | in | a rising edge starts one search, however short the pulse |
 | cmp_out | in | comparator decision |
 | mode_lo | in | low-gain mode after done |
-| code[4:0], det_en, det_null, smp1, smp2, swap, cmp_en, lo_n | out | to the analog inputs of the same names; det_null is high for the first three of the four settling clocks |
+| code[4:0], det_en, det_null, det_set, smp1, smp2, swap, cmp_en, lo_n | out | to the analog inputs of the same names; det_null is high for the first three of the seven settling clocks and det_set for the other four, and det_set again in the two compare clocks of every step |
 | done | out | the search has ended and the code is held |
 
 ## Commands

@@ -39,9 +39,11 @@ lo_n low.
 The search runs as in the plan. The rising edge of wake sets a capture flop asynchronously,
 the capture passes through a two-flop synchronizer, and the start pulse clears it again. So one
 search runs for each wake edge whatever the pulse length, even a pulse that falls between two
-clock edges, and a long pulse starts at the same clock as before. det_null is high for
-the first three of the four settling clocks, and the longest search is 37 clocks from rst_n
-release and 39 from a wake edge, against 48.
+clock edges, and a long pulse starts at the same clock as before. There are seven settling
+clocks at code 16: det_null is high for the first three and det_set for the other four, and
+det_set is high again in the two compare clocks of every step, while both holds are isolated
+from det_out. The longest search is 40 clocks from rst_n release and 42 from a wake edge,
+against 48.
 
 The envelope detector is an LVT pair behind 14 fF couplings whose drains are summed, with a
 replica that takes off the quiescent current. Its output would carry the pair's mismatch
