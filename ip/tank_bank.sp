@@ -3,8 +3,9 @@
 
 * Bit k is 2^k units per side, each a 28.7 fF MIM and a 12.8 um switch,
 * copied with m so that the off capacitance scales with the weight and the
-* steps stay even. mf=m gives the copied MIMs the mismatch of 2^k separate
-* units, since m alone shares one draw. The switch keeps each bit's Q above
+* steps stay even. mult=m gives the copied MIMs the mismatch of 2^k separate
+* units, since m alone shares one draw. The kit's MIM takes its spread from
+* mult and silently ignores mf. The switch keeps each bit's Q above
 * 30 at ss_hot. There is no fixed capacitor: the core, coil, load, detector
 * and wiring already give the tank its fixed part.
 * The 46 kohm holds keep the off nodes at vss.
@@ -33,8 +34,8 @@ XR0p a0 vss vss sky130_fd_pr__res_high_po w=0.35 l=50
 XR0n c0 vss vss sky130_fd_pr__res_high_po w=0.35 l=50
 
 * bit 1
-XC1p outp a1 sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6 m=2 mf=2
-XC1n outn c1 sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6 m=2 mf=2
+XC1p outp a1 sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6 m=2 mult=2
+XC1n outn c1 sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6 m=2 mult=2
 XM1 a1 b1 c1 vss sky130_fd_pr__nfet_01v8 w=12.8 l=0.15 nf=1 ad=3.712 as=3.712 pd=26.18 ps=26.18 m=2
 XPA1 a1 bd1 vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2
 XPC1 c1 bd1 vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2
@@ -46,8 +47,8 @@ XR1p a1 vss vss sky130_fd_pr__res_high_po w=0.35 l=50
 XR1n c1 vss vss sky130_fd_pr__res_high_po w=0.35 l=50
 
 * bit 2
-XC2p outp a2 sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6 m=4 mf=4
-XC2n outn c2 sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6 m=4 mf=4
+XC2p outp a2 sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6 m=4 mult=4
+XC2n outn c2 sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6 m=4 mult=4
 XM2 a2 b2 c2 vss sky130_fd_pr__nfet_01v8 w=12.8 l=0.15 nf=1 ad=3.712 as=3.712 pd=26.18 ps=26.18 m=4
 XPA2 a2 bd2 vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4
 XPC2 c2 bd2 vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4
@@ -59,8 +60,8 @@ XR2p a2 vss vss sky130_fd_pr__res_high_po w=0.35 l=50
 XR2n c2 vss vss sky130_fd_pr__res_high_po w=0.35 l=50
 
 * bit 3
-XC3p outp a3 sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6 m=8 mf=8
-XC3n outn c3 sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6 m=8 mf=8
+XC3p outp a3 sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6 m=8 mult=8
+XC3n outn c3 sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6 m=8 mult=8
 XM3 a3 b3 c3 vss sky130_fd_pr__nfet_01v8 w=12.8 l=0.15 nf=1 ad=3.712 as=3.712 pd=26.18 ps=26.18 m=8
 XPA3 a3 bd3 vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8
 XPC3 c3 bd3 vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8
@@ -72,8 +73,8 @@ XR3p a3 vss vss sky130_fd_pr__res_high_po w=0.35 l=50
 XR3n c3 vss vss sky130_fd_pr__res_high_po w=0.35 l=50
 
 * bit 4
-XC4p outp a4 sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6 m=16 mf=16
-XC4n outn c4 sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6 m=16 mf=16
+XC4p outp a4 sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6 m=16 mult=16
+XC4n outn c4 sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6 m=16 mult=16
 XM4 a4 b4 c4 vss sky130_fd_pr__nfet_01v8 w=12.8 l=0.15 nf=1 ad=3.712 as=3.712 pd=26.18 ps=26.18 m=16
 XPA4 a4 bd4 vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=16
 XPC4 c4 bd4 vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=16

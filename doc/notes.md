@@ -285,6 +285,14 @@ In the layout the restore units stand in columns between the holds and the plate
 per side and bit and two for bit 4, and the inverters sit left of the vss spine. The holds moved
 out by 4.5 um to make room, and the bank grew from 8527 to 10035 um^2 (LVS figure).
 
+**MIM copies on one mismatch draw.** The bank's copied MIMs carried mf=2^k so that each bit
+would have the mismatch of 2^k separate units. The kit's MIM subcircuit takes its spread from a
+parameter named mult and ignores mf without a warning, so the units of a bit shared one draw,
+as with m alone. Over six seeds a copy of 16 units spread by about 0.5 fF in 450 fF with mf and
+with m alone, and by about 0.1 fF with mult (hand runs of the kit's MIM alone, mismatch on). The
+schematic now gives mult=2^k. Magic's extraction draws every unit as its own device, so the
+runs with the drawn bank were not affected, only schematic runs with mismatch.
+
 ## Detector, hold and search
 
 Figures in this section are from the schematic. "Block bench" means a hand-run deck of env_det
