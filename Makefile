@@ -8,7 +8,7 @@ CORNERS := tt ss_cold ss_hot ff_cold
 comma := ,
 space := $(subst ,, )
 
-.PHONY: build rtl model rtl-test synth-check flow layout layout-png calib own-tests signoff test datasheet-table det-sweep crossed plots clean
+.PHONY: build rtl model rtl-test synth-check flow layout pex layout-png calib own-tests signoff test datasheet-table det-sweep crossed plots clean
 
 build: rtl model
 
@@ -52,6 +52,17 @@ build/layout/%.gds: layout/%.tcl
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl > $*.log 2>&1 < /dev/null
 	test -s $@
 
+# Netlists of the drawn cells for simulation: Magic's flat extraction with
+# wiring capacitance, then one device for the fingers and copies of each
+# schematic device (layout/merge.tcl), named as in the schematic
+pex: $(LAYOUT_CELLS:%=build/pex/%.spice)
+
+build/pex/%.spice: build/layout/%.gds layout/pex.tcl layout/merge.tcl ip/%.sp
+	rm -rf build/pex/$* && mkdir -p build/pex/$*
+	cd build/pex/$* && CELL=$* GDS=../../layout/$*.gds magic -dnull -noconsole -rcfile $(MAGICRC) ../../../layout/pex.tcl > pex.log 2>&1 < /dev/null
+	test -s build/pex/$*/$*.raw.spice
+	tclsh layout/merge.tcl build/pex/$*/$*.raw.spice ip/$*.sp $* $@
+
 # pictures of the drawn cells, committed beside their scripts
 layout-png: $(LAYOUT_CELLS:%=layout/%.png)
 
@@ -68,7 +79,7 @@ synth-check:
 # stderr in its run folder, so the phase lines are followed from there.
 CALIB_OUT := build/calib
 
-calib: build layout
+calib: build layout pex
 	rm -rf $(CALIB_OUT) $(CALIB_OUT).log
 	signoff sim signoff/rein_tank.toml calib --corner tt --samples 0 --out $(CALIB_OUT) \
 		> $(CALIB_OUT).log 2>&1 & pid=$$!; \
@@ -81,7 +92,7 @@ own-tests: build synth-check
 
 # Both configurations run side by side, each into its own log, printed whole
 # when both have ended. Either failing fails the target.
-signoff: build layout
+signoff: build layout pex
 	mkdir -p build/logs
 	pids=""; \
 	for config in $(SIGNOFF_CONFIGS); do \
@@ -91,7 +102,7 @@ signoff: build layout
 	for config in $(SIGNOFF_CONFIGS); do cat build/logs/$$(basename $$config .toml).log; echo; done; \
 	exit $$status
 
-test: build layout own-tests signoff
+test: build layout pex own-tests signoff
 
 # Results table of doc/datasheet.md, from the values that the last make test
 # or make signoff left in build/signoff
