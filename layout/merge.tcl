@@ -206,8 +206,9 @@ proc merge::add {dictionary key value} {
 }
 
 # Fingers and copies into one device each. A MOS whose drain, gate and
-# source are one net is a shorted dummy and is left out. Returns the merged
-# devices (each a dict) and the number of dummies.
+# source are one net is a shorted dummy and is left out. A MOS keeps its
+# fingers' width apart (parts), because it is written as copies of one
+# finger. Returns the merged devices (each a dict) and the number of dummies.
 proc merge::merge {devices} {
     set groups [dict create]
     set order {}
@@ -227,16 +228,18 @@ proc merge::merge {devices} {
             if {![dict exists $groups $key]} {
                 lappend order $key
                 dict set groups $key [dict create kind mos model $model instance $instance \
-                    drain $drain gate $gate source $source body $body l [dict get $params l] \
-                    w 0.0 nf 0.0 area {} perimeter {}]
+                    drain $drain gate $gate source $source body $body l [dict get $params l] parts {}]
             }
+            set fingers [expr {[param $params nf 1] * $copies}]
+            set finger [format %.6g [expr {[need $params w $instance] / [param $params nf 1]}]]
             set group [dict get $groups $key]
-            dict set group w [expr {[dict get $group w] + [need $params w $instance] * $copies}]
-            dict set group nf [expr {[dict get $group nf] + [param $params nf 1] * $copies}]
+            set part [expr {[dict exists $group parts $finger] ? [dict get $group parts $finger] : {fingers 0 area {} perimeter {}}}]
+            dict set part fingers [expr {[dict get $part fingers] + $fingers}]
             foreach net [list $drain $source] area {ad as} perimeter {pd ps} {
-                dict set group area [add [dict get $group area] $net [expr {[param $params $area 0] * $copies}]]
-                dict set group perimeter [add [dict get $group perimeter] $net [expr {[param $params $perimeter 0] * $copies}]]
+                dict set part area [add [dict get $part area] $net [expr {[param $params $area 0] * $copies}]]
+                dict set part perimeter [add [dict get $part perimeter] $net [expr {[param $params $perimeter 0] * $copies}]]
             }
+            dict set group parts $finger $part
             dict set groups $key $group
         } elseif {$kind in {mim res}} {
             if {$kind eq "res"} {
@@ -455,7 +458,14 @@ proc merge::unique {used instance number} {
     return $instance
 }
 
-# Device lines with the names given, drain and source as in the schematic
+# Device lines with the names given, drain and source as in the schematic.
+# A device is written as m copies of one finger, with the junctions shared
+# out evenly. The kit's MOS carries one body resistor network an instance,
+# whatever nf is, so a single wide instance with nf fingers loses far more
+# through its junctions than the drawn fingers do (an off bank switch of 16
+# fingers: 85 uS against 7 uS at 2.44 GHz). m copies share one mismatch
+# draw, so mult, which the kit's devices read for their spread, makes it the
+# draw of the whole width.
 proc merge::device_lines {devices names schematic_devices} {
     set orientation [dict create]
     foreach device $schematic_devices {
@@ -479,14 +489,6 @@ proc merge::device_lines {devices names schematic_devices} {
             foreach role {drain gate source body} {
                 set $role [apply $rename [dict get $device $role] $names]
             }
-            set area [dict create]
-            set perimeter [dict create]
-            dict for {net value} [dict get $device area] {
-                dict set area [apply $rename $net $names] $value
-            }
-            dict for {net value} [dict get $device perimeter] {
-                dict set perimeter [apply $rename $net $names] $value
-            }
             set key [list [dict get $device model] $gate $body [lsort [list $drain $source]]]
             if {[dict exists $orientation $key]} {
                 lassign [dict get $orientation $key] wanted instance
@@ -494,13 +496,29 @@ proc merge::device_lines {devices names schematic_devices} {
                     lassign [list $source $drain] drain source
                 }
             }
-            set instance [unique $used $instance $number]
-            dict set used $instance 1
-            lappend lines [format "%s %s %s %s %s %s w=%s l=%s nf=%d ad=%s as=%s pd=%s ps=%s" \
-                $instance $drain $gate $source $body [dict get $device model] \
-                [format_value [dict get $device w]] [dict get $device l] [expr {int(round([dict get $device nf]))}] \
-                [format_value [dict get $area $drain]] [format_value [dict get $area $source]] \
-                [format_value [dict get $perimeter $drain]] [format_value [dict get $perimeter $source]]]
+            dict for {finger part} [dict get $device parts] {
+                set area [dict create]
+                set perimeter [dict create]
+                dict for {net value} [dict get $part area] {
+                    dict set area [apply $rename $net $names] $value
+                }
+                dict for {net value} [dict get $part perimeter] {
+                    dict set perimeter [apply $rename $net $names] $value
+                }
+                set fingers [expr {int(round([dict get $part fingers]))}]
+                set instance [unique $used $instance $number]
+                dict set used $instance 1
+                set text [format "%s %s %s %s %s %s w=%s l=%s nf=1 ad=%s as=%s pd=%s ps=%s" \
+                    $instance $drain $gate $source $body [dict get $device model] $finger [dict get $device l] \
+                    [format_value [expr {[dict get $area $drain] / $fingers}]] \
+                    [format_value [expr {[dict get $area $source] / $fingers}]] \
+                    [format_value [expr {[dict get $perimeter $drain] / $fingers}]] \
+                    [format_value [expr {[dict get $perimeter $source] / $fingers}]]]
+                if {$fingers > 1} {
+                    append text " m=$fingers mult=$fingers"
+                }
+                lappend lines $text
+            }
             continue
         }
         set nodes [lmap net [dict get $device nodes] {apply $rename $net $names}]
@@ -517,8 +535,6 @@ proc merge::device_lines {devices names schematic_devices} {
         if {[dict get $device kind] in {mim res}} {
             set count [expr {int(round([dict get $device count]))}]
             if {$count > 1} {
-                # m copies share one mismatch draw, so mult gives the spread
-                # of that many separate units
                 append text " m=$count mult=$count"
             }
         }

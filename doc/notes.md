@@ -437,3 +437,28 @@ copies of the same devices and the load is halved, so the null level, det_mv and
 margin stay where they were while the recovery is about twice as fast. A separate own row,
 track_error, takes the difference between each hold and det_out at the end of its track,
 which shows the switches and holds alone.
+
+## Netlists of the drawn cells
+
+Figures in this section are at tt. "Magic" is signoff's own extraction, "merged" the netlist of
+`make pex`, each run with `signoff sim` on a copy of signoff/rein_tank.toml that names it.
+
+**Junctions charged to one finger.** Magic's extraction of the hierarchical GDS charged all the
+diffusion of a net to one device, so one cascode finger of the core came out with 23.96 um2 on
+csn, the drains of all ten CG fingers included, and every other finger with none. The net's
+total was right, but a merged CG device would have had no drain junction. `layout/pex.tcl`
+flattens the cell before it extracts, and its junction areas now equal signoff's finger by
+finger (1.24 um2 on csn for each cascode finger, 0.66 um2 for each CG finger).
+
+**One wide device loses more than its fingers.** The first merged netlist wrote each device as
+one instance of the whole width with nf fingers (w=204.8 nf=16 for the switch of bit 4). At the
+same resonance the gain then fell by 0.15 dB against Magic's extraction (tune bench, 19.59
+against 19.74 dB at 2.405 GHz), almost all of it from the bank. The kit's MOS models use a body
+resistor network (rbodymod 1) whose resistors are fixed per instance, so a single wide instance
+has one 50 ohm network where the drawn fingers have one each in parallel. An off switch of 16
+fingers took 85 uS at 2.44 GHz as one instance and 7 uS as 16 (hand run of the kit's device
+alone). The merged netlist now writes m copies of one finger with mult set to m, which gives
+the drawn fingers' admittance and one mismatch draw with the spread of the whole width, and
+its figures agree with Magic's extraction (design description, netlists for simulation). Note
+that a schematic device with nf fingers (the core's CG device, w=40 nf=10) carries the single
+network too, so the schematic loses a little more than the drawn core.
