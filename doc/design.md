@@ -76,6 +76,53 @@ are extracted with wiring capacitance in `signoff run signoff/rein_tank_core.tom
 are layout/lna_core.png and layout/tank_bank.png; the drawing details and every layout failure
 are in the design notes.
 
+### Netlists for simulation
+
+Magic's extraction gives one device for every finger and every m copy, so the drawn core and bank
+came to 90 and 189 devices against 16 and about 80 schematic lines, and every transient of the
+whole circuit evaluated all of them at every step. `make pex` writes into build/pex a netlist of
+each drawn cell (`LAYOUT_CELLS` in the Makefile) that simulates as Magic's does with 14 and 56
+devices. `layout/pex.tcl` flattens the cell in Magic and extracts it with its wiring capacitance,
+and `layout/merge.tcl` then
+
+- leaves out shorted dummies (drain, gate and source on one net),
+- merges the fingers and parallel copies of a device, those with the same model, length, gate,
+  bulk and pair of drain and source nets,
+- names every internal net as in the schematic, so probes such as v(xdut.xcore.csp) keep
+  working, by refining classes of nets from the ports through the devices on both sides,
+- keeps the wiring capacitance, summed for each pair of nets.
+
+A merged MOS is written as m copies of one finger with mult equal to m, for example
+`xm4 a4 b4 c4 vss sky130_fd_pr__nfet_01v8 w=12.8 l=0.15 nf=1 ad=3.712 as=3.712 pd=26.18 ps=26.18 m=16 mult=16`.
+One instance of the whole width with nf fingers is a different device in the kit's models, which
+give every instance one body resistor network whatever nf is, and it cost 0.15 dB of gain (design
+notes, netlists of the drawn cells). m copies alone share one mismatch draw with the spread of a
+single finger, while mult, which the kit's devices read for their spread, gives that draw the
+spread of the whole width. MIM units and parallel resistors are written the same way.
+
+rein_tank.toml simulates lna_core and tank_bank from these netlists (`extracted`), after signoff
+has matched each to its schematic and checked its capacitance against its own extraction.
+rein_tank_core.toml judges its rows on signoff's own extraction. With each netlist the same
+deck gives, at tt:
+
+| figure | signoff's extraction | make pex |
+|---|---|---|
+| s11_high_db, s11_low_db | -14.55, -14.59 | -14.55, -14.59 |
+| nf_db | 4.803 | 4.803 |
+| tune: gain_2405_db, gain_2480_db at code 14 | 19.74, 20.14 | 19.74, 20.14 |
+| tune: f0 at codes 0, 4, 27 and 31, GHz | 2.989, 2.812, 2.175, 2.104 | the same |
+| calib: cal_code, gain_2405_db, det_mv, det_ratio | 13, 19.55, 281.6, 1.912 | 13, 19.55, 281.6, 1.912 |
+| calib: cal_err_db, track_error_mv | 0.04758, 0.01779 | 0.04767, 0.01778 |
+| first 400 ns of the calib search transient, 50840 time points | 291.6 s | 180.0 s |
+| calib phases: search transient, detector tail, code sweep | 599, 158, 7 s | 342, 90, 4 s |
+
+The figures come from `signoff sim` with `--samples 0` on rein_tank.toml and on a copy that names
+these netlists (with the tune bench added). The 400 ns times are ngspice's own transient
+analysis time of the calib search deck run by hand to 400 ns, both netlists side by side on 8
+cores with a load average of about 4. The two calib runs also ran side
+by side, started together. The search transient takes about 40% less time with the merged
+netlists.
+
 ## Logic bench
 
 The `rtl` bench runs cal_fsm in d_cosim against the Verilog-A model of the front end, with a
