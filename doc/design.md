@@ -205,10 +205,34 @@ Trapezoidal integration lowers the tank's resonance by about (wh)^2/12, which is
 at a 20 ps step. Every calib transient runs with a 7.9 ps step limit. A limit of exactly 8 or
 10 ps stops ngspice 45 with "timestep too small" on the sources' 0.1 ns grid.
 
-## Checks that stand in for the sign-off command
+## Benches of the drawn blocks
 
-In the configuration of the drawn core (kind analog), signoff holds a row on the schematic while
-any cell that its bench holds has no layout. The noise and calib benches hold env_det, hold_cmp
-and bias, which the specification does not draw, so core_nf and bank_gain_2405 cannot be met
-there. They stay pending with a reason starting 'tool:'. The same figures with lna_core and
-tank_bank extracted are the rows nf and gain_2405 of the whole circuit, which stand in.
+The drawn-block configuration (`signoff/rein_tank_core.toml`) judges core_nf and bank_gain_2405 on
+two short benches that hold lna_core and tank_bank alone. signoff holds a row on the schematic
+while its bench holds an undrawn block, so everything else the two blocks need is part of the
+bench (`bench/core/dut.sp`): the coil, the 100 ohm source, the mixer transconductor pair, and the
+kit buffers from the code and lo_n inputs to the bank, as in rein_tank. The bias voltages come
+from `bias_lines` (`bench/load/bias_lines.sp`), a copy of the bias block's reference, PMOS master
+and the branches of vb_cg, vb_sink and vb_cas, fed from the bench's own 20 uA. They follow
+process, supply and temperature as the bias block's do. The own row bias_lines of rein_tank runs
+both in one operating point and holds the copy within 2 mV of the block, so a change to the bias
+block must be copied into bias_lines. The detector's 14 fF couplings are not on the tank in these
+benches.
+
+The bank bench runs a 32-code .ac from 2.405 to 2.480 GHz, takes the best code at 2.44 GHz and
+gives the gain at both band edges at that code. The noise bench is the whole-circuit noise bench
+on this circuit. The whole-circuit search runs in rein_tank only.
+
+| figure | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|
+| core_nf (noise.nf_db), dB | 4.799 | 3.903 | 5.818 | 3.838 |
+| bank_gain_2405 (bank.gain_2405_db), dB | 19.72 | 22.75 | 16.80 | 22.85 |
+| best code of the bank bench | 14 | 9 | 7 | 23 |
+| nf of the whole circuit, dB | 4.80 | 3.91 | 5.82 | 3.84 |
+| gain_2405 of the whole circuit at its calibrated code, dB | 19.55 (code 13) | 22.78 (9) | 16.83 (7) | 22.88 (23) |
+| bias_lines less the bias block, worst of vb_cg, vb_cas and vb_sink, mV | 0.000 | 0.000 | 0.000 | 0.000 |
+
+The core rows come from `signoff run signoff/rein_tank_core.toml --only spec`, with lna_core and
+tank_bank extracted by signoff. The whole-circuit figures are those of the last release run
+(README). The bias figures are from `signoff sim signoff/rein_tank.toml bias_lines`, whose
+operating point prints 0.1 uV, with vb_cg from 1.189 V (ff_cold) to 1.353 V (ss_cold).
