@@ -304,6 +304,67 @@ proc merge::naming_kind {device} {
     }
 }
 
+# Series resistors, for naming only: a net that is no port and joins just
+# two resistor ends of one kind and bulk is taken out, and the two resistors
+# become one, as LVS takes them. The net itself stays in the netlist.
+proc merge::series {ports devices} {
+    while 1 {
+        set uses [dict create]
+        set index 0
+        foreach device $devices {
+            lassign [terminals $device] roles nets
+            foreach role $roles net $nets {
+                dict lappend uses $net [list $index $role]
+            }
+            incr index
+        }
+        set joined 0
+        dict for {net entries} $uses {
+            if {$net in $ports || [llength $entries] != 2} {
+                continue
+            }
+            lassign $entries first second
+            lassign $first i first_role
+            lassign $second j second_role
+            if {$i == $j || $first_role ne "end" || $second_role ne "end"} {
+                continue
+            }
+            set one [lindex $devices $i]
+            set other [lindex $devices $j]
+            if {[naming_kind $one] ne [naming_kind $other]
+                    || [lrange [dict get $one nodes] 2 end] ne [lrange [dict get $other nodes] 2 end]} {
+                continue
+            }
+            set ends {}
+            foreach device [list $one $other] {
+                foreach end [lrange [dict get $device nodes] 0 1] {
+                    if {$end ne $net} {
+                        lappend ends $end
+                    }
+                }
+            }
+            if {[llength $ends] != 2} {
+                continue
+            }
+            dict set one nodes [concat $ends [lrange [dict get $one nodes] 2 end]]
+            set kept {}
+            for {set k 0} {$k < [llength $devices]} {incr k} {
+                if {$k == $i} {
+                    lappend kept $one
+                } elseif {$k != $j} {
+                    lappend kept [lindex $devices $k]
+                }
+            }
+            set devices $kept
+            set joined 1
+            break
+        }
+        if {!$joined} {
+            return $devices
+        }
+    }
+}
+
 proc merge::colour {signature} {
     variable ids
     if {![dict exists $ids $signature]} {
@@ -368,9 +429,7 @@ proc merge::classes {layout schematic} {
     return $classes
 }
 
-# Layout net -> schematic net. Colours are refined until stable; a class
-# that still holds several nets on each side is split by pairing its first
-# nets, which is exact where the cell is symmetric.
+# Layout net -> schematic net
 proc merge::names {layout_ports layout_devices schematic_ports schematic_devices} {
     foreach port $schematic_ports {
         if {$port ni $layout_ports} {
@@ -382,8 +441,23 @@ proc merge::names {layout_ports layout_devices schematic_ports schematic_devices
             error "merge: layout port $port is not a port of the schematic"
         }
     }
-    set layout [graph $layout_ports $layout_devices]
-    set schematic [graph $schematic_ports $schematic_devices]
+
+    # series resistors are joined only where the nets cannot be named as drawn
+    if {![catch {match [graph $layout_ports $layout_devices] [graph $schematic_ports $schematic_devices]} names]} {
+        return $names
+    }
+    set problem $names
+    if {[catch {match [graph $layout_ports [series $layout_ports $layout_devices]] \
+            [graph $schematic_ports [series $schematic_ports $schematic_devices]]} names]} {
+        error $problem
+    }
+    return $names
+}
+
+# Colours are refined until stable. A class that still holds several nets
+# on each side is split by pairing its first nets, which is exact where the
+# cell is symmetric.
+proc merge::match {layout schematic} {
     set picks 0
     while 1 {
         set count [dict size [classes $layout $schematic]]
@@ -506,14 +580,17 @@ proc merge::device_lines {devices names schematic_devices} {
                     dict set perimeter [apply $rename $net $names] $value
                 }
                 set fingers [expr {int(round([dict get $part fingers]))}]
+
+                # a device with drain and source on one net holds both in one sum
+                set share [expr {$drain eq $source ? 2 * $fingers : $fingers}]
                 set instance [unique $used $instance $number]
                 dict set used $instance 1
                 set text [format "%s %s %s %s %s %s w=%s l=%s nf=1 ad=%s as=%s pd=%s ps=%s" \
                     $instance $drain $gate $source $body [dict get $device model] $finger [dict get $device l] \
-                    [format_value [expr {[dict get $area $drain] / $fingers}]] \
-                    [format_value [expr {[dict get $area $source] / $fingers}]] \
-                    [format_value [expr {[dict get $perimeter $drain] / $fingers}]] \
-                    [format_value [expr {[dict get $perimeter $source] / $fingers}]]]
+                    [format_value [expr {[dict get $area $drain] / $share}]] \
+                    [format_value [expr {[dict get $area $source] / $share}]] \
+                    [format_value [expr {[dict get $perimeter $drain] / $share}]] \
+                    [format_value [expr {[dict get $perimeter $source] / $share}]]]
                 if {$fingers > 1} {
                     append text " m=$fingers mult=$fingers"
                 }
@@ -635,6 +712,9 @@ proc merge::main {arguments} {
         error "usage: tclsh layout/merge.tcl RAW SCHEMATIC CELL OUT"
     }
     lassign $arguments raw schematic cell out
+    if {![catch {file type $out} type] && $type ne "file"} {
+        error "merge: $out is a $type, not a plain file"
+    }
     set text [netlist [file_text $raw] [file_text $schematic] $cell]
     set partial $out.partial
     set handle [open $partial w]

@@ -26,6 +26,10 @@ test merge_symmetric_chains {
     equal [lsort [dict keys $nets]] {n1 n2}
     near [expr {[dict get $nets n1] + [dict get $nets n2]}] 3e-15 1e-20
 }
+test merge_series_resistors {
+    set text [merge::netlist [merge_text series.raw.spice] [merge_text series.sp] series]
+    equal $text [merge_text series.expected.spice]
+}
 test merge_garbled_number {
     fails {merge_pair garbled_number.raw.spice} "*'4.0.1' is not a number*"
 }
@@ -60,4 +64,21 @@ test merge_script_missing_input {
     if {![string match "*no file*" $message]} {
         error "unexpected message '$message'"
     }
+}
+test merge_script_refuses_link {
+    set folder [file join $root build tests merge]
+    file mkdir $folder
+    set target [file join $folder target.txt]
+    set link [file join $folder link.spice]
+    set handle [open $target w]
+    puts $handle kept
+    close $handle
+    file delete $link
+    file link -symbolic $link $target
+    if {![catch {exec tclsh [file join $root layout merge.tcl] [file join $cases merge pair.raw.spice] \
+            [file join $cases merge pair.sp] pair $link} message]} {
+        error "no error for an output that is a link"
+    }
+    equal [file type $link] link
+    equal [string trim [merge::file_text $target]] kept
 }
