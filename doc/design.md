@@ -121,7 +121,8 @@ these netlists (with the tune bench added). The 400 ns times are ngspice's own t
 analysis time of the calib search deck run by hand to 400 ns, both netlists side by side on 8
 cores with a load average of about 4. The two calib runs also ran side
 by side, started together. The search transient takes about 40% less time with the merged
-netlists.
+netlists. At ss_hot and ff_cold the s11, noise and tune figures agree to the printed digits as
+well, but for gain_2480_db at ss_hot (17.43 against 17.42 dB).
 
 ## Logic bench
 
