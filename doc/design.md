@@ -89,7 +89,8 @@ and `layout/merge.tcl` then
 - merges the fingers and parallel copies of a device, those with the same model, length, gate,
   bulk and pair of drain and source nets,
 - names every internal net as in the schematic, so probes such as v(xdut.xcore.csp) keep
-  working, by refining classes of nets from the ports through the devices on both sides,
+  working, by refining classes of nets from the ports through the devices on both sides
+  (resistors drawn in series are joined for this only where the nets cannot be named as drawn),
 - keeps the wiring capacitance, summed for each pair of nets.
 
 A merged MOS is written as m copies of one finger with mult equal to m, for example
@@ -119,9 +120,10 @@ deck gives, at tt:
 The figures come from `signoff sim` with `--samples 0` on rein_tank.toml and on a copy that names
 these netlists (with the tune bench added). The 400 ns times are ngspice's own transient
 analysis time of the calib search deck run by hand to 400 ns, both netlists side by side on 8
-cores with a load average of about 4. The two calib runs also ran side
-by side, started together. The search transient takes about 40% less time with the merged
-netlists. At ss_hot and ff_cold the s11, noise and tune figures agree to the printed digits as
+cores with a load average of about 4. The two calib runs also ran side by side, started
+together on a busier machine (load average 5 to 18), and the merged one ended first, so the
+other had a lighter machine for its last 250 s. The search transient takes about 40% less time
+with the merged netlists. At ss_hot and ff_cold the s11, noise and tune figures agree to the printed digits as
 well, but for gain_2480_db at ss_hot (17.43 against 17.42 dB).
 
 ## Logic bench
@@ -233,7 +235,7 @@ on this circuit. The whole-circuit search runs in rein_tank only.
 | gain_2405 of the whole circuit at its calibrated code, dB | 19.55 (code 13) | 22.78 (9) | 16.83 (7) | 22.88 (23) |
 | bias_lines less the bias block, worst of vb_cg, vb_cas and vb_sink, mV | 0.000 | 0.000 | 0.000 | 0.000 |
 
-The core rows come from `signoff run signoff/rein_tank_core.toml --only spec`, with lna_core and
-tank_bank extracted by signoff. The whole-circuit figures are those of the last release run
+The core rows come from `signoff run signoff/rein_tank_core.toml`, with lna_core and tank_bank
+extracted by signoff, which ends in SIGNOFF PASS. The whole-circuit figures are those of the last release run
 (README). The bias figures are from `signoff sim signoff/rein_tank.toml bias_lines`, whose
 operating point prints 0.1 uV, with vb_cg from 1.189 V (ff_cold) to 1.353 V (ss_cold).
