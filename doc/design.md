@@ -78,6 +78,56 @@ are extracted with wiring capacitance in `signoff run signoff/rein_tank_core.tom
 are layout/lna_core.png and layout/tank_bank.png; the drawing details and every layout failure
 are in the design notes.
 
+### Netlists for simulation
+
+Magic's extraction gives one device for every finger and every m copy, so the drawn core and bank
+came to 90 and 189 devices against 16 and about 80 schematic lines, and every transient of the
+whole circuit evaluated all of them at every step. `make pex` writes into build/pex a netlist of
+each drawn cell (`LAYOUT_CELLS` in the Makefile) that simulates as Magic's does with 14 and 56
+devices. `layout/pex.tcl` flattens the cell in Magic and extracts it with its wiring capacitance,
+and `layout/merge.tcl` then
+
+- leaves out shorted dummies (drain, gate and source on one net),
+- merges the fingers and parallel copies of a device, those with the same model, length, gate,
+  bulk and pair of drain and source nets,
+- names every internal net as in the schematic, so probes such as v(xdut.xcore.csp) keep
+  working, by refining classes of nets from the ports through the devices on both sides
+  (resistors drawn in series are joined for this only where the nets cannot be named as drawn),
+- keeps the wiring capacitance, summed for each pair of nets.
+
+A merged MOS is written as m copies of one finger with mult equal to m, for example
+`xm4 a4 b4 c4 vss sky130_fd_pr__nfet_01v8 w=12.8 l=0.15 nf=1 ad=3.712 as=3.712 pd=26.18 ps=26.18 m=16 mult=16`.
+One instance of the whole width with nf fingers is a different device in the kit's models, which
+give every instance one body resistor network whatever nf is, and it cost 0.15 dB of gain (design
+notes, netlists of the drawn cells). m copies alone share one mismatch draw with the spread of a
+single finger, while mult, which the kit's devices read for their spread, gives that draw the
+spread of the whole width. MIM units and parallel resistors are written the same way.
+
+rein_tank.toml simulates lna_core and tank_bank from these netlists (`extracted`), after signoff
+has matched each to its schematic and checked its capacitance against its own extraction.
+rein_tank_core.toml judges its rows on signoff's own extraction. With each netlist the same
+deck gives, at tt:
+
+| figure | signoff's extraction | make pex |
+|---|---|---|
+| s11_high_db, s11_low_db | -14.55, -14.59 | -14.55, -14.59 |
+| nf_db | 4.803 | 4.803 |
+| tune: gain_2405_db, gain_2480_db at code 14 | 19.74, 20.14 | 19.74, 20.14 |
+| tune: f0 at codes 0, 4, 27 and 31, GHz | 2.989, 2.812, 2.175, 2.104 | the same |
+| calib: cal_code, gain_2405_db, det_mv, det_ratio | 13, 19.55, 281.6, 1.912 | 13, 19.55, 281.6, 1.912 |
+| calib: cal_err_db, track_error_mv | 0.04758, 0.01779 | 0.04767, 0.01778 |
+| first 400 ns of the calib search transient, 50840 time points | 291.6 s | 180.0 s |
+| calib phases: search transient, detector tail, code sweep | 599, 158, 7 s | 342, 90, 4 s |
+
+The figures come from `signoff sim` with `--samples 0` on rein_tank.toml and on a copy that names
+these netlists (with the tune bench added). The 400 ns times are ngspice's own transient
+analysis time of the calib search deck run by hand to 400 ns, both netlists side by side on 8
+cores with a load average of about 4. The two calib runs also ran side by side, started
+together on a busier machine (load average 5 to 18), and the merged one ended first, so the
+other had a lighter machine for its last 250 s. The search transient takes about 40% less time
+with the merged netlists. At ss_hot and ff_cold the s11, noise and tune figures agree to the printed digits as
+well, but for gain_2480_db at ss_hot (17.43 against 17.42 dB).
+
 ## Logic bench
 
 The `rtl` bench runs cal_fsm in d_cosim against the Verilog-A model of the front end, with a
@@ -160,10 +210,34 @@ Trapezoidal integration lowers the tank's resonance by about (wh)^2/12, which is
 at a 20 ps step. Every calib transient runs with a 7.9 ps step limit. A limit of exactly 8 or
 10 ps stops ngspice 45 with "timestep too small" on the sources' 0.1 ns grid.
 
-## Checks that stand in for the sign-off command
+## Benches of the drawn blocks
 
-In the configuration of the drawn core (kind analog), signoff holds a row on the schematic while
-any cell that its bench holds has no layout. The noise and calib benches hold env_det, hold_cmp
-and bias, which the specification does not draw, so core_nf and bank_gain_2405 cannot be met
-there. They stay pending with a reason starting 'tool:'. The same figures with lna_core and
-tank_bank extracted are the rows nf and gain_2405 of the whole circuit, which stand in.
+The drawn-block configuration (`signoff/rein_tank_core.toml`) judges core_nf and bank_gain_2405 on
+two short benches that hold lna_core and tank_bank alone. signoff holds a row on the schematic
+while its bench holds an undrawn block, so everything else the two blocks need is part of the
+bench (`bench/core/dut.sp`): the coil, the 100 ohm source, the mixer transconductor pair, and the
+kit buffers from the code and lo_n inputs to the bank, as in rein_tank. The bias voltages come
+from `bias_lines` (`bench/load/bias_lines.sp`), a copy of the bias block's reference, PMOS master
+and the branches of vb_cg, vb_sink and vb_cas, fed from the bench's own 20 uA. They follow
+process, supply and temperature as the bias block's do. The own row bias_lines of rein_tank runs
+both in one operating point and holds the copy within 2 mV of the block, so a change to the bias
+block must be copied into bias_lines. The detector's 14 fF couplings are not on the tank in these
+benches.
+
+The bank bench runs a 32-code .ac from 2.405 to 2.480 GHz, takes the best code at 2.44 GHz and
+gives the gain at both band edges at that code. The noise bench is the whole-circuit noise bench
+on this circuit. The whole-circuit search runs in rein_tank only.
+
+| figure | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|
+| core_nf (noise.nf_db), dB | 4.799 | 3.903 | 5.818 | 3.838 |
+| bank_gain_2405 (bank.gain_2405_db), dB | 19.72 | 22.75 | 16.80 | 22.85 |
+| best code of the bank bench | 14 | 9 | 7 | 23 |
+| nf of the whole circuit, dB | 4.80 | 3.91 | 5.82 | 3.84 |
+| gain_2405 of the whole circuit at its calibrated code, dB | 19.55 (code 13) | 22.78 (9) | 16.83 (7) | 22.88 (23) |
+| bias_lines less the bias block, worst of vb_cg, vb_cas and vb_sink, mV | 0.000 | 0.000 | 0.000 | 0.000 |
+
+The core rows come from `signoff run signoff/rein_tank_core.toml`, with lna_core and tank_bank
+extracted by signoff, which ends in SIGNOFF PASS. The whole-circuit figures are those of the last release run
+(README). The bias figures are from `signoff sim signoff/rein_tank.toml bias_lines`, whose
+operating point prints 0.1 uV, with vb_cg from 1.189 V (ff_cold) to 1.353 V (ss_cold).
