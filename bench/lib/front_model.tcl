@@ -17,19 +17,21 @@ namespace eval front_model {
         low 0 0
     }
 
-    # detector run: the null as in the search, then the swing at the
-    # reference amplitude, 3 dB and 6 dB below it, none, and none with a
-    # 10 uA test current into det_out
+    # detector run: the null as in the search, the level set at the
+    # reference amplitude (the search sets it near the best code), then that
+    # swing, 3 dB and 6 dB below it, none, and none with a 10 uA test current
+    # into det_out
     variable det_null {12.6e-9 87.6e-9}
-    variable det_steps {150e-9 195e-9 240e-9 285e-9}
+    variable det_set {87.6e-9 187.6e-9}
+    variable det_steps {250e-9 295e-9 340e-9 385e-9}
     variable det_windows {
-        on {120e-9 150e-9}
-        on3 {165e-9 195e-9}
-        on6 {210e-9 240e-9}
-        off {255e-9 285e-9}
-        load {300e-9 330e-9}
+        on {220e-9 250e-9}
+        on3 {265e-9 295e-9}
+        on6 {310e-9 340e-9}
+        off {355e-9 385e-9}
+        load {400e-9 430e-9}
     }
-    variable det_stop 330e-9
+    variable det_stop 430e-9
     variable det_test_current 10e-6
     variable block 1.6393e-9
     variable tolerance 1e-3
@@ -213,12 +215,14 @@ vtcn tcn 0 dc {vdd} ac 0.5 180
 proc front_model::detector_deck {root amplitude} {
     variable tone
     variable det_null
+    variable det_set
     variable det_steps
     variable det_stop
     variable det_test_current
     set text "* rein_tank model: detector transfer\n"
     append text ".include [circuit::need SIGNOFF_HEADER]\n.include [circuit::need SIGNOFF_NETLIST]\n"
     lassign $det_null null_start null_end
+    lassign $det_set set_start set_end
     lassign $det_steps step3 step6 step_off step_load
     set a3 [expr {$amplitude / sqrt(2.0)}]
     set a6 [expr {$amplitude / 2.0}]
@@ -226,11 +230,13 @@ proc front_model::detector_deck {root amplitude} {
 vsup vdd 0 {vdd}
 iref 0 iref 20u
 xbias iref vdd 0 cg cas sink vb_det bias
-xdet outp outn det_a null_a 0 vb_det vdd 0 det_out env_det
+xdet outp outn det_a null_a set_a vb_det vdd 0 det_out env_det
 xbufdet det_en 0 0 vdd vdd det_a sky130_fd_sc_hd__buf_2
 xbufnull det_null 0 0 vdd vdd null_a sky130_fd_sc_hd__buf_2
+xbufset det_set 0 0 vdd vdd set_a sky130_fd_sc_hd__buf_2
 cdet det_a 0 3f
 cnull null_a 0 3f
+cset set_a 0 3f
 
 * next stage, idle
 xhold det_out 0 0 0 0 vdd 0 cmp_out hold_cmp
@@ -243,6 +249,7 @@ btn outn 0 v = {vdd} - 0.5 * v(swing) * sin(6.283185307 * $tone * time)
 * null as in the search, then a test current for the output resistance
 vdet det_en 0 pwl(0 0 $null_start 0 [expr {$null_start + 100e-12}] {vdd})
 vnull det_null 0 pwl(0 0 $null_start 0 [expr {$null_start + 100e-12}] {vdd} $null_end {vdd} [expr {$null_end + 100e-12}] 0)
+vset det_set 0 pwl(0 0 $set_start 0 [expr {$set_start + 100e-12}] {vdd} $set_end {vdd} [expr {$set_end + 100e-12}] 0)
 itest 0 det_out pwl(0 0 $step_load 0 [expr {$step_load + 100e-12}] $det_test_current)
 "
     set control [circuit::control_head]
