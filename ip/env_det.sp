@@ -1,11 +1,11 @@
-* env_det: square-law envelope detector with a two-stage current-memory null
+* env_det: square-law envelope detector with a staged current-memory null and a level set
 
 .subckt env_det outp outn det_en det_null det_set vb_det vdd vss det_out
 
 * bias from the 10 uA unit, always on
 XMB1 pbias vb_det vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of the bias diode, 10 uA
 XMB2 pbias pbias bias_source vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ LVT keeps pbias near 0.75 V at ss_cold
-XMB2S bias_source vss vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same drop as XMB8S
+XMB2S bias_source vss vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same drop as the source switches
 XMB3 vcas pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 10 uA into the gate bias stack
 XMB4 vcas pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 10 uA into the gate bias stack
 XMB5 vcas pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 10 uA into the gate bias stack
@@ -14,121 +14,196 @@ XRC vcas vgate vss sky130_fd_pr__res_high_po w=0.35 l=7.5 $ 0.3 V at 40 uA, pair
 XKD vgate vcas diode_drain vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ same cascode as the pair
 XMD diode_drain vgate diode_source vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ copy of one pair device, 40 uA
 XMDS diode_source vdd vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ tail switch drop at the same density
-XCG vgate vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-XCGC vcas vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XCG vgate vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ holds vgate against gate kicks
+XCGC vcas vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ RF ground for the cascodes
 
-* null controls
-* The sum memory opens first, the output memory 7 ns later at tt (4 to 12 ns
-* over the corners), when the sum memory's own charge error has reached
-* det_out, and the gate shorts last. So the output memory stores what the sum
-* memory left behind, and the tone returns only after both are held.
-XNIP null_n det_null vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XNIN null_n det_null vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XNDP null_slow null_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XNDN null_slow null_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak on purpose
-XCND null_slow vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ 70 fF on the weak pull-down sets the delay
-XNEP null_late_n null_slow vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XNEN null_late_n null_slow vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XNGP null_late null_late_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XNGN null_late null_late_n vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XNFP null_last null_late_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ slow on purpose
-XNFN null_last null_late_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* null timing
+* det_null falling opens the sum memory at once, the fold memory about 4 ns
+* later and the output memory and the sense reset about 20 ns later. The tone
+* comes back only after all of them are held, so each memory stores what the
+* one before it left behind.
+XNIP null_n det_null vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ null inverter
+XNIN null_n det_null vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ null inverter
+XFDR fold_slow det_null vss sky130_fd_pr__res_high_po w=0.35 l=105 $ 100 kohm, an RC delay spreads less over the corners than a weak inverter
+XCFD fold_slow vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 54 fF, fold memory opens about 4 ns after det_null
+XFEP fold_track_n fold_slow vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sharp edge for the fold switches
+XFEN fold_track_n fold_slow vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ sharp edge for the fold switches
+XFGP fold_track fold_track_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fold switch drive
+XFGN fold_track fold_track_n vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ fold switch drive
+XNDR null_slow det_null vss sky130_fd_pr__res_high_po w=0.35 l=105 $ 100 kohm, as the fold delay
+XCND null_slow vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ 0.3 pF, output memory opens about 20 ns after det_null
+XNEP null_late_n null_slow vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sharp edge for the output switches
+XNEN null_late_n null_slow vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ sharp edge for the output switches
+XNGP null_late null_late_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ output switch drive
+XNGN null_late null_late_n vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ output switch drive
+XNFP null_last null_late_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ slow on purpose, the input opens last
+XNFN null_last null_late_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ slow on purpose, the input opens last
+XCNL null_last vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ softens the input switches' edge
+XRSP sense_reset null_late_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ sense reset opens with the output memory
+XRSN sense_reset null_late_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ sense reset opens with the output memory
+XSDP step_n null_last vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ step inverter
+XSDN step_n null_last vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ step inverter
+XSEP step step_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the step capacitor at vdd in the null
+XSEN step step_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ ramps it down over about 5 ns to spare det_out
+XOFP input_open null_last vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak, rises after the step has run down
+XOFN input_open null_last vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ falls at once when a null starts
+XCOF input_open vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ 20 fF on the weak pull-up
 
-* input coupling and gate bias
-* The gate bias is never switched, so the tank sees the same load with det_en low.
-XCC1 outp gate_p sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 $ 14 fF, the most the tank budget allows
-XCC2 outn gate_n sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
+* input
+* The switches sit on the tank side, at vdd, where they have full drive at
+* 1.62 V. Off during the null, they leave the gates no tone to leak, and
+* det_en never touches them, so the tank sees the same load on and off.
+XSP1 outp null_last tap_p vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ on outside the null, about 0.5 kohm at ss_cold
+XSP2 outn null_last tap_n vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ on outside the null, about 0.5 kohm at ss_cold
+XCC1 tap_p gate_p sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 $ 14 fF, the most the tank budget allows
+XCC2 tap_n gate_n sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 $ 14 fF, the most the tank budget allows
 XRG1 vgate gate_p vss sky130_fd_pr__res_high_po w=0.35 l=20 $ 19 kohm, far above 1/(wC) at 2.44 GHz
-XRG2 vgate gate_n vss sky130_fd_pr__res_high_po w=0.35 l=20
+XRG2 vgate gate_n vss sky130_fd_pr__res_high_po w=0.35 l=20 $ 19 kohm, far above 1/(wC) at 2.44 GHz
+XSH1 gate_p null_last vgate vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ pins the gate to vgate in the null
+XSH2 gate_n null_last vgate vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ pins the gate to vgate in the null
 
-* gate shorts, on during the null
-* The tone is differential, so the switch across the gates takes it out
-* (about 200 ohm against the coupling's 4.7 kohm). The two to vgate only
-* hold the common mode and are kept small, because their charge lands on vgate.
-XSH1 gate_p null_last vgate vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XSH2 gate_n null_last vgate vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XSH3 gate_p null_last gate_n vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ LVT, still 0.3 V of overdrive at ss_cold
+* knob
+* A conducting knob shunts each gate through 103 fF, which divides the tone by
+* up to 2.5 (level by up to 14 at ss_cold). Its source is at vss, so v_set has
+* full control at 1.62 V. Off, each gate sees about 3 fF through it.
+XCA1 gate_p knob_p sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 103 fF, AC only, so no null moves with it
+XCA2 gate_n knob_n sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 103 fF, AC only, so no null moves with it
+XKN1 knob_p v_set vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ under 0.3 kohm on, against 0.63 kohm of the capacitor
+XKN2 knob_n v_set vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ under 0.3 kohm on, against 0.63 kohm of the capacitor
+XCV v_set vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ 0.3 pF holds the setting between det_set windows
+XVL v_set enable_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ knob off with det_en low, long for little leakage
+XVPS preset_source enable_n vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ preset on with det_en only
+XVP preset pbias preset_source vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 10 uA into the replica
+XVD preset preset vss vss sky130_fd_pr__nfet_01v8_lvt w=75 l=0.15 nf=10 ad=10.88 as=13.05 pd=82.3 ps=98.76 $ knob replica 25 times wider, so v_set starts just below conduction
+XVS v_set det_null preset vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ preset switch, long for little leakage
 
 * squaring pair and its replica
 * Pair, replica and bias diode use one W=8 device, because the LVT model follows
 * total width rather than finger width. The cascodes keep the drains from
 * following the sum and replica nodes.
 XM1 pair_drain gate_p tail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ gate about Cc/2, moderate inversion
-XM2 pair_drain gate_n tail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-XKP1 sum vcas pair_drain vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ carries only the sum current, so small and little coupling into vcas
-XKP2 sum vcas pair_drain vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM2 pair_drain gate_n tail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ gate about Cc/2, moderate inversion
+XKP1 sum vcas pair_drain vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ carries only the sum current, so small
+XKP2 sum vcas pair_drain vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ carries only the sum current, so small
 XMR1 replica_drain vgate tail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ two pair copies, no tone
-XMR2 replica_drain vgate tail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-XKR1 replica vcas replica_drain vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-XKR2 replica vcas replica_drain vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-XMS tail det_en vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ tail switch, about 10 mV at 200 uA
+XMR2 replica_drain vgate tail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ two pair copies, no tone
+XKR1 replica vcas replica_drain vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ replica cascode
+XKR2 replica vcas replica_drain vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ replica cascode
+XMS tail det_en vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ tail switch, about 10 mV at 250 uA
 
 * quiescent removal
-* The replica takes the pair's quiescent current off pair_drain and follows
-* any drift of vgate and vcas, so the held trim below stays valid.
 XPR1 replica replica vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=2 nf=2 ad=6.96 as=13.92 pd=48.58 ps=97.16 $ long L, small error from the Vds difference
-XPR2 pair_drain replica vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=2 nf=2 ad=6.96 as=13.92 pd=48.58 ps=97.16
+XPR2 pair_drain replica vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=2 nf=2 ad=6.96 as=13.92 pd=48.58 ps=97.16 $ takes the pair's quiescent current off pair_drain
 XNK pair_drain vb_det keep vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 20 uA, more than three sigma of pair against replica
-XNKS keep det_en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNKS keep det_en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ keeper switch
 
 * sum memory
 * While det_null is high XPM and XPS are diodes in parallel and share the
 * keeper's 20 uA and the pair's offset by their widths. Held, XPM keeps its
 * share, so XPS carries about 4 uA plus the tone's current.
-XPM pair_drain sum_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.5 nf=4 ad=3.48 as=4.35 pd=25.74 ps=32.18 $ against XPS, leaves it about a sixth
-XTSN sum det_null sum_gate vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 um, so the null settles in 75 ns at ss_cold
-XTSP sum null_n sum_gate vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPM pair_drain sum_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.5 nf=4 ad=3.48 as=4.35 pd=25.74 ps=32.18 $ against XPS, leaves it about an eighth
+XTSN sum det_null sum_gate vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ conducts where the sum node sits low
+XTSP sum null_n sum_gate vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ smallest PMOS, whose release charge dominates
 XCS sum_gate vdd sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ held against vdd, as the source of XPM
 
-* output mirror, gain 120 in three stages
-* One stage of this gain would put the output device's gate and Miller
-* capacitance on a 3 to 5 uA diode, a pole near 6 ns. Split 6, 2 and 10,
-* every pole is under 1.5 ns. Devices doubled for the low-ohm load are
-* copies of the single ones (B suffix), because the LVT model follows total
-* width and one device of twice the width put the null 15 mV higher.
+* output mirror
+* Gain 6 into the fold, 4 into the return diode and 8 into det_out. The fold
+* memory holds three quarters of the fold's standing current, so det_out
+* carries about 200 uA of it while the signal passes at full gain.
 XPS sum sum vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small, keeps the sum node fast
 XP1 fold sum vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ gain of 6
-XN1 fold fold vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ fold back to a PMOS output, gain 1
-XN2 return fold vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ gain of 2
-XN2B return fold vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XP3 return return vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ wide enough for a 1 ns pole with XPO's gate on it
-XP3B return return vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
-XPO det_out return vdd vdd sky130_fd_pr__pfet_01v8_lvt w=120 l=0.35 nf=12 ad=17.4 as=20.3 pd=126.9 ps=148.1 $ gain of 10, wide for a low Vdsat at the top
-XPOB det_out return vdd vdd sky130_fd_pr__pfet_01v8_lvt w=120 l=0.35 nf=12 ad=17.4 as=20.3 pd=126.9 ps=148.1
+XN1 fold fold vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fold diode, a quarter of the fold current
+XFM fold fold_gate vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ fold memory, three times XN1
+XTFN fold fold_track fold_gate vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fold switch
+XTFP fold fold_track_n fold_gate vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fold switch
+XDFN fold_gate fold_track_n fold_gate vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ half-size dummy, takes back XTFN's charge
+XCF fold_gate vss sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7 $ 0.5 pF
+XN2 return fold vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ gain of 4
+XP3 return return vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ wide enough for a fast pole with XPO's gate on it
+XPO det_out return vdd vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=0.5 nf=12 ad=13.92 as=16.24 pd=99.48 ps=116.1 $ gain of 8, L=0.5 for output resistance
 
 * output source
 * Own bias diode, so the det_out swing that couples through the source gates
 * never reaches vcas and the pair.
-XMB7 source_bias vb_det vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMB8 source_bias source_bias source_switch vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMB7 source_bias vb_det vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 10 uA from the bias unit
+XMB8 source_bias source_bias source_switch vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ source bias diode
 XMB8S source_switch vss vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copies the drop of the source switch
-XCSB source_bias vdd sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-XENP enable_n det_en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ own inverter for the source switch
-XENN enable_n det_en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XLS level_source enable_n vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=4 ad=1.16 as=1.45 pd=9.16 ps=11.45 $ one switch for three units, at the density of XMB2S
-XLSB level_source enable_n vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=4 ad=1.16 as=1.45 pd=9.16 ps=11.45
-XL0 det_out source_bias level_source vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=2 ad=2.9 as=5.8 pd=22.9 ps=45.8 $ six units keep XMM on with the mirror's least standing current
-XL1 det_out source_bias level_source vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=2 ad=2.9 as=5.8 pd=22.9 ps=45.8
-XL2 det_out source_bias level_source vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=2 ad=2.9 as=5.8 pd=22.9 ps=45.8
-XL3 det_out source_bias level_source vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=2 ad=2.9 as=5.8 pd=22.9 ps=45.8
-XL4 det_out source_bias level_source vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=2 ad=2.9 as=5.8 pd=22.9 ps=45.8
-XL5 det_out source_bias level_source vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=2 ad=2.9 as=5.8 pd=22.9 ps=45.8
+XCSB source_bias vdd sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ RF ground for the source gates
+XENP enable_n det_en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ own inverter for the source switches
+XENN enable_n det_en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ own inverter for the source switches
+XLS level_source enable_n vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ one switch for four units
+XL0 det_out source_bias level_source vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ four units keep XMM on with the least standing current
+XL1 det_out source_bias level_source vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ level source unit
+XL2 det_out source_bias level_source vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ level source unit
+XL3 det_out source_bias level_source vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ level source unit
 
 * output memory
 * A diode on det_out during the null, then a current source that sinks
 * whatever the mirror, the source and the load left over with the tone off.
-XMM det_out out_gate vss vss sky130_fd_pr__nfet_01v8_lvt w=12 l=1 nf=2 ad=1.74 as=3.48 pd=14.58 ps=29.16 $ narrow, holds the null near 0.8 V at ss_cold
-XMMB det_out out_gate vss vss sky130_fd_pr__nfet_01v8_lvt w=12 l=1 nf=2 ad=1.74 as=3.48 pd=14.58 ps=29.16
-XTON det_out null_late out_gate vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 um, as the sum memory's switch
-XTOP det_out null_late_n out_gate vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMM det_out out_gate vss vss sky130_fd_pr__nfet_01v8_lvt w=12 l=1 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ sets the null at 0.7 to 0.85 V
+XTON det_out null_late out_gate vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ output switch
+XTOP det_out null_late_n out_gate vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ output switch
 XCO out_gate vss sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7 $ 0.5 pF
 
 * load
-XRL det_out vss vss sky130_fd_pr__res_high_po w=2 l=10.5 $ about 1.9 kohm, so a hold that starts 1 V off settles in one track
+XRL det_out vss vss sky130_fd_pr__res_high_po w=2 l=21 $ about 3.8 kohm, so a hold that starts 1 V off settles in one track
+
+* sensing
+* The sense node is reset to sense_ref in the null and floats after it. The
+* step capacitor then swings from vdd to 0, so the node comes back to
+* sense_ref when det_out stands T = vdd x 21.6/103.3 fF above its null.
+XCSN sense det_out sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 103 fF, top plate on the floating node
+XCT sense step sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1 $ 21.6 fF, T = 0.209 vdd
+XSR sense sense_reset sense_ref vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ sense reset
+XRFS ref_source enable_n vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ reference on with det_en only
+XRFP sense_ref pbias ref_source vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 10 uA
+XRFD sense_ref sense_ref vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 0.5 V, low enough for the reset switch at 1.62 V
+XCRF sense_ref vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ holds sense_ref through the reset
+
+* OTA enable
+* The OTA runs while det_set is high, from about 2 ns after it rises, because
+* hold 2 opens on the same clock edge, and not before the input has opened
+* and the step has run down.
+XSTP set_n det_set vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ det_set inverter
+XSTN set_n det_set vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ det_set inverter
+XSSP set_slow set_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak, delays the start
+XSSN set_slow set_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ falls at once
+XNA1 ota_on_n det_set vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ NAND3
+XNA2 ota_on_n set_slow vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ NAND3
+XNA3 ota_on_n input_open vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ NAND3
+XNB1 ota_on_n det_set nand_a vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ NAND3, det_set nearest the output so it stops at once
+XNB2 nand_a set_slow nand_b vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ NAND3
+XNB3 nand_b input_open vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ NAND3
+XOI1 ota_on ota_on_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ enable inverter
+XOI2 ota_on ota_on_n vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ enable inverter
+
+* OTA
+* Symmetric, so v_set can reach vdd - 0.2 V at 1.62 V. The source resistors
+* set gm near 30 uS, for a phase margin of about 60 degrees where the knob is
+* steepest, while the 7.5 uA tail still slews v_set by 0.5 V in 20 ns.
+XOE ota_switch ota_on_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ tail switch
+XOT ota_tail pbias ota_switch vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 7.5 uA tail
+XODA ota_tail ota_sa vss sky130_fd_pr__res_high_po w=0.35 l=20 $ 19 kohm source resistor
+XODB ota_tail ota_sb vss sky130_fd_pr__res_high_po w=0.35 l=20 $ 19 kohm source resistor
+XOA ota_a sense ota_sa vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sense input
+XOB ota_b sense_ref ota_sb vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ reference input
+XOM1 ota_a ota_a vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sink side diode
+XOM2 v_set ota_a vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sinks from v_set
+XOM3 ota_b ota_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ source side diode
+XOM4 ota_c ota_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ turns the source side up
+XOP1 ota_c ota_c vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ source side PMOS diode
+XOP2 v_set ota_c vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sources into v_set
+XOC1 ota_c ota_on vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ off state: no subthreshold current into v_set
+XOC2 ota_a ota_on_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ off state: no subthreshold current out of v_set
+XOC3 ota_b ota_on_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ off state: mirror held off
 
 * wire estimates
 CW_gate_p gate_p vss 2f
 CW_gate_n gate_n vss 2f
+CW_tap_p tap_p vss 2f
+CW_tap_n tap_n vss 2f
+CW_knob_p knob_p vss 2f
+CW_knob_n knob_n vss 2f
 CW_vgate vgate vss 2f
 CW_pair_drain pair_drain vss 2f
 CW_tail tail vss 2f
@@ -137,14 +212,34 @@ CW_pbias pbias vss 2f
 CW_source_bias source_bias vss 2f
 CW_enable_n enable_n vss 2f
 CW_null_n null_n vss 2f
+CW_fold_slow fold_slow vss 2f
+CW_fold_track fold_track vss 2f
+CW_fold_track_n fold_track_n vss 2f
 CW_null_slow null_slow vss 2f
 CW_null_late null_late vss 2f
 CW_null_late_n null_late_n vss 2f
 CW_null_last null_last vss 2f
+CW_sense_reset sense_reset vss 2f
+CW_step step vss 2f
+CW_step_n step_n vss 2f
+CW_input_open input_open vss 2f
 CW_sum_gate sum_gate vss 2f
+CW_fold_gate fold_gate vss 2f
 CW_out_gate out_gate vss 2f
 CW_sum sum vss 2f
 CW_fold fold vss 2f
+CW_v_set v_set vss 2f
+CW_preset preset vss 2f
+CW_sense sense vss 2f
+CW_sense_ref sense_ref vss 2f
+CW_set_n set_n vss 2f
+CW_set_slow set_slow vss 2f
+CW_ota_on_n ota_on_n vss 2f
+CW_ota_on ota_on vss 2f
+CW_ota_tail ota_tail vss 2f
+CW_ota_a ota_a vss 2f
+CW_ota_b ota_b vss 2f
+CW_ota_c ota_c vss 2f
 CW_return return vss 5f
 CW_det_out det_out vss 5f
 
