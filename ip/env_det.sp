@@ -45,6 +45,7 @@ XSDP step_n null_last vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29
 XSDN step_n null_last vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ step inverter
 XSEP step step_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the step capacitor at vdd in the null
 XSEN step step_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ ramps it down over about 5 ns to spare det_out
+XSEH step input_open vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the step firmly at 0 once it has run down
 XOFP input_open null_last vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak, rises after the step has run down
 XOFN input_open null_last vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ falls at once when a null starts
 XCOF input_open vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ 20 fF on the weak pull-up
@@ -64,18 +65,41 @@ XSH2 gate_n null_last vgate vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1
 
 * knob
 * A conducting knob shunts each gate through 103 fF, which divides the tone by
-* up to 2.5 (level by up to 14 at ss_cold). Its source is at vss, so v_set has
-* full control at 1.62 V. Off, each gate sees about 3 fF through it.
+* up to 4 (level by up to 16 at ss_cold). The device sits across the two knob
+* nodes, so it carries the tone from one side to the other and pumps no
+* charge onto the gates as v_set moves. The nodes are reset to vss in every
+* null, so v_set has full drive at 1.62 V.
 XCA1 gate_p knob_p sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 103 fF, AC only, so no null moves with it
 XCA2 gate_n knob_n sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 103 fF, AC only, so no null moves with it
-XKN1 knob_p v_set vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ under 0.3 kohm on, against 0.63 kohm of the capacitor
-XKN2 knob_n v_set vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ under 0.3 kohm on, against 0.63 kohm of the capacitor
+XKN knob_p v_set knob_n vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ across the two knob nodes, about 0.3 kohm a side on
+XKL1 knob_p det_null vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ resets the knob node in every null
+XKL2 knob_n det_null vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ resets the knob node in every null
 XCV v_set vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ 0.3 pF holds the setting between det_set windows
 XVL v_set enable_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ knob off with det_en low, long for little leakage
 XVPS preset_source enable_n vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ preset on with det_en only
 XVP preset pbias preset_source vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 10 uA into the replica
 XVD preset preset vss vss sky130_fd_pr__nfet_01v8_lvt w=75 l=0.15 nf=10 ad=10.88 as=13.05 pd=82.3 ps=98.76 $ knob replica 25 times wider, so v_set starts just below conduction
 XVS v_set det_null preset vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ preset switch, long for little leakage
+
+* replica gates
+* Each replica gate copies a pair gate's surroundings without the tone: the
+* coupling capacitor, a switch at the tank side, the gate pin and the knob.
+* The kicks of the knob's gate, the pins and the switches then reach pair and
+* replica alike and cancel at pair_drain, where a kick of 1 mV on the pair
+* alone would move det_out by a few hundred mV.
+XSR1 vdd null_last replica_tap_p vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ copy of XSP1
+XSR2 vdd null_last replica_tap_n vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ copy of XSP2
+XCR1 replica_tap_p replica_p sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 $ copy of XCC1
+XCR2 replica_tap_n replica_n sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 $ copy of XCC2
+XRR1 vgate replica_p vss sky130_fd_pr__res_high_po w=0.35 l=20 $ copy of XRG1
+XRR2 vgate replica_n vss sky130_fd_pr__res_high_po w=0.35 l=20 $ copy of XRG2
+XHR1 replica_p null_last vgate vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ copy of XSH1
+XHR2 replica_n null_last vgate vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ copy of XSH2
+XCK1 replica_p replica_knob_p sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ copy of XCA1
+XCK2 replica_n replica_knob_n sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ copy of XCA2
+XKR3 replica_knob_p v_set replica_knob_n vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ copy of XKN
+XKR4 replica_knob_p det_null vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ copy of XKL1
+XKR5 replica_knob_n det_null vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ copy of XKL2
 
 * squaring pair and its replica
 * Pair, replica and bias diode use one W=8 device, because the LVT model follows
@@ -85,8 +109,8 @@ XM1 pair_drain gate_p tail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.
 XM2 pair_drain gate_n tail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ gate about Cc/2, moderate inversion
 XKP1 sum vcas pair_drain vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ carries only the sum current, so small
 XKP2 sum vcas pair_drain vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ carries only the sum current, so small
-XMR1 replica_drain vgate tail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ two pair copies, no tone
-XMR2 replica_drain vgate tail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ two pair copies, no tone
+XMR1 replica_drain replica_p tail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ two pair copies, no tone
+XMR2 replica_drain replica_n tail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ two pair copies, no tone
 XKR1 replica vcas replica_drain vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ replica cascode
 XKR2 replica vcas replica_drain vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ replica cascode
 XMS tail det_en vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ tail switch, about 10 mV at 250 uA
@@ -205,6 +229,12 @@ CW_tap_n tap_n vss 2f
 CW_knob_p knob_p vss 2f
 CW_knob_n knob_n vss 2f
 CW_vgate vgate vss 2f
+CW_replica_p replica_p vss 2f
+CW_replica_n replica_n vss 2f
+CW_replica_tap_p replica_tap_p vss 2f
+CW_replica_tap_n replica_tap_n vss 2f
+CW_replica_knob_p replica_knob_p vss 2f
+CW_replica_knob_n replica_knob_n vss 2f
 CW_pair_drain pair_drain vss 2f
 CW_tail tail vss 2f
 CW_replica replica vss 2f
