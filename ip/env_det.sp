@@ -26,12 +26,14 @@ XNIP null_n det_null vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 
 XNIN null_n det_null vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ null inverter
 XFDR fold_slow det_null vss sky130_fd_pr__res_high_po w=0.35 l=105 $ 100 kohm, an RC delay spreads less over the corners than a weak inverter
 XCFD fold_slow vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 54 fF, fold memory opens about 4 ns after det_null
+XFDP fold_slow null_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ delays only the fall: the fold memory tracks from the start of the null
 XFEP fold_track_n fold_slow vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sharp edge for the fold switches
 XFEN fold_track_n fold_slow vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ sharp edge for the fold switches
 XFGP fold_track fold_track_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fold switch drive
 XFGN fold_track fold_track_n vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ fold switch drive
 XNDR null_slow det_null vss sky130_fd_pr__res_high_po w=0.35 l=105 $ 100 kohm, as the fold delay
 XCND null_slow vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ 0.3 pF, output memory opens about 20 ns after det_null
+XNDP null_slow null_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ delays only the fall: the output memory tracks from the start of the null
 XNEP null_late_n null_slow vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sharp edge for the output switches
 XNEN null_late_n null_slow vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ sharp edge for the output switches
 XNGP null_late null_late_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ output switch drive
@@ -206,7 +208,11 @@ XOI2 ota_on ota_on_n vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.
 * set gm near 30 uS, for a phase margin of about 60 degrees where the knob is
 * steepest, while the 7.5 uA tail still slews v_set by 0.5 V in 20 ns.
 XOE ota_switch ota_on_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ tail switch
-XOT ota_tail pbias ota_switch vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 7.5 uA tail
+XOBN ota_bias vb_det ota_bias_switch vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ own 10 uA: the tail's switching kicked pbias, and with it vcas and the pair, for 10 ns
+XOBS ota_bias_switch det_en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ on with det_en only
+XOBP ota_bias ota_bias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ tail bias diode
+XCOB ota_bias vdd sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ holds the tail bias through the switching
+XOT ota_tail ota_bias ota_switch vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 7.5 uA tail
 XODA ota_tail ota_sa vss sky130_fd_pr__res_high_po w=0.35 l=20 $ 19 kohm source resistor
 XODB ota_tail ota_sb vss sky130_fd_pr__res_high_po w=0.35 l=20 $ 19 kohm source resistor
 XOA ota_a sense ota_sa vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sense input
@@ -267,6 +273,8 @@ CW_set_slow set_slow vss 2f
 CW_ota_on_n ota_on_n vss 2f
 CW_ota_on ota_on vss 2f
 CW_ota_tail ota_tail vss 2f
+CW_ota_bias ota_bias vss 2f
+CW_ota_bias_switch ota_bias_switch vss 2f
 CW_ota_a ota_a vss 2f
 CW_ota_b ota_b vss 2f
 CW_ota_c ota_c vss 2f
