@@ -18,14 +18,14 @@ XCG vgate vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ holds vgate against gate ki
 XCGC vcas vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ RF ground for the cascodes
 
 * null timing
-* det_null falling opens the sum memory at once, the fold memory about 4 ns
+* det_null falling opens the sum memory at once, the fold memory about 9 ns
 * later and the output memory and the sense reset about 20 ns later. The tone
 * comes back only after all of them are held, so each memory stores what the
 * one before it left behind.
 XNIP null_n det_null vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ null inverter
 XNIN null_n det_null vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ null inverter
 XFDR fold_slow det_null vss sky130_fd_pr__res_high_po w=0.35 l=105 $ 100 kohm, an RC delay spreads less over the corners than a weak inverter
-XCFD fold_slow vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 54 fF, fold memory opens about 4 ns after det_null
+XCFD fold_slow vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ 134 fF, fold memory opens about 9 ns after det_null, once the sum node has settled
 XFDP fold_slow null_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ delays only the fall: the fold memory tracks from the start of the null
 XFEP fold_track_n fold_slow vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sharp edge for the fold switches
 XFEN fold_track_n fold_slow vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ sharp edge for the fold switches
@@ -172,7 +172,7 @@ XTOP det_out null_late_n out_gate vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=
 XCO out_gate vss sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7 $ 0.5 pF
 
 * load
-XRL det_out vss vss sky130_fd_pr__res_high_po w=2 l=21 $ about 3.8 kohm, so a hold that starts 1 V off settles in one track
+XRL det_out vss vss sky130_fd_pr__res_high_po w=2 l=18 $ about 3.3 kohm, so a hold that starts 1 V off settles to 1 mV in one track
 
 * sensing
 * The sense node is reset to sense_ref in the null and floats after it. The
