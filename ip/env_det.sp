@@ -172,7 +172,7 @@ XTOP det_out null_late_n out_gate vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=
 XCO out_gate vss sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7 $ 0.5 pF
 
 * load
-XRL det_out vss vss sky130_fd_pr__res_high_po w=2 l=18 $ about 3.3 kohm, so a hold that starts 1 V off settles to 1 mV in one track
+XRL det_out vss vss sky130_fd_pr__res_high_po w=2 l=15.5 $ about 2.8 kohm, so a hold that starts 1 V off settles to 1 mV in one track
 
 * sensing
 * The sense node is reset to sense_ref in the null and floats after it. The
@@ -180,6 +180,7 @@ XRL det_out vss vss sky130_fd_pr__res_high_po w=2 l=18 $ about 3.3 kohm, so a ho
 * sense_ref when det_out stands T = vdd x 21.6/103.3 fF above its null.
 XCSN sense det_out sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 103 fF, top plate on the floating node
 XCT sense step sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1 $ 21.6 fF, T = 0.209 vdd
+XCSP sense vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ halves the node's swing, so a hold's pull on det_out never takes it below vss
 XSR sense sense_reset sense_ref vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ sense reset
 XRFS ref_source enable_n vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ reference on with det_en only
 XRFP sense_ref pbias ref_source vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 10 uA
@@ -213,8 +214,8 @@ XOBS ota_bias_switch det_en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 a
 XOBP ota_bias ota_bias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ tail bias diode
 XCOB ota_bias vdd sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ holds the tail bias through the switching
 XOT ota_tail ota_bias ota_switch vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 7.5 uA tail
-XODA ota_tail ota_sa vss sky130_fd_pr__res_high_po w=0.35 l=20 $ 19 kohm source resistor
-XODB ota_tail ota_sb vss sky130_fd_pr__res_high_po w=0.35 l=20 $ 19 kohm source resistor
+XODA ota_tail ota_sa vss sky130_fd_pr__res_high_po w=0.35 l=8 $ 7.6 kohm source resistor
+XODB ota_tail ota_sb vss sky130_fd_pr__res_high_po w=0.35 l=8 $ 7.6 kohm source resistor
 XOA ota_a sense ota_sa vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sense input
 XOB ota_b sense_ref ota_sb vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ reference input
 XOM1 ota_a ota_a vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sink side diode
