@@ -144,9 +144,11 @@ XTFN fold fold_track fold_gate vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.2
 XTFP fold fold_track_n fold_gate vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fold switch
 XDFN fold_gate fold_track_n fold_gate vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ half-size dummy, takes back XTFN's charge
 XCF fold_gate vss sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7 $ 0.5 pF
-XN2 return fold vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ gain of 4
-XP3 return return vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ wide enough for a fast pole with XPO's gate on it
-XPO det_out return vdd vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=0.5 nf=12 ad=13.92 as=16.24 pd=99.48 ps=116.1 $ gain of 8, L=0.5 for output resistance
+XN2 return fold vss vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.5 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ gain of 12, so the return diode carries enough for a fast pole
+XP3 return return vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.5 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74 $ return diode
+XP3B return return vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.5 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74 $ copy of XP3
+XPO det_out return vdd vdd sky130_fd_pr__pfet_01v8_lvt w=120 l=0.5 nf=12 ad=17.4 as=20.3 pd=126.9 ps=148.1 $ gain of 5, wide for a low Vdsat at the top
+XPOB det_out return vdd vdd sky130_fd_pr__pfet_01v8_lvt w=120 l=0.5 nf=12 ad=17.4 as=20.3 pd=126.9 ps=148.1 $ copy of XPO
 
 * output source
 * Own bias diode, so the det_out swing that couples through the source gates
@@ -157,22 +159,25 @@ XMB8S source_switch vss vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.
 XCSB source_bias vdd sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ RF ground for the source gates
 XENP enable_n det_en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ own inverter for the source switches
 XENN enable_n det_en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ own inverter for the source switches
-XLS level_source enable_n vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ one switch for four units
+XLS level_source enable_n vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=6 ad=1.74 as=2.03 pd=13.74 ps=16.03 $ one switch for six units
 XL0 det_out source_bias level_source vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ four units keep XMM on with the least standing current
 XL1 det_out source_bias level_source vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ level source unit
 XL2 det_out source_bias level_source vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ level source unit
 XL3 det_out source_bias level_source vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ level source unit
+XL4 det_out source_bias level_source vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ level source unit
+XL5 det_out source_bias level_source vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ level source unit
 
 * output memory
 * A diode on det_out during the null, then a current source that sinks
 * whatever the mirror, the source and the load left over with the tone off.
 XMM det_out out_gate vss vss sky130_fd_pr__nfet_01v8_lvt w=12 l=1 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ sets the null at 0.7 to 0.85 V
+XMMB det_out out_gate vss vss sky130_fd_pr__nfet_01v8_lvt w=12 l=1 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ copy of XMM
 XTON det_out null_late out_gate vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ output switch
 XTOP det_out null_late_n out_gate vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ output switch
 XCO out_gate vss sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7 $ 0.5 pF
 
 * load
-XRL det_out vss vss sky130_fd_pr__res_high_po w=2 l=15.5 $ about 2.8 kohm, so a hold that starts 1 V off settles to 1 mV in one track
+XRL det_out vss vss sky130_fd_pr__res_high_po w=2 l=10.5 $ about 1.9 kohm, so det_out recovers from a hold's pull in a few ns
 
 * sensing
 * The sense node is reset to sense_ref in the null and floats after it. The
