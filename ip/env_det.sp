@@ -76,11 +76,11 @@ XCA2 gate_n knob_n sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 103 fF, AC only, so no n
 XKN knob_p v_set knob_n vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ across the two knob nodes, about 0.3 kohm a side on
 XKL1 knob_p det_null vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ resets the knob node in every null
 XKL2 knob_n det_null vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ resets the knob node in every null
-XCV v_set vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ 0.3 pF holds the setting between det_set windows
+XCV v_set vss sky130_fd_pr__cap_mim_m3_1 w=13.5 l=13.5 $ 0.37 pF holds the setting between det_set windows
 XVL v_set enable_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ knob off with det_en low, long for little leakage
 XVPS preset_source enable_n vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ preset on with det_en only
 XVP preset pbias preset_source vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 10 uA into the replica
-XVD preset preset vss vss sky130_fd_pr__nfet_01v8_lvt w=75 l=0.15 nf=10 ad=10.88 as=13.05 pd=82.3 ps=98.76 $ knob replica 25 times wider, so v_set starts just below conduction
+XVD preset preset vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ knob copy twice as wide at 10 uA: v_set starts where the knob turns on
 XVS v_set det_null preset vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ preset switch, long for little leakage
 
 * replica gates
@@ -224,7 +224,8 @@ XODB ota_tail ota_sb vss sky130_fd_pr__res_high_po w=0.35 l=8 $ 7.6 kohm source 
 XOA ota_a sense ota_sa vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sense input
 XOB ota_b sense_ref ota_sb vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ reference input
 XOM1 ota_a ota_a vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sink side diode
-XOM2 v_set ota_a vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sinks from v_set
+XOM2 v_set ota_a ota_k vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sinks from v_set
+XOK ota_k v_set vss vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ floor: cuts the sink as v_set falls to the knob's turn-on
 XOM3 ota_b ota_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ source side diode
 XOM4 ota_c ota_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ turns the source side up
 XOP1 ota_c ota_c vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ source side PMOS diode
@@ -284,6 +285,7 @@ CW_ota_bias_switch ota_bias_switch vss 2f
 CW_ota_a ota_a vss 2f
 CW_ota_b ota_b vss 2f
 CW_ota_c ota_c vss 2f
+CW_ota_k ota_k vss 2f
 CW_return return vss 5f
 CW_det_out det_out vss 5f
 
