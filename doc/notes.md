@@ -462,3 +462,80 @@ the drawn fingers' admittance and one mismatch draw with the spread of the whole
 its figures agree with Magic's extraction (design description, netlists for simulation). Note
 that a schematic device with nf fingers (the core's CG device, w=40 nf=10) carries the single
 network too, so the schematic loses a little more than the drawn core.
+
+## Detector with a level set
+
+Figures in this section are from the schematic. "Block bench" is the detector bench of the
+drawn-block configuration or a hand-run copy of it with one element changed, "calib" is
+`signoff sim signoff/rein_tank.toml calib --samples 0` at the corner named, with lna_core and
+tank_bank from their merged extractions.
+
+**Gate short leaked the tone at ss_cold.** The first detector nulled with its gates shorted
+across by an LVT switch whose source sits at the gate bias, about 0.75 V. With body effect it
+had about 0.07 V of overdrive at 1.62 V and -40 C, so a fifth of the tone stayed on the gates
+through the null (block bench). With the conversion raised, the tone-off level would have sat
+about 300 mV below the null at ss_cold. The tone is now cut at the tank side, where PMOS switches
+at vdd have full drive, and the gates are only held at vgate during the null.
+
+**Doubled load, same level.** Doubling the load to 3.8 kohm first raised the level by only a
+few per cent at tt. The output mirror's 240 um at L = 0.35 um carried 770 uA of standing current,
+and its output resistance of about 2 kohm set det_out's resistance (operating point). A fold memory
+now holds three quarters of the fold's standing current, so the output device carries about
+200 uA, and it runs at L = 0.5 um. The transimpedance from the sum node is now about 0.4 Mohm
+against 0.14 Mohm before (block bench, a current step at the sum node).
+
+**Sum node too weak.** Lowering the sum node's standing current to 0.5 uA, to keep the output
+mirror's standing current down, left the pair's cascodes at 0.2 uA each. The pair's drain then
+settled in tens of ns, and the sum memory's release error (about 1 uA) was larger than the
+standing current itself, so the mirror cut off. The sum node keeps its 3.6 uA, and the fold
+memory takes the standing current down after the first gain of 6.
+
+**Sense reset on vgate fed back into the pair.** The sensing node was first reset to vgate. As
+det_out moved during the null, the 103 fF sensing capacitor carried its swing into vgate, which
+moved the pair against the replica and det_out further (block bench, 10 mV on vgate). The node
+is now reset to its own reference, sense_ref.
+
+**Reset switch open at ss.** With sense_ref at 0.79 V, an nfet_01v8 reset switch was 0.1 V above
+threshold with body effect at 1.62 V and left the sensing node 0.5 V away from its reference
+(block bench, ss_hot). sense_ref is now an LVT diode near 0.45 V and the switch is LVT.
+
+**A regulated output null was too slow.** An amplifier that held det_out at 0.45 vdd during the
+null settled in 50 to 70 ns at ss_cold. Its input pair had no room for degeneration at 1.62 V, so
+a slow loop meant little slew current. The output memory stays a diode, and its errors are kept
+small by the order of the releases instead.
+
+**Weak-inverter delays spread over the corners.** The output memory's delay, made by a weak
+pull-down into a capacitor, was 7 ns at tt and 40 ns at ss_hot, which left 45 ns for the first
+setting. The delays are now RC delays of a 100 kohm poly resistor, and they act on the release
+only: with the RC on both edges the output memory started tracking 30 ns late, and calib's null
+reading at ss_cold failed its settling check.
+
+**Release order.** Releasing the gate holds with the sum memory, before the output memory, made
+the shift between the tone-off level and the null larger, not smaller (48 against 14 mV at
+ss_cold, block bench without a tone). The gate holds open last. The fold memory first opened 4 ns
+after the sum memory, while the sum node was still moving after its own release, and the output
+memory took up only part of the rest; at ss_cold the tone-off level lay 30 mV below the null
+(calib). The fold memory now opens about 9 ns after det_null falls.
+
+**The knob kicked the pair.** With each knob a device from its knob node to vss, the loop
+oscillated in calib at tt, with det_out slamming between 0.2 and 1.6 V every 12 to 20 ns in the
+first setting, while the block bench settled. Two paths moved both gates together whenever v_set
+moved: the device's gate capacitance, and its rectification of the tone on the knob node, whose
+DC shifted with v_set. A 1 mV move of both gates against the replica moves det_out by several
+hundred mV. A v_set ramp of 25 mV/ns moved det_out by 188 mV in the block bench. The knob is now one
+device across the two knob nodes, which carries the tone from one side to the other and pumps
+no charge, and the replica's gates copy the pair gates' surroundings (coupling capacitor, tank
+side switch, gate hold and knob), so what reaches both gates reaches the replica too.
+
+**Knob nodes lifted at power-up.** With only leakers on the knob nodes, the gates' rise at power-up
+lifted them by about 0.6 V through the 103 fF capacitors, and the knob then needed v_set near its
+top before it conducted (calib, tt). The knob nodes are reset to vss in every null.
+
+**Step capacitor not held.** The step capacitor's driver ramps down through a weak device to spare
+det_out. Left on that device, the step node followed the sensing node's swings. A strong device now
+holds it at 0 once input_open rises.
+
+**OTA tail kicked pbias.** The OTA's tail mirror took pbias, and the tail switch kicked it at every
+edge of det_set. pbias settles in about 5 ns, and with it vcas and the pair, so det_out moved by 17
+to 20 mV in the last 5 ns of every track that followed a setting (calib, tt). The tail has its own
+bias diode now, and those tracks move by about 1 mV.
