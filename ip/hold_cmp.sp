@@ -162,26 +162,4 @@ XQBP2 cmp_out_n cmp_out latch_stack_n vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=
 XQBN1 cmp_out_n set vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XQBN2 cmp_out_n cmp_out vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* wire estimates
-CW_hold1 hold1 vss 2f
-CW_hold2 hold2 vss 2f
-CW_in_p in_p vss 2f
-CW_in_n in_n vss 2f
-CW_x1 x1 vss 2f
-CW_x2 x2 vss 2f
-CW_out_p out_p vss 2f
-CW_out_n out_n vss 2f
-CW_gate1 gate1 vss 2f
-CW_gate2 gate2 vss 2f
-CW_gate1_n gate1_n vss 2f
-CW_gate2_n gate2_n vss 2f
-CW_gate1_late gate1_late vss 2f
-CW_gate2_late gate2_late vss 2f
-CW_direct direct vss 2f
-CW_crossed crossed vss 2f
-CW_short short vss 2f
-CW_tail tail vss 2f
-CW_cmp_out_n cmp_out_n vss 2f
-CW_det_out det_out vss 5f
-
 .ends hold_cmp
