@@ -134,12 +134,12 @@ XSHP in_p short_n in_n vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.1
 * the charge it drew while deciding. With a floating tail the residue moved
 * the held difference by 1.4 mV in 50.
 XT tail cmp_clk vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ weak for a high gain before the latch, strong enough to pull the tail down from vdd in time at 0.68 V, ss_cold
-XIN1 x1 in_p tail vss sky130_fd_pr__nfet_01v8_lvt w=48 l=0.5 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9 $ 24 um2; LVT because det_out reaches 0.68 V at ss_cold
-XIN2 x2 in_n tail vss sky130_fd_pr__nfet_01v8_lvt w=48 l=0.5 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9
-XLN1 out_p out_n x1 vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 nf=2 ad=1.74 as=3.48 pd=14.58 ps=29.16 $ 6 um2, short L keeps its share of the offset low
-XLN2 out_n out_p x2 vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 nf=2 ad=1.74 as=3.48 pd=14.58 ps=29.16
-XLP1 out_p out_n vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 4 um2
-XLP2 out_n out_p vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XIN1 x1 in_p tail vss sky130_fd_pr__nfet_01v8_lvt w=48 l=0.5 nf=8 ad=6.96 as=6.96 pd=50.32 ps=50.32 $ 24 um2; LVT because det_out reaches 0.68 V at ss_cold
+XIN2 x2 in_n tail vss sky130_fd_pr__nfet_01v8_lvt w=48 l=0.5 nf=8 ad=6.96 as=6.96 pd=50.32 ps=50.32
+XLN1 out_p out_n x1 vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 nf=2 ad=3.48 as=3.48 pd=25.16 ps=25.16 $ 6 um2, short L keeps its share of the offset low
+XLN2 out_n out_p x2 vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 nf=2 ad=3.48 as=3.48 pd=25.16 ps=25.16
+XLP1 out_p out_n vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=4 ad=1.16 as=1.16 pd=9.16 ps=9.16 $ 4 um2
+XLP2 out_n out_p vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=4 ad=1.16 as=1.16 pd=9.16 ps=9.16
 XRP1 out_p cmp_clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XRP2 out_n cmp_clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XRT tail cmp_clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ tail reset
