@@ -503,6 +503,7 @@ proc tracks {row y list} {
         }
         set y [expr {$y - $track_pitch}]
     }
+    expr {$y + $track_pitch}
 }
 
 proc drop {row net x ytop} {
@@ -591,7 +592,7 @@ proc logic {row sections x dir y} {
 # Reset devices and output buffers under the latch, the two sides mirrored
 # about the tail's reset device on the axis; the tail switch at the right end.
 set r_base [expr {$lp_top - 5.0}]
-tracks r [expr {$r_base - 0.7}] {vdd set out_p x1 tail x2 out_n reset cmp_clk vss}
+set r_bottom [tracks r [expr {$r_base - 0.7}] {vdd set out_p x1 tail x2 out_n reset cmp_clk vss}]
 logic_device r XRT -0.77 1 $r_base
 logic r {p {XRX1 XRP1 XOBP1} n {XOBN1}} -0.9 -1 $r_base
 logic r {p {XRX2 XRP2 XOBP2} n {XOBN2} n {XT}} 0.9 1 $r_base
@@ -603,9 +604,9 @@ riser -5.8 out_p {{lp outp} {r out_p}}
 riser 5.8 out_n {{lp outn} {r out_n}}
 
 # sampling control, one mirrored half for each hold
-set l1_base [expr {$r_base - 0.7 - 9 * $track_pitch - 3.6}]
-tracks l1 [expr {$l1_base - 0.7}] {vdd {smp1 smp2} {smp1_n smp2_n} {smp1_delay smp2_delay} smp1_late_n
-    smp2_late_n {gate1 gate2} {gate1_stack gate2_stack} {gate1_n gate2_n} {gate1_late gate2_late} vss}
+set l1_base [expr {$r_bottom - 3.6}]
+set l1_bottom [tracks l1 [expr {$l1_base - 0.7}] {vdd {smp1 smp2} {smp1_n smp2_n} {smp1_delay smp2_delay} smp1_late_n
+    smp2_late_n {gate1 gate2} {gate1_stack gate2_stack} {gate1_n gate2_n} {gate1_late gate2_late} vss}]
 foreach side {1 2} dir {-1 1} {
     set p {}
     set n {}
@@ -622,9 +623,11 @@ foreach side {1 2} dir {-1 1} {
 rect nwell -0.6 [expr {$l1_base - 0.35}] 0.6 [expr {$l1_base + 3.0}]
 
 # swap control: the order delay, its agreement and the request delay
-set l2_base [expr {$l1_base - 0.7 - 10 * $track_pitch - 3.6}]
-tracks l2 [expr {$l2_base - 0.7}] {vdd swap order1_n order1 order_middle_n order_middle order2_n order2
-    stable_up stable stable_down1 stable_down2 request_n request request_delay_n request_delay vss}
+# The stack nodes are short and far apart, so each row's share one track.
+set l2_base [expr {$l1_bottom - 3.6}]
+set l2_bottom [tracks l2 [expr {$l2_base - 0.7}] {vdd swap order1_n order1 order_middle_n order_middle
+    order2_n order2 {stable_up stable_down1 stable_down2} stable request_n request request_delay_n
+    request_delay vss}]
 set p {}
 set n {}
 foreach stage {Order1a Order1b Order2a Order2b Order2c Order2d} {
@@ -643,10 +646,11 @@ set sections [list p $p n $n]
 logic l2 $sections [expr {-[row_width $sections] / 2.0}] 1 $l2_base
 
 # input switch gates and the SR latch
-set l3_base [expr {$l2_base - 0.7 - 16 * $track_pitch - 3.6}]
-tracks l3 [expr {$l3_base - 0.7}] {vdd request request_delay order2 order2_n connect_n connect_stack
-    connect direct_n direct_stack direct crossed_n crossed_stack crossed short_stack short short_n set
-    reset latch_stack latch_stack_n cmp_out cmp_out_n vss}
+set l3_base [expr {$l2_bottom - 3.6}]
+set l3_bottom [tracks l3 [expr {$l3_base - 0.7}] {vdd request request_delay order2 order2_n connect_n
+    connect direct_n direct crossed_n crossed
+    {short_stack latch_stack latch_stack_n connect_stack direct_stack crossed_stack}
+    short short_n set reset cmp_out cmp_out_n vss}]
 set p {}
 set n {}
 foreach stage {Connect Direct Crossed Short} {
@@ -663,7 +667,7 @@ lappend p XQP1 XQP2 XQBP1 XQBP2
 lappend n XQN1 XQN2 XQBN1 XQBN2
 set sections [list p $p n $n]
 logic l3 $sections [expr {-[row_width $sections] / 2.0}] 1 $l3_base
-set bottom_edge [expr {$l3_base - 0.7 - 24 * $track_pitch - 1.0}]
+set bottom_edge [expr {$l3_bottom - 1.0}]
 
 # ---- control lines at the edges ----
 proc edge_link {net stops {to_bottom 0}} {
