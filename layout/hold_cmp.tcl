@@ -218,7 +218,7 @@ set edge_pitch 0.7
 
 # edge columns of the control lines, outwards from the trunks
 set left_edge {gate1 gate1_n gate1_late direct direct_n crossed crossed_n short short_n smp1}
-set right_edge {gate2 gate2_n gate2_late request request_delay order2 order2_n set reset swap cmp_clk cmp_out smp2}
+set right_edge {gate2 gate2_n gate2_late swap cmp_clk cmp_out smp2}
 proc edge_x {net} {
     global left_edge right_edge edge edge_pitch
     set k [lsearch $left_edge $net]
@@ -349,9 +349,12 @@ rect m3 -0.3 [centre pb det] 0.3 $top_edge
 pin det_out m3 -0.3 [expr {$top_edge - 0.6}] 0.3 $top_edge
 
 # ---- comparator ----
-# The input pair is one 18-finger device: a dummy finger at each end and
-# eight two-finger groups, in_p and in_n in the order ABBAABBA, which is its
-# own mirror image. Drains x1 and x2, sources all tail.
+# The input pair is one 16-finger device, eight two-finger groups with in_p
+# and in_n in the order ABBAABBA, which is its own mirror image. Drains x1
+# and x2, sources all tail. The dummies beside it stand on their own
+# diffusion and on vss: Magic gives a device whose source is its drain the
+# whole area of that net again, which would have added 19 um2 of junction
+# to tail.
 set in_rail [expr {$nrow_top - 12.1}]
 slot in inn [expr {$in_rail - 0.16}] [expr {$in_rail + 0.16}]
 slot in shield [expr {$in_rail + 0.35}] [expr {$in_rail + 0.65}]
@@ -359,10 +362,10 @@ hit in shield vss -8.0 8.0
 slot in inp [expr {$in_rail - 0.66}] [expr {$in_rail - 0.34}]
 set pair_top [expr {$in_rail - 1.2}]
 foreach {name k} {tail_a 0 x1 1 x2 2 tail_b 3} {
-    set y [expr {$pair_top - 0.15 - 1.5 * $k}]
-    slot pair $name [expr {$y - 1.2}] $y
+    set y [expr {$pair_top - 0.35 - 1.65 * $k}]
+    slot pair $name [expr {$y - 0.5}] $y
 }
-set pair [mos sky130_fd_pr__nfet_01v8_lvt 6 0.5 18 top 0 $pair_top top]
+set pair [mos sky130_fd_pr__nfet_01v8_lvt 6 0.5 16 top 0 $pair_top top]
 
 # vss lines on both sides of the input rails, so that each rail has one vss
 # line and the other rail beside it
@@ -371,7 +374,7 @@ hit pair shield vss -8.0 8.0
 set y0 [dict get $pair y0]
 set y1 [dict get $pair y1]
 set strips [dict get $pair strips]
-foreach x $strips net {tail tail x1 tail x2 tail x2 tail x1 tail x1 tail x2 tail x2 tail x1 tail tail} {
+foreach x $strips net {tail x1 tail x2 tail x2 tail x1 tail x1 tail x2 tail x2 tail x1 tail} {
     if {$net eq "tail"} {
         strip pair tail_a tail $x $y0 $y1
         strip pair tail_b tail $x $y0 $y1
@@ -380,22 +383,28 @@ foreach x $strips net {tail tail x1 tail x2 tail x2 tail x1 tail x1 tail x2 tail
     }
 }
 set fingers [dict get $pair fingers]
-foreach x [lrange $fingers 1 end-1] net {in_p in_p in_n in_n in_n in_n in_p in_p in_p in_p in_n in_n in_n in_n in_p in_p} {
+foreach x $fingers net {in_p in_p in_n in_n in_n in_n in_p in_p in_p in_p in_n in_n in_n in_n in_p in_p} {
     gate in [expr {$net eq "in_p" ? "inp" : "inn"}] $net $x [dict get $pair top] inn
 }
 
-# dummy fingers' gates to the end strips
+# a dummy's gate to a strip beside it
 proc tie {strip finger pad y} {
     set inner [expr {$pad > $y ? $pad + 0.115 : $pad - 0.115}]
     rect m1 [expr {$strip - 0.115}] $y [expr {$strip + 0.115}] $inner
     rect m1 $strip [expr {$pad - 0.115}] $finger [expr {$pad + 0.115}]
 }
-tie [lindex $strips 0] [lindex $fingers 0] [dict get $pair top] $y1
-tie [lindex $strips end] [lindex $fingers end] [dict get $pair top] $y1
+foreach s {-1 1} {
+    set dummy [mos sky130_fd_pr__nfet_01v8_lvt 6 0.5 1 top [expr {$s * 7.3}] $pair_top top]
+    lassign [dict get $dummy strips] a b
+    tie $a [expr {$s * 7.3}] [dict get $dummy top] $y1
+    tie $b [expr {$s * 7.3}] [dict get $dummy top] $y1
+    set outer [expr {$s > 0 ? $b : $a}]
+    rect m1 $outer [expr {$y0 + 0.1}] [expr {$s * 8.6}] [expr {$y0 + 0.4}]
+}
 
 # paired lines run the same length
 foreach {row a b} {in inp inn pair x1 x2} {
-    set reach [expr {[lindex $fingers end-1] + 0.13}]
+    set reach [expr {[lindex $fingers end] + 0.13}]
     hit $row $a [expr {$a eq "inp" ? "in_p" : $a}] -$reach $reach
     hit $row $b [expr {$b eq "inn" ? "in_n" : $b}] -$reach $reach
 }
@@ -414,13 +423,13 @@ foreach x {-2.9 1.0} {
 # same x as a latch PMOS finger of its net. The strips run out_p x1 x2 out_n
 # from each end to the axis, so that x1 and x2 face each other.
 set latch_top [expr {$pair_top - 7.6}]
-foreach {name k} {vss_a 0 outp 1 x1 2 x2 3 outn 4 vss_b 5} {
-    set y [expr {$latch_top - 0.1 - 0.97 * $k}]
-    slot ln $name [expr {$y - 0.7}] $y
+foreach {name k} {outp 0 x1 1 x2 2 outn 3} {
+    set y [expr {$latch_top - 0.3 - 1.6 * $k}]
+    slot ln $name [expr {$y - 0.5}] $y
 }
 set rails_top [expr {$latch_top - 6.6}]
 foreach {name k} {outp 0 outn 1} {
-    set y [expr {$rails_top - 0.48 * $k}]
+    set y [expr {$rails_top - 0.7 * $k}]
     slot cross $name [expr {$y - 0.16}] [expr {$y + 0.16}]
 }
 foreach {x left right g} {-4.345 vss vss vss -2.765 out_p x1 out_n -1.185 x2 out_n out_p 1.185 out_n x2 out_p 2.765 x1 out_p out_n 4.345 vss vss vss} {
@@ -428,17 +437,16 @@ foreach {x left right g} {-4.345 vss vss vss -2.765 out_p x1 out_n -1.185 x2 out
     set y0 [dict get $dev y0]
     set y1 [dict get $dev y1]
     lassign [dict get $dev strips] xl xr
-    foreach xs [list $xl $xr] net [list $left $right] {
-        if {$net eq "vss"} {
-            strip ln vss_a vss $xs $y0 $y1
-            strip ln vss_b vss $xs $y0 $y1
-        } else {
+    if {$g eq "vss"} {
+        # both strips and the gate to the substrate tap beside the row
+        set s [expr {$x < 0 ? -1 : 1}]
+        tie $xl $x [dict get $dev bottom] $y0
+        tie $xr $x [dict get $dev bottom] $y0
+        rect m1 [expr {$s > 0 ? $xr : $xl}] [expr {$y0 + 0.1}] [expr {$s * 8.6}] [expr {$y0 + 0.4}]
+    } else {
+        foreach xs [list $xl $xr] net [list $left $right] {
             strip ln [string map {out_ out} $net] $net $xs $y0 $y1
         }
-    }
-    if {$g eq "vss"} {
-        tie [expr {$x < 0 ? $xl : $xr}] $x [dict get $dev bottom] $y0
-    } else {
         gate cross [string map {out_ out} $g] $g $x [dict get $dev bottom]
     }
 }
@@ -482,14 +490,13 @@ foreach x {-5.8 6.6} {
 
 # substrate taps beside the pair and the latch NMOS
 foreach s {-1 1} {
-    set x [expr {$s * 8.3}]
+    set x [expr {$s * 8.6}]
     set y0 [expr {$latch_top - 6.0}]
     tap p $x $y0 $pair_top
-    strip ln vss_a vss $x $y0 $pair_top
-    strip ln vss_b vss $x $y0 $pair_top
+    strip pair shield vss $x $y0 $pair_top
 }
 
-# ---- logic rows ----
+# ---- reset row ----
 # Devices stand side by side with their diffusion's bottom on y and their gate
 # contact on top. Every terminal drops in m1 to its net's track in the channel
 # below, a gate beside its own device. Each section starts with a tap column,
@@ -519,28 +526,6 @@ proc slot_width {name} {
     global devices
     lassign $devices($name) model w l
     expr {$l + 1.13}
-}
-
-proc section_width {names} {
-    global taps_every
-    set width 0.0
-    set k 0
-    foreach name $names {
-        if {$k % $taps_every == 0} {
-            set width [expr {$width + 1.1}]
-        }
-        set width [expr {$width + [slot_width $name]}]
-        incr k
-    }
-    return $width
-}
-
-proc row_width {sections} {
-    set width 0.0
-    foreach {kind names} $sections {
-        set width [expr {$width + [section_width $names] + 0.6}]
-    }
-    return $width
 }
 
 # One device whose slot starts at x, drawn as its mirror image for dir -1.
@@ -589,13 +574,17 @@ proc logic {row sections x dir y} {
     }
 }
 
-# Reset devices and output buffers under the latch, the two sides mirrored
-# about the tail's reset device on the axis; the tail switch at the right end.
+# Reset devices, output buffers and the SR latch under the latch PMOS, the two
+# sides mirrored about the tail's reset device on the axis, each NOR of the SR
+# latch beside the buffer that sets it; the tail switch at the right end.
+# Drawn in the logic rows, set and reset took different routes, and their
+# unequal loads put 3 mV of offset on the comparator at ss_cold.
 set r_base [expr {$lp_top - 5.0}]
-set r_bottom [tracks r [expr {$r_base - 0.7}] {vdd set out_p x1 tail x2 out_n reset cmp_clk vss}]
+set r_bottom [tracks r [expr {$r_base - 0.7}] {vdd {set reset} {out_p out_n} {x1 x2} tail cmp_out_n
+    cmp_out {latch_stack_n latch_stack} cmp_clk vss}]
 logic_device r XRT -0.77 1 $r_base
-logic r {p {XRX1 XRP1 XOBP1} n {XOBN1}} -0.9 -1 $r_base
-logic r {p {XRX2 XRP2 XOBP2} n {XOBN2} n {XT}} 0.9 1 $r_base
+logic r {p {XRX1 XRP1 XOBP1 XQBP1 XQBP2} n {XOBN1 XQBN1 XQBN2}} -0.9 -1 $r_base
+logic r {p {XRX2 XRP2 XOBP2 XQP1 XQP2} n {XOBN2 XQN1 XQN2} n {XT}} 0.9 1 $r_base
 rect nwell -1.0 [expr {$r_base - 0.35}] 1.0 [expr {$r_base + 3.0}]
 riser -3.4 x1 {{ln x1} {r x1}}
 riser 3.4 x2 {{ln x2} {r x2}}
@@ -603,70 +592,203 @@ riser 0 tail {{pair tail_b} {r tail}}
 riser -5.8 out_p {{lp outp} {r out_p}}
 riser 5.8 out_n {{lp outn} {r out_n}}
 
+# ---- logic rows ----
+# The control logic stands in columns, each a PMOS above an NMOS on the same
+# gate. PMOS strips rise to a channel above the row and NMOS strips drop to
+# one below, and a drain that the two share is joined across the gap in m2,
+# so that every net stays within a few columns. A net left in both channels
+# gets an m3 jumper. vdd runs over a well tap along the top of the row and
+# vss over a substrate tap along the bottom.
+
+# m1 from y along x to the net's track, with its via
+proc wire {row net x y} {
+    set yt [centre $row $net]
+    rect m1 [expr {$x - 0.115}] $y [expr {$x + 0.115}] $yt
+    rect m1 [expr {$x - 0.13}] [expr {$yt - 0.18}] [expr {$x + 0.13}] [expr {$yt + 0.18}]
+    rect via1 [expr {$x - 0.13}] [expr {$yt - 0.13}] [expr {$x + 0.13}] [expr {$yt + 0.13}]
+    hit $row $net $net [expr {$x - 0.13}] [expr {$x + 0.13}]
+}
+
+# One column from x in direction dir, the mirror image for dir -1. Its gate
+# reaches the lower channel beside the NMOS. Returns where the next starts.
+proc column_pair {row p n x dir} {
+    global devices rows rises
+    lassign $rows($row) p_bottom n_top
+    lassign $devices($p) model_p wp l drain_p g source_p
+    lassign $devices($n) model_n wn l_n drain_n g_n source_n
+    if {$g ne $g_n || $l != $l_n} {
+        error "$p and $n do not share a gate"
+    }
+    set pitch [expr {$l + 0.29}]
+    set xc [expr {$x + $dir * (0.55 + $pitch / 2.0)}]
+    set top [mos $model_p $wp $l 1 bottom $xc $p_bottom bottom]
+    set bottom [mos $model_n $wn $l 1 top $xc $n_top top]
+    lassign [dict get $top strips] xl xr
+    if {$dir < 0} {
+        lassign [list $xr $xl] xl xr
+    }
+
+    # a drain the two share goes on the strip away from the gate's path
+    set shared ""
+    foreach net [list $drain_p $source_p] {
+        if {$net in [list $drain_n $source_n] && $net ni {vdd vss}} {
+            set shared $net
+        }
+    }
+    if {$shared ne ""} {
+        set p_nets [list [expr {$drain_p eq $shared ? $source_p : $drain_p}] $shared]
+        set n_nets [list [expr {$drain_n eq $shared ? $source_n : $drain_n}] $shared]
+    } else {
+        set p_nets [list $source_p $drain_p]
+        set n_nets [list $source_n $drain_n]
+    }
+    set p0 [dict get $top y0]
+    set p1 [dict get $top y1]
+    set n0 [dict get $bottom y0]
+    set n1 [dict get $bottom y1]
+    foreach xs [list $xl $xr] net $p_nets {
+        if {$net ne $shared} {
+            wire ${row}t $net $xs $p1
+            lappend rises($row,$net) $xs
+        }
+    }
+    foreach xs [list $xl $xr] net $n_nets {
+        wire $row $net $xs $n0
+    }
+    if {$shared ne ""} {
+        rect m1 [expr {$xr - 0.13}] $p0 [expr {$xr + 0.13}] [expr {$p0 + 0.36}]
+        rect via1 [expr {$xr - 0.13}] [expr {$p0 + 0.05}] [expr {$xr + 0.13}] [expr {$p0 + 0.31}]
+        rect m1 [expr {$xr - 0.13}] [expr {$n1 - 0.36}] [expr {$xr + 0.13}] $n1
+        rect via1 [expr {$xr - 0.13}] [expr {$n1 - 0.31}] [expr {$xr + 0.13}] [expr {$n1 - 0.05}]
+        rect m2 [expr {$xr - 0.13}] [expr {$n1 - 0.34}] [expr {$xr + 0.13}] [expr {$p0 + 0.34}]
+    }
+
+    # gate contacts joined, then beside the NMOS to the lower channel
+    set pad_p [dict get $top bottom]
+    set pad_n [dict get $bottom top]
+    rect m1 [expr {$xc - 0.115}] $pad_n [expr {$xc + 0.115}] $pad_p
+    set xg [expr {$xl - $dir * 0.42}]
+    rect m1 [expr {$xg - $dir * 0.13}] [expr {$pad_n - 0.115}] $xc [expr {$pad_n + 0.115}]
+    wire $row $g $xg [expr {$pad_n + 0.115}]
+    expr {$x + $dir * ($l + 1.13)}
+}
+
+# A row of columns under y. halves holds {x dir columns} for each run of
+# columns, columns as PMOS and NMOS names. Returns the row's lower edge.
+proc logic_row {row y upper lower halves} {
+    global rows rises track_pitch bands
+    set vdd_y [expr {$y - 0.3}]
+    tracks ${row}t $vdd_y $upper
+    set p_bottom [expr {$vdd_y - $track_pitch * ([llength $upper] - 1) - 0.6 - 2.0}]
+    set n_top [expr {$p_bottom - 1.7}]
+    set vss_y [tracks $row [expr {$n_top - 2.6}] $lower]
+    set rows($row) [list $p_bottom $n_top]
+    set x0 1e9
+    set x1 -1e9
+    foreach half $halves {
+        lassign $half x dir columns
+        set x0 [expr {min($x0, $x)}]
+        set x1 [expr {max($x1, $x)}]
+        foreach {p n} $columns {
+            set x [column_pair $row $p $n $x $dir]
+        }
+        set x0 [expr {min($x0, $x)}]
+        set x1 [expr {max($x1, $x)}]
+    }
+
+    # Taps under the supply tracks, met by every source strip's m1.
+    tap_row n $vdd_y $x0 $x1
+    tap_row p $vss_y $x0 $x1
+    rect nwell [expr {$x0 - 0.4}] [expr {$p_bottom - 0.55}] [expr {$x1 + 0.4}] [expr {$vdd_y + 0.6}]
+    hit ${row}t vdd vdd $x0 $x1
+    hit $row vss vss $x0 $x1
+
+    # jumpers for the nets in both channels, on their first rising strip
+    foreach key [array names rises $row,*] {
+        set net [lindex [split $key ,] 1]
+        if {$net ne "vdd" && [info exists bands([list $row $net $net])]} {
+            riser [lindex $rises($key) 0] $net [list [list ${row}t $net] [list $row $net]]
+        }
+    }
+    expr {$vss_y - 0.3}
+}
+
+# tap along x from x0 to x1, n in a well or p on the substrate
+proc tap_row {kind y x0 x1} {
+    if {$kind eq "n"} {
+        set contact nsc
+        set diff nsd
+    } else {
+        set contact psc
+        set diff psd
+    }
+    rect $diff [expr {$x0 - 0.02}] [expr {$y - 0.205}] [expr {$x1 + 0.02}] [expr {$y + 0.205}]
+    rect li $x0 [expr {$y - 0.085}] $x1 [expr {$y + 0.085}]
+    rect $contact [expr {$x0 + 0.1}] [expr {$y - 0.085}] [expr {$x1 - 0.1}] [expr {$y + 0.085}]
+    rect m1 [expr {$x0 + 0.05}] [expr {$y - 0.115}] [expr {$x1 - 0.05}] [expr {$y + 0.115}]
+    rect mcon [expr {$x0 + 0.12}] [expr {$y - 0.085}] [expr {$x1 - 0.12}] [expr {$y + 0.085}]
+}
+
 # sampling control, one mirrored half for each hold
-set l1_base [expr {$r_bottom - 3.6}]
-set l1_bottom [tracks l1 [expr {$l1_base - 0.7}] {vdd {smp1 smp2} {smp1_n smp2_n} {smp1_delay smp2_delay} smp1_late_n
-    smp2_late_n {gate1 gate2} {gate1_stack gate2_stack} {gate1_n gate2_n} {gate1_late gate2_late} vss}]
-foreach side {1 2} dir {-1 1} {
-    set p {}
-    set n {}
+set columns(1) {}
+set columns(2) {}
+foreach side {1 2} {
     foreach stage {Ismp Jsmp Ksmp} {
-        lappend p X$stage${side}P
-        lappend n X$stage${side}N
+        lappend columns($side) X$stage${side}P X$stage${side}N
     }
-    foreach stage {Ngate${side}P1 Ngate${side}P2 Bgate${side}P Cgate${side}P} {
-        lappend p X[subst $stage]
-        lappend n X[string map {P N} [subst $stage]]
-    }
-    logic l1 [list p $p n $n] [expr {$dir * 0.3}] $dir $l1_base
-}
-rect nwell -0.6 [expr {$l1_base - 0.35}] 0.6 [expr {$l1_base + 3.0}]
-
-# swap control: the order delay, its agreement and the request delay
-# The stack nodes are short and far apart, so each row's share one track.
-set l2_base [expr {$l1_bottom - 3.6}]
-set l2_bottom [tracks l2 [expr {$l2_base - 0.7}] {vdd swap order1_n order1 order_middle_n order_middle
-    order2_n order2 {stable_up stable_down1 stable_down2} stable request_n request request_delay_n
-    request_delay vss}]
-set p {}
-set n {}
-foreach stage {Order1a Order1b Order2a Order2b Order2c Order2d} {
-    lappend p X${stage}P
-    lappend n X${stage}N
-}
-foreach k {1 2 3 4} {
-    lappend p XStableP$k
-    lappend n XStableN$k
-}
-foreach stage {Request RequestBuffer RequestDelay1 RequestDelay2} {
-    lappend p X${stage}P[expr {$stage eq "Request" ? 1 : ""}]
-    lappend n X${stage}N[expr {$stage eq "Request" ? 1 : ""}]
-}
-set sections [list p $p n $n]
-logic l2 $sections [expr {-[row_width $sections] / 2.0}] 1 $l2_base
-
-# input switch gates and the SR latch
-set l3_base [expr {$l2_bottom - 3.6}]
-set l3_bottom [tracks l3 [expr {$l3_base - 0.7}] {vdd request request_delay order2 order2_n connect_n
-    connect direct_n direct crossed_n crossed
-    {short_stack latch_stack latch_stack_n connect_stack direct_stack crossed_stack}
-    short short_n set reset cmp_out cmp_out_n vss}]
-set p {}
-set n {}
-foreach stage {Connect Direct Crossed Short} {
     foreach k {1 2} {
-        lappend p X$stage$k
-        lappend n X$stage$k
+        lappend columns($side) XNgate${side}P$k XNgate${side}N$k
     }
-    lappend p X${stage}BufferP
-    lappend n X${stage}BufferN
+    lappend columns($side) XBgate${side}P XBgate${side}N XCgate${side}P XCgate${side}N
 }
-set p [lmap name $p {regsub {(\d)$} $name {P\1}}]
-set n [lmap name $n {regsub {(\d)$} $name {N\1}}]
-lappend p XQP1 XQP2 XQBP1 XQBP2
-lappend n XQN1 XQN2 XQBN1 XQBN2
-set sections [list p $p n $n]
-logic l3 $sections [expr {-[row_width $sections] / 2.0}] 1 $l3_base
+set l1_bottom [logic_row l1 [expr {$r_bottom - 1.0}] {vdd {gate1 gate2}} \
+    {{smp1 smp2} {smp1_n smp2_n} {smp1_delay smp2_delay} smp1_late_n smp2_late_n {gate1 gate2}
+        {gate1_stack gate2_stack} {gate1_n gate2_n} {gate1_late gate2_late} vss} \
+    [list [list -0.3 -1 $columns(1)] [list 0.3 1 $columns(2)]]]
+
+# Swap control in two rows. The slow order and request delays drive little
+# more than their neighbours: each gate stands next to the delay stage whose
+# output it takes, and only stable and connect cross between the rows.
+proc row_width {list} {
+    global devices
+    set width 0.0
+    foreach {p n} $list {
+        set width [expr {$width + [lindex $devices($p) 2] + 1.13}]
+    }
+    return $width
+}
+set list {}
+foreach name {Order1a Order1b StableP3 StableP1 Order2a Order2b Order2c StableP2 DirectP2 DirectP1
+        DirectBuffer Order2d StableP4 CrossedP2 CrossedP1 CrossedBuffer} {
+    if {[string match *P? $name]} {
+        lappend list X$name X[regsub {P(\d)$} $name {N\1}]
+    } else {
+        lappend list X${name}P X${name}N
+    }
+}
+set l2_bottom [logic_row l2 [expr {$l1_bottom - 1.0}] {vdd stable_up stable {direct_n crossed_n}} \
+    {swap order1_n order1 order_middle_n order_middle order2_n order2 stable connect
+        {stable_down1 direct_stack} stable_down2 direct_n crossed_n crossed_stack direct
+        crossed vss} \
+    [list [list [expr {-[row_width $list] / 2.0}] 1 $list]]]
+
+set list {}
+foreach name {RequestP1 RequestBuffer ConnectP1 ShortP1 RequestDelay1 RequestDelay2 ConnectP2
+        ShortP2 ConnectBuffer ShortBuffer} {
+    if {[string match *P? $name]} {
+        lappend list X$name X[regsub {P(\d)$} $name {N\1}]
+    } else {
+        lappend list X${name}P X${name}N
+    }
+}
+set l3_bottom [logic_row l3 [expr {$l2_bottom - 1.0}] {vdd short_stack connect_n} \
+    {stable request_n request request_delay_n request_delay connect_n connect_stack connect short
+        short_n vss} \
+    [list [list [expr {-[row_width $list] / 2.0}] 1 $list]]]
+
+foreach {net x} {stable -8.5 connect 4.0} {
+    riser $x $net [list [list l2 $net] [list l3 $net]]
+}
 set bottom_edge [expr {$l3_bottom - 1.0}]
 
 # ---- control lines at the edges ----
@@ -686,19 +808,13 @@ foreach side {1 2} {
     edge_link gate${side}_late [list {n dummy} [list l1 gate${side}_late]]
     edge_link smp$side [list [list l1 smp$side]] 1
 }
-foreach {net rail} {direct direct crossed crossed short short} {
-    edge_link $net [list [list n $rail] [list l3 $net]]
-    edge_link ${net}_n [list [list p $rail] [list l3 ${net}_n]]
-}
-foreach net {request request_delay order2 order2_n} {
-    edge_link $net [list [list l2 $net] [list l3 $net]]
-}
-foreach net {set reset} {
-    edge_link $net [list [list r $net] [list l3 $net]]
+foreach {net rail row} {direct direct l2 crossed crossed l2 short short l3} {
+    edge_link $net [list [list n $rail] [list $row $net]]
+    edge_link ${net}_n [list [list p $rail] [list $row ${net}_n]]
 }
 edge_link swap {{l2 swap}} 1
 edge_link cmp_clk {{r cmp_clk}} 1
-edge_link cmp_out {{l3 cmp_out}} 1
+edge_link cmp_out {{r cmp_out}} 1
 
 # The switch rails reach both edges, so that the two holds see the same lines.
 foreach key [array names bands] {
