@@ -34,11 +34,6 @@ proc pin {name layer x0 y0 x1 y1} {
 }
 
 # vias, each with its metal pads
-proc via1 {x y} {
-    rect m1 [expr {$x - 0.13}] [expr {$y - 0.18}] [expr {$x + 0.13}] [expr {$y + 0.18}]
-    rect m2 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-}
 proc via2 {x y} {
     rect m2 [expr {$x - 0.185}] [expr {$y - 0.14}] [expr {$x + 0.185}] [expr {$y + 0.14}]
     rect m3 [expr {$x - 0.17}] [expr {$y - 0.17}] [expr {$x + 0.17}] [expr {$y + 0.17}]
@@ -513,11 +508,12 @@ proc tracks {row y list} {
     expr {$y + $track_pitch}
 }
 
-proc drop {row net x ytop} {
-    set y [centre $row $net]
-    rect m1 [expr {$x - 0.115}] $y [expr {$x + 0.115}] $ytop
-    rect m1 [expr {$x - 0.13}] [expr {$y - 0.18}] [expr {$x + 0.13}] [expr {$y + 0.18}]
-    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+# m1 from y along x to the net's track, with its via
+proc wire {row net x y} {
+    set yt [centre $row $net]
+    rect m1 [expr {$x - 0.115}] $y [expr {$x + 0.115}] $yt
+    rect m1 [expr {$x - 0.13}] [expr {$yt - 0.18}] [expr {$x + 0.13}] [expr {$yt + 0.18}]
+    rect via1 [expr {$x - 0.13}] [expr {$yt - 0.13}] [expr {$x + 0.13}] [expr {$yt + 0.13}]
     hit $row $net $net [expr {$x - 0.13}] [expr {$x + 0.13}]
 }
 
@@ -542,12 +538,12 @@ proc logic_device {row name x dir y} {
     } else {
         set xs $xr; set xd $xl
     }
-    drop $row $source $xs [dict get $dev y0]
-    drop $row $drain $xd [dict get $dev y0]
+    wire $row $source $xs [dict get $dev y0]
+    wire $row $drain $xd [dict get $dev y0]
     set pad [dict get $dev top]
     set xg [expr {$xs - $dir * 0.42}]
     rect m1 [expr {$xg - $dir * 0.13}] [expr {$pad - 0.115}] $xc [expr {$pad + 0.115}]
-    drop $row $g $xg [expr {$pad + 0.115}]
+    wire $row $g $xg [expr {$pad + 0.115}]
     expr {$x + $dir * [slot_width $name]}
 }
 
@@ -561,7 +557,7 @@ proc logic {row sections x dir y} {
             if {$k % $taps_every == 0} {
                 set xt [expr {$x + $dir * 0.45}]
                 tap [expr {$kind eq "p" ? "n" : "p"}] $xt $y [expr {$y + 0.8}]
-                drop $row [expr {$kind eq "p" ? "vdd" : "vss"}] $xt [expr {$y + 0.5}]
+                wire $row [expr {$kind eq "p" ? "vdd" : "vss"}] $xt [expr {$y + 0.5}]
                 set x [expr {$x + $dir * 1.1}]
             }
             incr k
@@ -599,15 +595,6 @@ riser 5.8 out_n {{lp outn} {r out_n}}
 # so that every net stays within a few columns. A net left in both channels
 # gets an m3 jumper. vdd runs over a well tap along the top of the row and
 # vss over a substrate tap along the bottom.
-
-# m1 from y along x to the net's track, with its via
-proc wire {row net x y} {
-    set yt [centre $row $net]
-    rect m1 [expr {$x - 0.115}] $y [expr {$x + 0.115}] $yt
-    rect m1 [expr {$x - 0.13}] [expr {$yt - 0.18}] [expr {$x + 0.13}] [expr {$yt + 0.18}]
-    rect via1 [expr {$x - 0.13}] [expr {$yt - 0.13}] [expr {$x + 0.13}] [expr {$yt + 0.13}]
-    hit $row $net $net [expr {$x - 0.13}] [expr {$x + 0.13}]
-}
 
 # One column from x in direction dir, the mirror image for dir -1. Its gate
 # reaches the lower channel beside the NMOS. Returns where the next starts.
