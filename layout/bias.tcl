@@ -252,7 +252,8 @@ set cap_half 11.93
 set cap_x [expr {2.5 + $cap_half}]
 set unit_cap [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 22 l 22]
 load bias
-foreach {y left right} {11.2 vb_det vb_cas 35.6 vb_cg vb_sink} {
+# lower pair vb_det and vb_cas, upper pair vb_cg and vb_sink
+foreach y {11.2 35.6} {
     box values [um -$cap_x] [um $y] [um -$cap_x] [um $y]
     getcell $unit_cap h child 0 0
     box values [um $cap_x] [um $y] [um $cap_x] [um $y]
