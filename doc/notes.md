@@ -429,3 +429,184 @@ copies of the same devices and the load is halved, so the null level, det_mv and
 margin stay where they were while the recovery is about twice as fast. A separate own row,
 track_error, takes the difference between each hold and det_out at the end of its track,
 which shows the switches and holds alone.
+
+## Layout of hold_cmp
+
+`make layout` draws the hold and comparator from the kit's generators in `layout/hold_cmp.tcl`,
+which reads the logic devices' sizes and nets from the schematic. The cell is the mirror image of
+itself about a vertical axis from the holds down to the comparator's reset row, with hold 1 on
+the left. From the top it holds the two 0.5 pF MIM holds, a row of PMOS and a row of NMOS
+switches, the StrongARM, and three rows of control logic. vss and vdd run in m3 trunks at both
+sides, and the control lines come up m3 columns outside the trunks to the switches' gate rails.
+
+In each switch row a side holds, from the axis out, the crossed input switch, the direct input
+switch, the sampling switch and its dummy, and the input short sits on the axis. m2 bands over
+the strips carry one role each, with the two sides' nets as mirror pieces of one band: hold 1 and
+hold 2 share one, the direct band carries in_n on the left and in_p on the right, and the crossed
+band the other way round. m3 risers at ±1.0 and ±2.9 um take the inputs down to the comparator,
+so the wiring of in_p is the mirror image of that of in_n. The hold lines leave the top plates in
+m4 beyond the rows' outer ends, det_out comes down the axis between the holds, and the swap
+switches' gate rails reach both edges, so that both hold lines cross the same rails.
+
+The input pair is one 16-finger device of 6 um fingers in two-finger groups ABBAABBA, which is
+its own mirror image, with a dummy device of its own on vss at each end. The input rails lie
+between two vss lines and run the same length, and every gate contact reaches the farther rail.
+The latch NMOS are single fingers in the order dummy A B B A dummy, with the strips running
+out_p x1 x2 out_n from each end to the axis, so that x1 faces x2. Each of their gates sits on the
+same x as a latch PMOS finger of its net. The latch PMOS is one 10-finger device of 2 um fingers,
+two-finger groups ABBA with a dummy at each end, so the schematic now gives LP1 and LP2 nf=4 and
+the junctions as drawn. x1, x2, out_p and out_n each leave on one inner and one outer m3 riser,
+the mirror image of the other net's. The reset devices, the output buffers and the two NORs of
+the SR latch stand mirrored about the tail's reset device.
+
+The control logic stands in columns, a PMOS above an NMOS on the same gate. PMOS strips rise to
+a channel above the row and NMOS strips drop to one below, a drain they share crosses the gap in
+m2, and a net left in both channels gets an m3 jumper. The tracks are listed by hand in the
+script. The sampling control is two mirror halves, one for each hold, and the swap control is
+two rows in which each slow delay stage stands beside the gates that it drives.
+
+DRC (KLayout's deck and Magic's full rules), LVS and extraction pass (`signoff run
+signoff/rein_tank_core.toml --only drc,lvs,pex`). The cell is 6785 um2 (LVS figure) and
+extracts as 152 devices against 124 schematic lines, since the pair's and the latches' fingers
+and eight dummies come out one by one. Its wiring capacitance from `signoff extract`:
+
+| net | to vss (fF) | all wiring (fF) |
+|---|---|---|
+| hold1 | 25.63 | 40.80 |
+| hold2 | 25.63 | 40.80 |
+| in_p | 5.02 | 27.23 |
+| in_n | 4.86 | 27.09 |
+| x1 | 1.02 | 18.90 |
+| x2 | 0.95 | 18.74 |
+| out_p | 4.94 | 21.98 |
+| out_n | 3.36 | 21.08 |
+| tail | 4.25 | 27.28 |
+
+Between the partners it is 5.88 fF (in_p to in_n), 3.54 fF (x1 to x2), 7.08 fF (out_p to out_n)
+and 0.28 fF (hold1 to hold2). About 4.5 fF of x1 to tail, and as much for x2, is the pair's own
+strips, which any drawing of these fingers has.
+
+The drawn block's own row, decisions_3mv, counts wrong decisions with the holds 3 mV apart
+either way at five det_out levels from 0.68 to 1.43 V, both input orders, twenty decisions in
+all. On the extracted block (`signoff sim signoff/rein_tank_core.toml decide`, no mismatch):
+
+| tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|
+| 0 | 2 | 0 | 0 |
+
+The two misses at ss_cold are both at 0.68 V (see "Comparator too slow at 0.68 V"), and the
+schematic makes none.
+
+**Swap control too slow.** The first drawing put a row's PMOS in one section and its NMOS in
+another, so every gate's nets ran 20 to 40 um and the order delay's nets carried 10 to 30 fF.
+At ss_cold the crossed switches then closed 12.1 ns after swap rose, after the clock 4
+evaluation had begun, and the swapped decision kept the first one's result in every trial, ten
+of twenty decisions wrong (decide bench, extracted; the schematic closes them after 6.7 ns). The logic now stands in columns with local nets, each
+delay stage beside the gates it drives, and the order nets carry 2.4 to 7.2 fF. The crossed
+switches close after 11.2 ns, still 4.5 ns later than in the schematic, because the 1 um
+inverters of the order delay slow down with every fF.
+
+**Tail junction counted twice.** The pair's end dummies first shared its diffusion, with all
+their terminals on tail. Magic gives a device whose source is its drain the whole area of that
+net once more, so the extraction put 19.4 um2 and 141 um of junction on tail beside the fingers'
+own share. The dummies now stand on their own diffusion, on vss.
+
+**set and reset unequal.** With the SR latch in the logic rows, set and reset ran to it by
+different routes: set had 4.1 fF more to vdd, reset 3.1 fF more to cmp_clk and 2.3 fF more to
+swap. At 1.43 V and ss_cold the comparator then took in_p as the larger with the holds 3 mV the
+other way (decide bench, extracted, no mismatch). Averaging every mirrored pair of capacitances
+in the extracted netlist removed it. The SR latch now stands in the reset row, each NOR beside
+the buffer that sets it, and set and reset are mirror pieces of one track.
+
+**Comparator too slow at 0.68 V (open).** At ss_cold and 0.68 V, the low end of the nulled
+detector's range, the schematic's StrongARM resolves 3 mV 11.3 ns into its 12.5 ns evaluation.
+The drawn wiring on tail, x1, x2, out_p and out_n (19 to 27 fF each, against 2 fF of estimate)
+takes it past the end of the window, and the latch keeps its previous state. Hand runs of the
+decide deck at that level show the margin: the schematic with 5 fF more on each of those five
+nodes still decides, with 10 fF more it does not, and the extracted netlist with every wiring
+capacitance halved decides in clock 3 but not after the swap. No drawing of these devices comes
+near 5 fF, since the pair's strips alone give x1 and x2 about 4.5 fF each, so the fix lies in the
+design: more evaluation drive at low input levels, or a detector whose nulled level stays higher.
+Until then decisions_3mv stays pending at ss_cold, and the offset bench reads the low level
+through this delay (below).
+
+**Offset with the block drawn.** `signoff sim signoff/rein_tank.toml offset --corner ss_cold
+--samples 30`, with hold_cmp extracted, misses the specification's row: the 3 sigma band is
+-19.56 to 21.37 mV, against -7.54 to 6.27 mV on the schematic in the last release, and the
+settling figure is 1.88 ns against 1.74 ns. By level, over the 30 samples:
+
+| level | mean (mV) | sigma (mV) | sigma, schematic (mV) |
+|---|---|---|---|
+| 0.68 V | 1.96 | 5.77 | 1.65 |
+| 0.9 V | -0.33 | 2.31 | 2.06 |
+| 1.43 V | -2.72 | 3.99 | 1.85 |
+
+The schematic's sigmas come from 10 samples of the same bench with `--schematic`. The samples
+cannot be compared one by one, because the extracted netlist draws mismatch for each finger
+apart. The middle level is unchanged. At 0.68 V the bisection reads the comparator's delay as
+offset, since a trial left undecided keeps the previous state: the nominal circuit alone reads
++6.0 mV there, against +0.08 mV on the schematic. At 1.43 V the nominal circuit reads -1.95 mV
+against -0.70 mV on the schematic, while the decide deck, which drives the controls through the
+kit's buffers, puts the nominal trip at that level within 0.5 mV of zero; the cause of that shift
+and of the larger sigma there was not found. So the offset row misses with hold_cmp drawn, and
+stays so until the comparator's speed at the lowest level is fixed in the design.
+
+**Smaller DRC failures.** Gate rails at 0.45 um pitch left 0.13 um of m2 between them; they are
+now at 0.48 um. The well taps of a logic row first stood wider than its well; the well now
+reaches 0.4 um past them. Where a latch NMOS gate stub ended beside a latch PMOS stub of the same
+net, Magic flagged the 0.1 um between them as m1 spacing; each NMOS gate now sits on the x of a
+PMOS finger of its net, so the two stubs meet end to end. The mirrored halves of the sampling
+control left 0.5 um between their wells at the axis; a strip of well joins them.
+
+**Inputs uneven.** The first drawing gave in_p 26.0 fF and in_n 25.6 fF, in_p 0.8 fF more to
+tail, because the in_p rail lay nearer the pair. vss lines now stand on both sides of the two
+rails, and both rails run to the last finger: 27.23 against 27.09 fF.
+
+## Layout of bias
+
+`layout/bias.tcl` draws the bias block from the kit's generators. Its four 22 um MIM capacitors
+stand in a square at the top. The left pair is mirrored, so every bottom plate contact faces out
+and the upper pair's top plates come down the gap between them in m4. Below them stand the PMOS
+mirror and the PMOS cascodes in one well, the NMOS mirror, the NMOS cascodes, the small devices
+with the CG replica's and the cascode gate's resistors, and the reference and PMOS gate
+resistors, lying along x. Every net that joins two rows has one m3 column in the middle of the
+block, and the ports leave at the bottom on their columns.
+
+The PMOS mirror is one 20-finger LVT device of 8 um fingers, every source on vdd and every gate
+on pbp. Its eight two-finger groups run Mp1 Mp2 Mp1 Mp0 Mp2 Mp1 Mp2 Mp1, so the master Mp0 sits
+near the middle with its copies on both sides, and the single fingers of Mp3 and of Mp1's ninth
+stand at the ends, each with a dummy outside tied to its drain. The NMOS mirror holds Mn0, Mn1
+and Mn2 in four 4 um fingers each, two-finger groups Mn1 Mn2 Mn0 Mn0 Mn2 Mn1 with the master in
+the middle and a dummy on vss at each end; the schematic now gives them nf=4 and the junctions as
+drawn. The resistors of 1 um width come from the 0.69 um generator with its width limit raised,
+and extract as res_high_po of the schematic's width and length.
+
+DRC, LVS and extraction pass. The cell is 5272 um2 (LVS figure) and extracts as 59 devices
+against 24 schematic lines. The outputs carry 59 to 82 fF of wiring, 48 to 52 fF of it to vss,
+mostly the top plates' own fringe beside their 1 pF capacitors (`signoff extract`).
+
+The block's own row, bias_currents, reads each output's current on a replica of its load built
+from the kit's devices of the same size beside the block, and takes the largest error against
+the design values (90, 60, 10 and 20 uA). On the extracted block (`signoff sim
+signoff/rein_tank_core.toml mirror`):
+
+| output | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|
+| vb_cg replica, over 90 uA | 1.113 | 1.011 | 1.005 | 1.200 |
+| vb_sink replica, over 60 uA | 1.053 | 1.018 | 1.026 | 1.086 |
+| vb_det diode, over 10 uA | 1.057 | 1.021 | 1.032 | 1.089 |
+| vb_cas resistor, over 20 uA | 1.001 | 1.000 | 1.001 | 1.001 |
+| current_error_pct | 11.27 | 2.12 | 3.20 | 20.03 |
+
+The schematic gives the same currents within 0.5 % (the same bench with `--schematic` at tt and
+ff_cold), since extraction adds capacitance only. The CG copy Mp1 has
+no cascode, so its current rises with the supply through its output conductance, and Mn1, which
+feeds the PMOS master, has none either, which puts 5 to 9 % on every PMOS copy at tt and ff_cold.
+The row's limit of 25 % holds that and no more.
+
+**Capacitors left floating.** The vss columns first stopped at the lowest band they joined, 23
+um short of the bottom plates, and LVS found the four plates on two nets of their own. The outer
+columns now reach into the lower plates, and the upper plates join them at the outer edges.
+
+**Mirror too far from a tap.** The middle of the 32 um NMOS mirror lay 16 um from the taps at its
+ends, over Magic's 15 um (LU.2). A substrate tap now runs between the two NMOS rows.
