@@ -297,7 +297,8 @@ Review of the detector null
 Before the detector was reworked, its plan (a current memory at det_out, transmission-gate
 holds, an LVT-input StrongARM, a null output of the search and the bench changes) was given
 with the specification to one reviewer who had no part in it. The reviewer worked cases at the
-worst corners by hand and with operating-point runs of the kit's devices.
+worst corners by hand and with operating-point runs of the kit's devices. Its findings carry
+N ids, because R6 names the review of the drawn core further down.
 
 .. list-table::
    :header-rows: 1
@@ -308,7 +309,7 @@ worst corners by hand and with operating-point runs of the kit's devices.
      - failing case
      - fix
      - test or run that covers it
-   * - R6-1
+   * - N-1
      - high
      - The first cut's tone-off current into det_out spanned 85 to 280 uA, so a memory at
        det_out alone would sit at 0.91 to 1.05 V and the tone-on top would reach 1.46 V at
@@ -319,20 +320,20 @@ worst corners by hand and with operating-point runs of the kit's devices.
        of the levels at -30 and -33 dBm (square law gives 2).
      - ``det_ratio`` and ``det_ratio_mismatch`` (at least 1.8); the calib bench prints the
        least Vsd less Vdsat of the output devices (``det_out_margin_mv``).
-   * - R6-2
+   * - N-2
      - medium
      - A fixed 15 mV limit on the held difference assumes 5 mV of 3 sigma offset; the peak
        distance had no limit.
      - The limit is three times the offset's 3 sigma measured at the same corner, and the
        peak distance is held to 2 codes.
      - ``make det-sweep`` with 30 offset samples at each corner (detector record).
-   * - R6-3
+   * - N-3
      - medium
      - A tail that runs its own null cannot see a search whose det_null never falls, which
        still passes calib wherever the best code is 13 to 19.
      - The search transient counts the clock periods with det_null high after rst_n release.
      - Own row ``null_window`` (exactly 3) at every corner; logic bench null cases.
-   * - R6-4
+   * - N-4
      - low
      - The switch row times only Ron times C_h; the real track is set by det_out's source.
      - The search transient measures how far each hold still moves in the last 5 ns of every
@@ -340,7 +341,7 @@ worst corners by hand and with operating-point runs of the kit's devices.
        the bank's switch nodes drifting back after every code change, so the bank has restore
        switches on them.
      - Own rows ``track_settling`` and ``track_error`` at every corner.
-   * - R6-5
+   * - N-5
      - low
      - Memory gm and the charge left by the transmission gate were understated; at ss_cold
        the gate's NMOS is nearly off near the top of the range.
