@@ -347,3 +347,130 @@ N ids, because R6 names the review of the drawn core further down.
        the gate's NMOS is nearly off near the top of the range.
      - The tone-off level is compared with det_out at the end of the null window.
      - ``det_off_shift_mv`` printed by calib at every corner and sample.
+
+Review of the drawn core, the model and the logic
+-------------------------------------------------
+
+The design with lna_core and tank_bank drawn, the model, the logic and the datasheet was
+reviewed from its netlists, layouts, sign-off logs and pending list, with a clean-clone
+``.ci/run``, an independent front-end deck at the locked and crossed corners with the core
+extracted, eight calib mismatch samples at ss_hot and a timing of the search transient with and
+without ngspice's sparse solver. Every binding row was met at the locked corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 34 26 26
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - test or run that covers it
+   * - R6-1
+     - high
+     - The rows core_nf and bank_gain_2405 of the drawn-block configuration stood pending as
+       faults of the sign-off command, but signoff did what it documents: a row whose bench
+       holds an undrawn cell is met on the schematic, and both rows ran whole-circuit benches.
+       The same run spent 22 minutes on a second whole-circuit calib at four corners.
+     - The drawn-block configuration runs two short benches, ``bank`` (32-code .ac, gain at
+       2.405 GHz at the best code) and ``noise`` (.noise at the best code), which hold
+       lna_core and tank_bank alone with the coil, source, mixer load, bank drivers and a copy
+       of the bias lines as their own elements. bank_gain_2405 reads bank.gain_2405_db (the
+       locked row changed with it). No row of the pending list describes a documented rule.
+     - core_nf and bank_gain_2405 at every corner in ``signoff run
+       signoff/rein_tank_core.toml``, judged on the extracted blocks; own row
+       ``bias_lines`` in rein_tank holds the copied bias lines to the bias block within
+       2 mV.
+   * - R6-2
+     - high
+     - CI took 74.5 minutes and 512 CPU-minutes on a clean clone. calib was about 440 of
+       them, and drawing the other three blocks adds devices to every calib step, because
+       extraction splits fingers and copies into separate devices.
+     - The drawn blocks are simulated from merged netlists of their extraction (``make
+       pex``: one device with the kit's ``mult`` for the fingers and copies of each
+       schematic device, all of Magic's wiring capacitance), which cut the search transient
+       by about 40% with the same figures. The detector reads follow done in the search
+       transient, and calib left the drawn-block configuration.
+     - The wall and CPU time of a clean-clone ``.ci/run``, given in the README.
+   * - R6-3
+     - high
+     - The detector level missed at crossed corners (80.0 and 88.3 mV against 150 mV),
+       det_ratio was 1.59 to 1.65 at the cold ones and the held difference next to the peak
+       was 16.6 mV at ss_hot against three times the offset's 3 sigma (23.7 mV).
+     - The detector sets its own level from the tone (level set below).
+     - The calib mismatch rows at ss_hot, ss_cold and ff_cold; ``make crossed`` and ``make
+       det-sweep`` (crossed-corner record and detector record).
+   * - R6-4
+     - medium
+     - The restore devices and delay inverters of the tank_bank schematic had no junction
+       areas, so their junctions were zero in the schematic figures.
+     - Every MOS of every schematic carries ad, as, pd and ps.
+     - LVS of tank_bank in ``signoff run signoff/rein_tank_core.toml``.
+   * - R6-5
+     - low
+     - Two mismatch samples beyond the project's six at each cold and hot corner calibrate
+       like the others, det_ratio still under 1.8 at ss_cold.
+     - None beyond R6-3.
+     - Not run here: the review's held-out samples lie outside the project.
+
+Review of the plan beyond the specification
+-------------------------------------------
+
+The plan for a detector that holds at every crossing, the drawing of env_det, hold_cmp and bias,
+short benches for the drawn-block configuration and a shorter CI was reviewed by reading,
+against the netlists, the search logic and the recorded results.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 34 26 26
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - test or run that covers it
+   * - R7-1
+     - high
+     - A detector gain step chosen from the first held level lands after the null, and a
+       change of conversion moves the nulled level (228 mV per uA at the summing node of the
+       first cut), past the rail at ss_cold. A read that chooses the step again can pass
+       det_mv while the search ran on a broken level.
+     - The setting acts on an AC-coupled knob on the squaring pair's gates, which carries no
+       DC and cannot move the nulled level, and it is made inside the detector while the
+       search's det_set is high. The reads take the search's own setting in the search's
+       own transient.
+     - Own rows ``det_off_shift`` (tone-off level after the search within 10 mV of the
+       nulled level), ``null_window`` and ``set_window`` at every corner; the calib mismatch
+       rows at ss_cold.
+   * - R7-2
+     - high
+     - A conversion set by temperature and process alone cannot serve ff_cold and the same
+       corner with high passives, which differ only in passives.
+     - The conversion is set from the measured level of the tone.
+     - det_level and det_ratio at ff_cold in CI; the crossing ff_cold_highpass in ``make
+       crossed``.
+   * - R7-3
+     - high
+     - A PMOS-input comparator works only below about 0.75 V at ss_cold, and the offset
+       bench's levels were typed in, so the crossover of a two-pair input could go untested.
+     - One NMOS input pair, every held level above the detector's null and under the own
+       row's headroom, and the offset bench's levels taken from a run of the detector at the
+       same corner and sample.
+     - Own row ``held_headroom``; the offset and hold_settling rows at the levels that the
+       bench takes from the detector.
+   * - R7-4
+     - medium
+     - Drawing env_det adds capacitance to the squaring pair's gates, about 7% of the level
+       per fF.
+     - The drawn detector keeps gate_p and gate_n within 1 fF of the schematic's estimate,
+       with the coupling capacitors and the gate short at the pair.
+     - The extracted capacitance of gate_p and gate_n (design notes, layout of env_det); the
+       calib mismatch rows at ss_hot on the extracted env_det; ``make det-sweep`` and ``make
+       crossed``.
+   * - R7-5
+     - high
+     - The CI cuts first named saved about 100 of the 212 CPU-minutes needed, because the
+       locked bank_gain_2405 read the calibrated code of four whole-circuit runs.
+     - bank_gain_2405 moved to a short bench (the lock changed with it), the drawn blocks run
+       from merged netlists, and the reads follow done in the search transient.
+     - The wall and CPU time of a clean-clone ``.ci/run``, given in the README.
