@@ -1,8 +1,8 @@
-# Input-referred offset from the bisection trials at three levels, and the slowest switch
+# Input-referred offset from the bisection trials at three levels, the repeated bracket and the slowest switch
 
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 
-set trials 9
+set trials 7
 set settle_levels 7
 
 # Steps of the settling runs: time and the hold that each step reaches
@@ -73,6 +73,20 @@ run_post {
         }
     }
     measure::figure offset_mv $worst
+
+    # The last level's final bracket, run again after a reset, must still
+    # decide 0 at its low end and 1 at its high end.
+    set bracket [measure::read_table [file join $folder bracket.dat]]
+    set bounds [measure::column $bracket level_mv]
+    set decisions [measure::column $bracket decision]
+    if {[llength $bounds] != 2} {
+        error "bracket.dat has [llength $bounds] trials, 2 expected"
+    }
+    if {[lindex $bounds 0] >= [lindex $bounds 1]} {
+        error "bracket.dat: the bounds are not in rising order"
+    }
+    set apart [expr {int([lindex $decisions 0]) == 0 && int([lindex $decisions 1]) == 1}]
+    measure::figure offset_bracket_ok $apart %d
 
     # seven levels across the det_out range, run only on the nominal circuit
     if {[file exists [file join $folder settle_skipped.txt]]} {

@@ -219,7 +219,8 @@ test post_lowmode_sweep_at_wrong_code {
 }
 
 # Offset: a comparator that decides 1 above the trip level, bisected from
-# +-40 mV at three levels; settling runs at seven levels with every switch
+# +-40 mV at three levels, and its last bracket run again; settling runs at
+# seven levels with every switch
 # at 0.5 ns but one at 1.2 ns. The holds step at 10 and 35 ns, and the
 # inputs leave their shorted level when the crossed switches close at 74 ns.
 proc settle_file {path slow_node {crossed_at 74e-9}} {
@@ -259,74 +260,103 @@ proc bisection_file {path trip trials} {
     }
     write_rows $path "level_mv decision" $rows
 }
-proc offset_folder {name trips trials {slow_index 0}} {
+proc offset_folder {name trips trials {slow_index 0} {bracket {0 1}}} {
     set folder [case_folder $name]
     foreach index {0 1 2} trip $trips {
         bisection_file [file join $folder offset_$index.dat] $trip $trials
     }
+    set trip [lindex $trips end]
+    set rows [list "[expr {$trip - 0.3}] [lindex $bracket 0]" "[expr {$trip + 0.3}] [lindex $bracket 1]"]
+    write_rows [file join $folder bracket.dat] "level_mv decision" $rows
     for {set index 0} {$index < 7} {incr index} {
         settle_file [file join $folder settle_$index.dat] [expr {$index == $slow_index ? "v(xdut.in_n)" : "none"}]
     }
     return $folder
 }
 test post_offset_worst_in_middle {
-    set figures [run_post_script offset.tcl [offset_folder offset_middle {3.0 -7.3 1.0} 9]]
-    near [dict get $figures offset_mv] -7.3 0.1
-    near [dict get $figures offset_low_mv] 3.0 0.1
-    near [dict get $figures offset_high_mv] 1.0 0.1
+    set figures [run_post_script offset.tcl [offset_folder offset_middle {3.0 -7.3 1.0} 7]]
+    near [dict get $figures offset_mv] -7.3 0.32
+    near [dict get $figures offset_low_mv] 3.0 0.32
+    near [dict get $figures offset_high_mv] 1.0 0.32
 }
 test post_offset_worst_high_positive {
-    near [dict get [run_post_script offset.tcl [offset_folder offset_high {-2.0 1.0 6.5} 9]] offset_mv] 6.5 0.1
+    near [dict get [run_post_script offset.tcl [offset_folder offset_high {-2.0 1.0 6.5} 7]] offset_mv] 6.5 0.32
 }
 test post_offset_worst_low_negative {
-    near [dict get [run_post_script offset.tcl [offset_folder offset_low {-6.5 2.0 1.0} 9]] offset_mv] -6.5 0.1
+    near [dict get [run_post_script offset.tcl [offset_folder offset_low {-6.5 2.0 1.0} 7]] offset_mv] -6.5 0.32
 }
 test post_offset_short_bisection {
-    fails {run_post_script offset.tcl [offset_folder offset_short {3.0 3.0 3.0} 5]} "*9 expected*"
+    fails {run_post_script offset.tcl [offset_folder offset_short {3.0 3.0 3.0} 5]} "*7 expected*"
 }
 test post_offset_missing {
     fails {run_post_script offset.tcl [case_folder offset_missing]} "*no file*"
 }
 test post_offset_missing_level {
-    set folder [offset_folder offset_missing_level {1.0 2.0 3.0} 9]
+    set folder [offset_folder offset_missing_level {1.0 2.0 3.0} 7]
     file delete [file join $folder offset_2.dat]
     fails {run_post_script offset.tcl $folder} "*no file*"
 }
+test post_offset_bracket_apart {
+    equal [dict get [run_post_script offset.tcl [offset_folder bracket_apart {1.0 2.0 -3.0} 7]] offset_bracket_ok] 1
+}
+test post_offset_bracket_both_high {
+    set figures [run_post_script offset.tcl [offset_folder bracket_high {1.0 2.0 -3.0} 7 0 {1 1}]]
+    equal [dict get $figures offset_bracket_ok] 0
+}
+test post_offset_bracket_turned_round {
+    set figures [run_post_script offset.tcl [offset_folder bracket_round {1.0 2.0 -3.0} 7 0 {1 0}]]
+    equal [dict get $figures offset_bracket_ok] 0
+}
+test post_offset_bracket_missing {
+    set folder [offset_folder bracket_missing {1.0 2.0 3.0} 7]
+    file delete [file join $folder bracket.dat]
+    fails {run_post_script offset.tcl $folder} "*no file*"
+}
+test post_offset_bracket_one_trial {
+    set folder [offset_folder bracket_one {1.0 2.0 3.0} 7]
+    write_rows [file join $folder bracket.dat] "level_mv decision" {"2.7 0"}
+    fails {run_post_script offset.tcl $folder} "*2 expected*"
+}
+test post_offset_bracket_garbled {
+    set folder [offset_folder bracket_garbled {1.0 2.0 3.0} 7]
+    write_rows [file join $folder bracket.dat] "level_mv decision" {"2.7 0" "3.3 yes"}
+    fails {run_post_script offset.tcl $folder} "*not a number*"
+}
 test post_settle_slowest_low_end {
-    near [dict get [run_post_script offset.tcl [offset_folder settle_low {0.0 0.0 0.0} 9 0]] settle_tau_ns] 1.2 0.03
+    near [dict get [run_post_script offset.tcl [offset_folder settle_low {0.0 0.0 0.0} 7 0]] settle_tau_ns] 1.2 0.03
 }
 test post_settle_slowest_high_end {
-    near [dict get [run_post_script offset.tcl [offset_folder settle_high {0.0 0.0 0.0} 9 6]] settle_tau_ns] 1.2 0.03
+    near [dict get [run_post_script offset.tcl [offset_folder settle_high {0.0 0.0 0.0} 7 6]] settle_tau_ns] 1.2 0.03
 }
 test post_settle_slowest_hold {
-    set folder [offset_folder settle_hold {0.0 0.0 0.0} 9]
+    set folder [offset_folder settle_hold {0.0 0.0 0.0} 7]
     settle_file [file join $folder settle_3.dat] v(xdut.hold2)
     near [dict get [run_post_script offset.tcl $folder] settle_tau_ns] 1.2 0.03
 }
 test post_settle_crossed_never_closes {
-    set folder [offset_folder settle_never_crossed {0.0 0.0 0.0} 9]
+    set folder [offset_folder settle_never_crossed {0.0 0.0 0.0} 7]
     settle_file [file join $folder settle_2.dat] none ""
     fails {run_post_script offset.tcl $folder} "*never close*"
 }
 test post_settle_left_out_in_a_sample {
-    set folder [offset_folder settle_sample {2.0 -3.0 1.0} 9]
+    set folder [offset_folder settle_sample {2.0 -3.0 1.0} 7]
     foreach file [glob -directory $folder settle_*.dat] {
         file delete $file
     }
     write_rows [file join $folder settle_skipped.txt] "settling runs left out in a mismatch sample" {}
     set figures [run_post_script offset.tcl $folder]
-    near [dict get $figures offset_mv] -3.0 0.1
+    near [dict get $figures offset_mv] -3.0 0.32
     if {[dict exists $figures settle_tau_ns]} {
         error "a sample printed settle_tau_ns"
     }
 }
 test post_settle_left_out_and_present {
-    set folder [offset_folder settle_both {0.0 0.0 0.0} 9]
+    set folder [offset_folder settle_both {0.0 0.0 0.0} 7]
     write_rows [file join $folder settle_skipped.txt] "settling runs left out in a mismatch sample" {}
     fails {run_post_script offset.tcl $folder} "*both left out and present*"
 }
 test post_settle_missing_run {
-    set folder [offset_folder settle_missing {0.0 0.0 0.0} 9]
+    set folder [offset_folder settle_missing {0.0 0.0 0.0} 7]
     file delete [file join $folder settle_6.dat]
     fails {run_post_script offset.tcl $folder} "*no file*"
 }
