@@ -52,6 +52,9 @@ build/layout/%.gds: layout/%.tcl
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl > $*.log 2>&1 < /dev/null
 	test -s $@
 
+# The hold_cmp script takes its logic sizes from the schematic.
+build/layout/hold_cmp.gds: ip/hold_cmp.sp
+
 # Netlists of the drawn cells for simulation: Magic's flat extraction with
 # wiring capacitance, then one device for the fingers and copies of each
 # schematic device (layout/merge.tcl), named as in the schematic
