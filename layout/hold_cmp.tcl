@@ -211,9 +211,12 @@ set vdd_trunk 22.1
 set edge 23.3
 set edge_pitch 0.7
 
-# edge columns of the control lines, outwards from the trunks
-set left_edge {gate1 gate1_n gate1_late direct direct_n crossed crossed_n short short_n smp1}
-set right_edge {gate2 gate2_n gate2_late swap cmp_clk cmp_out smp2}
+# Edge columns of the control lines, outwards from the trunks. A vss column
+# stands outside each hold's three gate lines, so that both sides see the
+# same neighbours. Without it gate1_late ran beside direct, 6.2 fF against
+# 2.1 fF on gate2_late, and the held difference at 1.45 V grew by 1.4 mV.
+set left_edge {gate1 gate1_n gate1_late shield direct direct_n crossed crossed_n short short_n smp1}
+set right_edge {gate2 gate2_n gate2_late shield swap cmp_clk cmp_out smp2}
 proc edge_x {net} {
     global left_edge right_edge edge edge_pitch
     set k [lsearch $left_edge $net]
@@ -244,8 +247,9 @@ foreach s {-1 1} {
 # ---- switch rows ----
 # Each side, from the axis out: crossed input switch (W3, W4), direct input
 # switch (W2, W1), sampling switch (S1, S2) and its dummy. The short across
-# the inputs sits on the axis. Every device is nf=1 with 8 um or 4 um fingers,
-# top-aligned so that the 4 um ones share the upper bands.
+# the inputs sits on the axis. The input switches are two 8 um fingers with
+# the input on the shared middle strip, the others one finger of 8 um or
+# 4 um, all top-aligned so that the 4 um ones share the upper bands.
 set prow_top [expr {$cap_bottom - 3.2}]
 set nrow_top [expr {$prow_top - 9.0}]
 
@@ -278,29 +282,40 @@ proc switch_side {s} {
         set hold hold2; set first in_n; set second in_p
         set g gate2; set gn gate2_n; set gl gate2_late
     }
-    # x, w, band slots of the inner and outer strip, nets, P gate, N gate
+    # x, w, fingers, band slots of the inner and outer strip, nets, P gate, N gate
     set list [list \
-        1.6 8 cross hold $first $hold crossed_n crossed crossed crossed \
-        3.2 8 direct hold $second $hold direct_n direct direct direct \
-        4.8 8 hold det $hold det_out $g gate $gn gate \
-        6.4 4 hold hold $hold $hold $gn dummy $gl dummy]
-    foreach {x w inner outer inner_net outer_net pnet prail nnet nrail} $list {
+        1.9 8 2 cross hold $first $hold crossed_n crossed crossed crossed \
+        4.1 8 2 direct hold $second $hold direct_n direct direct direct \
+        5.9 8 1 hold det $hold det_out $g gate $gn gate \
+        7.5 4 1 hold hold $hold $hold $gn dummy $gl dummy]
+    foreach {x w nf inner outer inner_net outer_net pnet prail nnet nrail} $list {
         set xc [expr {$s * $x}]
-        set p [mos sky130_fd_pr__pfet_01v8_lvt $w 0.35 1 top $xc $prow_top top]
-        set n [mos sky130_fd_pr__nfet_01v8_lvt $w 0.35 1 bottom $xc $nrow_top top]
+        set p [mos sky130_fd_pr__pfet_01v8_lvt $w 0.35 $nf top $xc $prow_top top]
+        set n [mos sky130_fd_pr__nfet_01v8_lvt $w 0.35 $nf bottom $xc $nrow_top top]
         foreach dev [list $p $n] row {pb nb} {
             set strips [dict get $dev strips]
             if {$s < 0} {
                 set strips [lreverse $strips]
             }
-            lassign $strips xi xo
             set y0 [dict get $dev y0]
             set y1 [dict get $dev y1]
-            strip $row $inner $inner_net $xi $y0 $y1
-            strip $row $outer $outer_net $xo $y0 $y1
+            if {$nf == 1} {
+                lassign $strips xi xo
+                strip $row $inner $inner_net $xi $y0 $y1
+                strip $row $outer $outer_net $xo $y0 $y1
+            } else {
+                lassign $strips xa xm xb
+                strip $row $inner $inner_net $xm $y0 $y1
+                strip $row $outer $outer_net $xa $y0 $y1
+                strip $row $outer $outer_net $xb $y0 $y1
+            }
         }
-        gate p $prail $pnet $xc [dict get $p top]
-        gate n $nrail $nnet $xc [dict get $n bottom]
+        foreach xf [dict get $p fingers] {
+            gate p $prail $pnet $xf [dict get $p top]
+        }
+        foreach xf [dict get $n fingers] {
+            gate n $nrail $nnet $xf [dict get $n bottom]
+        }
     }
 }
 switch_side -1
@@ -319,18 +334,18 @@ gate n short short 0 [dict get $n bottom]
 
 # well and substrate taps at the row ends
 foreach s {-1 1} {
-    set x [expr {$s * 8.0}]
+    set x [expr {$s * 9.3}]
     tap n $x [expr {$prow_top - 8.0}] $prow_top
     strip pb supply vdd $x [expr {$prow_top - 8.0}] $prow_top
     tap p $x [expr {$nrow_top - 8.0}] $nrow_top
     strip nb supply vss $x [expr {$nrow_top - 8.0}] $nrow_top
 }
-rect nwell -8.6 [expr {$prow_top - 8.4}] 8.6 [expr {$prow_top + 0.9}]
+rect nwell -9.9 [expr {$prow_top - 8.4}] 9.9 [expr {$prow_top + 0.9}]
 
 # The hold lines leave the caps' top plates in m4 beyond the switch rows'
 # outer end and drop to both rows' hold bands.
 foreach s {-1 1} net {hold1 hold2} {
-    set x [expr {$s * 7.3}]
+    set x [expr {$s * 8.6}]
     riser $x $net {{pb hold} {nb hold}}
     set y [centre pb hold]
     via3 $x $y
@@ -428,7 +443,7 @@ foreach {name k} {outp 0 outn 1} {
     slot cross $name [expr {$y - 0.16}] [expr {$y + 0.16}]
 }
 foreach {x left right g} {-4.345 vss vss vss -2.765 out_p x1 out_n -1.185 x2 out_n out_p 1.185 out_n x2 out_p 2.765 x1 out_p out_n 4.345 vss vss vss} {
-    set dev [mos sky130_fd_pr__nfet_01v8 6 0.5 1 bottom $x $latch_top top]
+    set dev [mos sky130_fd_pr__nfet_01v8_lvt 6 0.5 1 bottom $x $latch_top top]
     set y0 [dict get $dev y0]
     set y1 [dict get $dev y1]
     lassign [dict get $dev strips] xl xr
@@ -745,8 +760,8 @@ proc row_width {list} {
     return $width
 }
 set list {}
-foreach name {Order1a Order1b StableP3 StableP1 Order2a Order2b Order2c StableP2 DirectP2 DirectP1
-        DirectBuffer Order2d StableP4 CrossedP2 CrossedP1 CrossedBuffer} {
+foreach name {Order1a Order1b StableP3 StableP1 Order2a Order2b StableP4 CrossedP2 CrossedP1
+        CrossedBuffer CrossedBuffer2 Order2c StableP2 DirectP2 DirectP1 DirectBuffer DirectBuffer2} {
     if {[string match *P? $name]} {
         lappend list X$name X[regsub {P(\d)$} $name {N\1}]
     } else {
@@ -754,14 +769,14 @@ foreach name {Order1a Order1b StableP3 StableP1 Order2a Order2b Order2c StableP2
     }
 }
 set l2_bottom [logic_row l2 [expr {$l1_bottom - 1.0}] {vdd stable_up stable {direct_n crossed_n}} \
-    {swap order1_n order1 order_middle_n order_middle order2_n order2 stable connect
+    {swap order1_n order1 order_middle_n order2 order2_n stable connect
         {stable_down1 direct_stack} stable_down2 direct_n crossed_n crossed_stack direct
         crossed vss} \
     [list [list [expr {-[row_width $list] / 2.0}] 1 $list]]]
 
 set list {}
-foreach name {RequestP1 RequestBuffer ConnectP1 ShortP1 RequestDelay1 RequestDelay2 ConnectP2
-        ShortP2 ConnectBuffer ShortBuffer} {
+foreach name {RequestP1 RequestBuffer ConnectP1 ShortP1 ShortP3 RequestDelay1 RequestDelay2
+        ConnectP2 ShortP2 ShortP4 ConnectBuffer ShortBuffer ShortBuffer2} {
     if {[string match *P? $name]} {
         lappend list X$name X[regsub {P(\d)$} $name {N\1}]
     } else {
@@ -798,6 +813,9 @@ foreach side {1 2} {
 foreach {net rail row} {direct direct l2 crossed crossed l2 short short l3} {
     edge_link $net [list [list n $rail] [list $row $net]]
     edge_link ${net}_n [list [list p $rail] [list $row ${net}_n]]
+}
+foreach s {-1 1} {
+    riser [expr {$s * ($edge + 3 * $edge_pitch)}] vss {{nb supply} {l1 vss} {l3 vss}}
 }
 edge_link swap {{l2 swap}} 1
 edge_link cmp_clk {{r cmp_clk}} 1
