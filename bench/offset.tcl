@@ -43,8 +43,8 @@ set switch_levels 13
 
 # Bisection from +-40 mV in 7 trials leaves a 0.63 mV bracket, whose middle
 # is within 0.31 mV of the trip point (0.18 mV rms), against an offset
-# sigma near 2 mV. The trials run with a 50 ps step, which gives the same
-# trip points as 20 ps to 0.01 mV at ss_cold (design notes).
+# sigma near 2 mV. The trials run with a 50 ps step, which gave the same
+# trip points as 20 ps at ss_cold (design notes).
 set trials 7
 set trial_range 40
 set trial_step 50p
@@ -162,10 +162,13 @@ rdet detsrc det_out {mode > 0.5 ? 50 : rsrc}
 cdet det_out 0 60f
 
 * Search timing: clock 1 [25, 50) ns tracks hold 1, clock 2 [50, 75) ns tracks
-* hold 2, clock 3 [75, 100) ns holds both and evaluates in its low half. Hold 2
-* first tracks in clock 0, as it would have in the step before.
-vs1a s1a 0 pwl(0 0 25n 0 25.2n {vdd} 50n {vdd} 50.2n 0)
-vs2a s2a 0 pwl(0 {vdd} 20n {vdd} 20.2n 0 50n 0 50.2n {vdd} 75n {vdd} 75.2n 0)
+* hold 2, clock 3 [75, 100) ns holds both and evaluates in its low half. Both
+* holds first track in clock 0, as they would have in the step before: hold 2
+* from the operating point and hold 1 from 5 to 20 ns. Hold 1 otherwise
+* starts 0.6 V away, where the operating point leaves it, and at 1.45 V it was
+* still 2 mV short at the end of clock 1.
+vs1a s1a 0 pwl(0 0 5n 0 5.2n {vdd} 20n {vdd} 20.2n 0 25n 0 25.2n {vdd} 50n {vdd} 50.2n 0)
+vs2a s2a 0 pwl(0 {vdd} 2n {vdd} 2.2n 0 50n 0 50.2n {vdd} 75n {vdd} 75.2n 0)
 vswa swa 0 0
 vcka cka 0 pwl(0 0 87.5n 0 87.7n {vdd} 100n {vdd} 100.2n 0)
 
