@@ -3,10 +3,9 @@
 rein-tank is a common-gate LNA whose LC tank is tuned by a 5-bit capacitor bank, and a small
 calibration loop that picks the bank code at every wake from the level of a -30 dBm tone. This
 page explains how each block works as built, for a colleague who has read the specification
-and the plan, and where the built circuit departs from the plan. lna_core and tank_bank are
-drawn in Magic and every whole-circuit row is simulated with their extracted capacitance;
-env_det, hold_cmp and bias are simulated from their schematics, as the specification draws only
-the core. The search logic is judged in d_cosim around the Verilog-A model of the front end
+and the plan, and where the built circuit departs from the plan. lna_core, tank_bank, hold_cmp
+and bias are drawn in Magic and every whole-circuit row is simulated with their extracted
+capacitance; env_det is simulated from its schematic. The search logic is judged in d_cosim around the Verilog-A model of the front end
 (see Logic bench below), and the model's own equations and parameters are described in the
 model description.
 
@@ -62,10 +61,22 @@ The hold takes det_out onto two 0.5 pF MIM holds through LVT transmission gates 
 half-size dummies), because the nulled det_out spans about 0.6 to 1.5 V over the corners and
 mismatch and neither device alone conducts over all of it at ss_cold. Each hold switch waits for
 the other hold's control through two slow inverters, so smp1 opens before smp2 closes. When
-swap toggles, the comparator inputs leave the holds, are shorted together for about 0.5 ns and
-then join the other holds. The StrongARM has an LVT NMOS input pair of 48/0.5 um (24 um2) and
-latch devices of 6 and 4 um2. While cmp_clk is low every internal node and the tail are reset to
-vdd, so no static current flows and the pair returns to the holds the charge it drew.
+swap toggles, the comparator inputs stay on their holds for about 3 ns, until the comparator's
+reset after the evaluation has given the pair's charge back, then leave them, are shorted
+together for about 1 ns and join the other holds about 7 ns after swap at ss_cold (drawn), 5 ns
+before the next evaluation. The input switches are 16/0.35 um, twice the sampling switches,
+because the pair draws its channel charge through them as it turns on, and at 0.9 V and ss_cold
+their mismatch moved the comparator's trip by half of their Vth difference at 8 um.
+
+The StrongARM has an LVT NMOS input pair of 48/0.5 um (24 um2), LVT latch NMOS of 12/0.5 um and
+latch PMOS of 8/0.5 um. Its tail device is 2/0.5 um, so that at the low end of det_out, where the
+tail sits near 0.1 V, it still draws enough current to decide 3 mV in about 5 ns of the 12.5 ns
+evaluation at ss_cold. The latch NMOS are LVT because at 1.45 V the pair leaves saturation before
+a regular device would conduct, and their mismatch then reached the output almost undivided.
+While cmp_clk is low every internal node and the tail are reset to vdd, so no static current
+flows and the pair returns to the holds the charge it drew. The offset bench measures the block
+at both ends of det_out's range and where the switches are slowest, all taken from a run of the
+detector at the corner and sample (design notes, hold_cmp).
 
 ## Layout
 
@@ -103,7 +114,7 @@ notes, netlists of the drawn cells). m copies alone share one mismatch draw with
 single finger, while mult, which the kit's devices read for their spread, gives that draw the
 spread of the whole width. MIM units and parallel resistors are written the same way.
 
-rein_tank.toml simulates lna_core and tank_bank from these netlists (`extracted`), after signoff
+rein_tank.toml simulates all four drawn cells from these netlists (`extracted`), after signoff
 has matched each to its schematic and checked its capacitance against its own extraction.
 rein_tank_core.toml judges its rows on signoff's own extraction. With each netlist the same
 deck gives, at tt:
@@ -127,6 +138,22 @@ together on a busier machine (load average 5 to 18), and the merged one ended fi
 other had a lighter machine for its last 250 s. The search transient takes about 40% less time
 with the merged netlists. At ss_hot and ff_cold the s11, noise and tune figures agree to the printed digits as
 well, but for gain_2480_db at ss_hot (17.43 against 17.42 dB).
+
+hold_cmp and bias were checked the same way at tt with the redrawn hold_cmp, on a copy of
+rein_tank.toml with the decide bench added, once with and once without their `extracted` keys
+(hold_cmp 122 merged devices against 168 from Magic):
+
+| figure | signoff's extraction | make pex |
+|---|---|---|
+| offset: offset_low_mv, offset_middle_mv, offset_high_mv | 0.9375, 0.9375, 0.9375 | the same |
+| offset: level_low_v, level_slow_v, level_high_v | 0.8668, 1.147, 1.203 | the same |
+| offset: settle_tau_ns | 0.8891 | 0.8891 |
+| decide: wrong_decisions | 0 | 0 |
+| offset run, nominal, beside the decide run | 119 s | 82 s |
+
+The bench's bisection resolves 0.63 mV. Bisected by hand to 0.01 mV at the same three levels the
+offsets are 0.747, 0.776 and 0.737 mV on signoff's extraction and 0.786, 0.796 and 0.757 mV on
+the merged netlist.
 
 ## Logic bench
 

@@ -80,6 +80,29 @@ and every one of 16 samples at ss_cold tripped 1.5 to 11.5 mV low (mean -7.1 mV)
 refreshes both holds, as the search does, and the mean is -1.7 mV with a sigma of 1.6 mV over 8
 samples (model_mc at ss_cold).
 
+**Offset levels typed in.** The offset bench judged three typed levels (0.68, 0.9 and 1.43 V)
+taken from calib runs of an older detector, so a change of the detector could leave them behind.
+It now takes them at each corner and sample from a run of env_det alone. A 32-code .ac of the
+whole circuit gives the tank gain at the best code, env_det runs on a tank-like source at that
+swing (each side the tone's EMF through 460 ohm, with a 5 nH half coil tuned to 2.44 GHz, so that
+the tank nodes sit at vdd) through a null of three clocks and det_set for four with the tone on,
+and det_out is read at the end of the null, with the tone and without it. The low end is the
+lower of the null and the tone-off level, the high end the level at the tone, and the hold
+switch's response at 50 MHz at 13 levels between them gives the level where it is slowest. The
+settling runs take seven levels across the same range. Over 30 samples at ss_cold the low end
+spans 0.621 to 0.807 V, so 0.68 V was not the lowest level the hold sees.
+
+**Offset bench time.** With hold_cmp drawn, the bench took 147 to 149 s a sample and 204 s for the
+nominal run, two runs side by side (`signoff sim signoff/rein_tank.toml offset --samples 2`,
+signoff's extraction, 9 trials a level at a 20 ps step). It now takes 48 to 59 s a sample (mean
+53 s) and 80 s for the nominal run, of which the code sweep and the detector run are about 13 s,
+in the same conditions over 30 samples. hold_cmp comes from the merged netlist (122 devices
+against 168), each level is bisected in 7 trials from ±40 mV (a 0.63 mV bracket whose middle is
+within 0.31 mV of the trip, 0.18 mV rms against a sigma near 2 mV), and the trials run at a
+50 ps step. On the merged netlist at ss_cold, bisected by hand to 0.04 mV at 0.72, 0.91 and
+1.45 V, the 50 ps step gave the same trip points as 20 ps, nominal and in one mismatch sample, in
+55 s against 125 s; a 100 ps step moved the 0.68 V trip of an earlier sizing by 0.35 mV.
+
 ## Logic and co-simulation
 
 **Search landed at code 14 in 7 clocks.** The adc_bridge on the clock had two thresholds, and
@@ -466,78 +489,187 @@ network too, so the schematic loses a little more than the drawn core.
 ## Layout of hold_cmp
 
 `make layout` draws the hold and comparator from the kit's generators in `layout/hold_cmp.tcl`,
-which reads the logic devices' sizes and nets from the schematic. The cell is the mirror image of
-itself about a vertical axis from the holds down to the comparator's reset row, with hold 1 on
-the left. From the top it holds the two 0.5 pF MIM holds, a row of PMOS and a row of NMOS
-switches, the StrongARM, and three rows of control logic. vss and vdd run in m3 trunks at both
-sides, and the control lines come up m3 columns outside the trunks to the switches' gate rails.
+which reads the logic devices' sizes and nets from the schematic (so the GDS is redrawn whenever
+the schematic changes). The cell is the mirror image of itself about a vertical axis from the
+holds down to the comparator's reset row, with hold 1 on the left. From the top it holds the two
+0.5 pF MIM holds, a row of PMOS and a row of NMOS switches, the StrongARM, and three rows of
+control logic. vss and vdd run in m3 trunks at both sides, and the control lines come up m3
+columns outside the trunks to the switches' gate rails. Outside each hold's three gate lines
+stands a vss column, so that gate1_late and gate2_late have the same neighbours.
 
 In each switch row a side holds, from the axis out, the crossed input switch, the direct input
-switch, the sampling switch and its dummy, and the input short sits on the axis. m2 bands over
-the strips carry one role each, with the two sides' nets as mirror pieces of one band: hold 1 and
-hold 2 share one, the direct band carries in_n on the left and in_p on the right, and the crossed
-band the other way round. m3 risers at ±1.0 and ±2.9 um take the inputs down to the comparator,
-so the wiring of in_p is the mirror image of that of in_n. The hold lines leave the top plates in
-m4 beyond the rows' outer ends, det_out comes down the axis between the holds, and the swap
-switches' gate rails reach both edges, so that both hold lines cross the same rails.
+switch, the sampling switch and its dummy, and the input short sits on the axis. The input
+switches are two 8 um fingers with the input on the shared middle strip and the hold on both
+ends. m2 bands over the strips carry one role each, with the two sides' nets as mirror pieces of
+one band: hold 1 and hold 2 share one, the direct band carries in_n on the left and in_p on the
+right, and the crossed band the other way round. m3 risers at ±1.0 and ±2.9 um take the inputs
+down to the comparator, so the wiring of in_p is the mirror image of that of in_n. The hold lines
+leave the top plates in m4 beyond the rows' outer ends, det_out comes down the axis between the
+holds, and the swap switches' gate rails reach both edges, so that both hold lines cross the same
+rails.
 
 The input pair is one 16-finger device of 6 um fingers in two-finger groups ABBAABBA, which is
 its own mirror image, with a dummy device of its own on vss at each end. The input rails lie
 between two vss lines and run the same length, and every gate contact reaches the farther rail.
-The latch NMOS are single fingers in the order dummy A B B A dummy, with the strips running
+The latch NMOS (LVT) are single fingers in the order dummy A B B A dummy, with the strips running
 out_p x1 x2 out_n from each end to the axis, so that x1 faces x2. Each of their gates sits on the
 same x as a latch PMOS finger of its net. The latch PMOS is one 10-finger device of 2 um fingers,
-two-finger groups ABBA with a dummy at each end, so the schematic now gives LP1 and LP2 nf=4 and
-the junctions as drawn. x1, x2, out_p and out_n each leave on one inner and one outer m3 riser,
-the mirror image of the other net's. The reset devices, the output buffers and the two NORs of
-the SR latch stand mirrored about the tail's reset device.
+two-finger groups ABBA with a dummy at each end, so the schematic gives LP1 and LP2 nf=4 and the
+junctions as drawn. x1, x2, out_p and out_n each leave on one inner and one outer m3 riser, the
+mirror image of the other net's. The reset devices, the output buffers, the two NORs of the SR
+latch and the tail device stand mirrored about the tail's reset device.
 
 The control logic stands in columns, a PMOS above an NMOS on the same gate. PMOS strips rise to
 a channel above the row and NMOS strips drop to one below, a drain they share crosses the gap in
 m2, and a net left in both channels gets an m3 jumper. The tracks are listed by hand in the
 script. The sampling control is two mirror halves, one for each hold, and the swap control is
-two rows in which each slow delay stage stands beside the gates that it drives.
+two rows in which each delay stage stands beside the gates that it drives. A driver wider than
+the rows allow (the buffers to the switch lines and the short's NOR) is two columns, written as
+two devices in the schematic.
 
-DRC (KLayout's deck and Magic's full rules), LVS and extraction pass (`signoff run
-signoff/rein_tank_core.toml --only drc,lvs,pex`). The cell is 6785 um2 (LVS figure) and
-extracts as 152 devices against 124 schematic lines, since the pair's and the latches' fingers
-and eight dummies come out one by one. Its wiring capacitance from `signoff extract`:
+DRC (KLayout's deck and Magic's full rules), LVS and extraction pass, and the planted fault is
+caught (`signoff run signoff/rein_tank_core.toml --only drc,lvs,pex,faults`). The cell is
+6916 um2 (LVS figure) and extracts as 168 devices against 132 schematic lines, since the pair's,
+the latches' and the input switches' fingers and eight dummies come out one by one. Its wiring
+capacitance from `signoff extract`:
 
 | net | to vss (fF) | all wiring (fF) |
 |---|---|---|
-| hold1 | 25.63 | 40.80 |
-| hold2 | 25.63 | 40.80 |
-| in_p | 5.02 | 27.23 |
-| in_n | 4.86 | 27.09 |
+| hold1 | 26.19 | 48.58 |
+| hold2 | 26.19 | 48.58 |
+| in_p | 4.56 | 31.57 |
+| in_n | 4.37 | 31.41 |
 | x1 | 1.02 | 18.90 |
-| x2 | 0.95 | 18.74 |
+| x2 | 0.94 | 18.74 |
 | out_p | 4.94 | 21.98 |
 | out_n | 3.36 | 21.08 |
-| tail | 4.25 | 27.28 |
+| tail | 4.49 | 27.50 |
 
-Between the partners it is 5.88 fF (in_p to in_n), 3.54 fF (x1 to x2), 7.08 fF (out_p to out_n)
-and 0.28 fF (hold1 to hold2). About 4.5 fF of x1 to tail, and as much for x2, is the pair's own
+Between the partners it is 5.76 fF (in_p to in_n), 3.54 fF (x1 to x2), 7.08 fF (out_p to out_n)
+and 0.46 fF (hold1 to hold2). About 4.5 fF of x1 to tail, and as much for x2, is the pair's own
 strips, which any drawing of these fingers has.
 
 The drawn block's own row, decisions_3mv, counts wrong decisions with the holds 3 mV apart
 either way at five det_out levels from 0.68 to 1.43 V, both input orders, twenty decisions in
-all. On the extracted block (`signoff sim signoff/rein_tank_core.toml decide`, no mismatch):
+all. On the extracted block (`signoff sim signoff/rein_tank_core.toml decide` at the four
+corners, no mismatch):
 
-| tt | ss_cold | ss_hot | ff_cold |
+| drawing | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|
+| first | 0 | 2 | 0 | 0 |
+| now | 0 | 0 | 0 | 0 |
+
+The first drawing's two misses were both at 0.68 V (see "Comparator too slow at the low end").
+
+**Comparator too slow at the low end.** At ss_cold and 0.68 V the first drawing's StrongARM left
+3 mV undecided at the end of its 12.5 ns evaluation, and the latch kept its previous state. Its
+1/1 tail device sat near 0.1 V there and carried about 25 uA, and the drawn 19 to 27 fF on tail,
+x1, x2, out_p and out_n took the schematic's 11.3 ns past the window. The tail is now 2/0.5, and
+at 0.72 V the drawn comparator decides 3 mV in 5.2 ns (hand run of the decide deck, signoff's
+extraction). At 0.62 V, the lowest low end among the 30 samples (the tone-off level of sample 6),
+it still does not decide 3 mV in the window. A 4/0.5 tail decided it in 11 ns but raised the
+offset at 0.9 V (above). That sample's low-end offset is read through this delay until the
+detector's own range is settled (its reworked null is expected at 0.7 to 0.85 V).
+
+**Offset with the block drawn.** With the first drawing the specification's offset row missed:
+3 sigma band −19.56 to 21.37 mV over 30 samples at ss_cold, against −7.54 to 6.27 mV on the
+schematic, with sigmas of 5.77, 2.31 and 3.99 mV at 0.68, 0.9 and 1.43 V. The causes were the
+slow comparator at 0.68 V, the latch NMOS reaching the output undivided at 1.43 V, the channel
+charge drawn through the input switches once the tail is stronger, and hold 1's start in the
+bench (all above). With the changes above, `signoff sim signoff/rein_tank.toml offset --corner
+ss_cold --samples 30 -j 2` (hold_cmp and bias from the merged netlists, levels from the detector)
+gives a band of −8.66 to 9.75 mV, 2.25 mV inside the limit at its nearer end, with
+offset_one_draw 1 in every sample and a settling time constant of 1.845 ns on the nominal
+circuit. Over the 30 samples:
+
+| level | det_out over the samples (V) | mean (mV) | sigma (mV) |
 |---|---|---|---|
-| 0 | 2 | 0 | 0 |
+| low end | 0.621 to 0.807 | 0.19 | 1.49 |
+| slowest switch | 0.886 to 0.953 | 0.17 | 2.07 |
+| high end | 1.425 to 1.457 | 0.35 | 2.76 |
+| worst of the three (the row) | | 0.54 | 3.07 |
 
-The two misses at ss_cold are both at 0.68 V (see "Comparator too slow at 0.68 V"), and the
-schematic makes none.
+The nominal circuit reads 0.31 mV at all three of its levels (0.724, 0.905 and 1.449 V). The high
+end's spread is mostly the latch NMOS (12/0.5 um, 6.4 mV of trip for 10 mV) and the pair. By the
+same hand runs, latch NMOS of twice the width would take about a tenth off it and decide later at
+the low end.
 
 **Swap control too slow.** The first drawing put a row's PMOS in one section and its NMOS in
 another, so every gate's nets ran 20 to 40 um and the order delay's nets carried 10 to 30 fF.
 At ss_cold the crossed switches then closed 12.1 ns after swap rose, after the clock 4
 evaluation had begun, and the swapped decision kept the first one's result in every trial, ten
-of twenty decisions wrong (decide bench, extracted; the schematic closes them after 6.7 ns). The logic now stands in columns with local nets, each
-delay stage beside the gates it drives, and the order nets carry 2.4 to 7.2 fF. The crossed
-switches close after 11.2 ns, still 4.5 ns later than in the schematic, because the 1 um
-inverters of the order delay slow down with every fF.
+of twenty decisions wrong (decide bench, extracted; the schematic closes them after 6.7 ns). With
+the logic in columns the crossed switches still closed 11.3 ns after swap, 1.3 ns before the
+evaluation, because each of the 2 + 4 order stages and 2 request stages of l=1 took 0.6 to 2.4 ns
+with the drawn loads, and the 1 um buffers drove about 80 fF of switch gates and lines. The order
+delay is now two stages of l=0.5 to order1 and two more with a fast inverter to order2, the
+request delay two stages of l=0.5, and the buffers to the switch lines four times as wide. At
+ss_cold (hand runs of the decide deck on signoff's extraction, 0.72 V) the direct switches open
+3.1 ns after swap, the short closes from 3.5 to 4.4 ns and the crossed switches close at 7.4 ns,
+5.5 ns before the evaluation. At ff_cold the same gaps are 0.1 ns (direct open to short) and
+1.2 ns (short open to crossed).
+
+**Inputs released before the comparator's reset.** A first faster sequence (order1 after two fast
+inverters) opened the direct switches 1.7 ns after swap, while the tail and x nodes were still
+rising back to vdd after the decision. The pair's charge on its way back to the holds was left on
+the floating inputs, and of 2.3 mV held before the reset 1.5 mV remained (hand run, 0.68 V,
+ss_cold). The order1 delay of about 1.3 ns now keeps the inputs on the holds until the reset has
+ended, and the held difference returns to within 0.03 mV.
+
+**Short too weak.** With the short's NOR and buffer at their old sizes, the short gate reached
+only 1.3 V in its 0.7 ns pulse at ss_cold, drawn, and its LVT NMOS had little overdrive at the
+inputs' 0.6 V, so the inputs stayed 3 mV apart and carried their old holds' levels across: of
+2.6 mV held, 1.9 mV were left for the swapped decision. The NOR and its buffer are now two
+columns each, and 2.2 mV are left (85 %).
+
+**Short window of one stage.** Cutting the order2 delay to two stages made order2_n, which the
+stable gate takes, come out of the first of them, so the inputs were released for one stage only
+and request_delay never fell inside it: the short never closed (hand run, ss_cold). A fast
+inverter after the two stages now gives order2_n, so both edges of swap wait two stages.
+
+**Channel charge drawn through the input switches.** A tail of 4/0.5 made the comparator fast at
+0.68 V, but at 0.9 V the pair then turned on hard and drew its channel charge from the holds
+through the input switches within 0.5 ns. A 10 mV Vth difference between the two direct NMOS
+switches moved the trip by 6.7 mV, against 1.3 mV with the old 1/1 tail (hand runs of the offset
+deck, 0.9 V, ss_cold, signoff's extraction), and the offset's sigma at that level rose to about
+4 mV over 10 samples. The tail is now 2/0.5 and the input switches 16/0.35 um, which brings that
+sensitivity to 2.5 mV for 10 mV of a device with √2 less spread.
+
+**Latch NMOS at 1.45 V.** At the top of det_out's range the tail settles near 0.8 V, the x nodes
+fall below the pair's saturation limit before a regular latch NMOS conducts, and the pair then
+works as a switch. A 10 mV Vth shift of one latch NMOS moved the trip by 12 to 14 mV there,
+whatever the tail, so that device's mismatch reached the output undivided. LVT latch NMOS of the
+same size conduct while the pair is still saturated, and the same shift now moves the trip by
+6.4 mV. LVT latch PMOS as well were tried and dropped: their mismatch put single samples at
+−7.7 mV at 1.43 V.
+
+**Hold 1 not settled in the offset bench.** The operating point leaves hold 1 where its leakage
+puts it, about 0.64 V from det_out at 1.45 V, and clock 1's 25 ns through the bench's 3.9 kohm
+left it 2 mV short. Hold 2 tracked in clock 0 and started close. The offset read at 1.45 V then
+carried about −2 mV of this start-up alone, which hand runs showed by sampling hold 1 a second
+time (its injection then equalled hold 2's). In the search each hold starts near the level from
+the step before, so the bench now lets hold 1 track in clock 0 as well.
+
+**Gate lines beside different neighbours.** gate1_late's column ran beside direct's for its whole
+length, 6.2 fF against 2.1 fF for gate2_late beside swap, so hold 1's dummy switched later than
+hold 2's. The vss column outside each hold's gate lines brings both lines to 19.3 fF.
+
+**Charge partition of an extracted switch.** The kit's models partition a channel's charge 40 to
+60 between drain and source (xpart 0), and at zero drain-source voltage the netlist order decides
+which is which. Magic's extraction writes S1 with hold 1 as drain and S2 with hold 2 as source,
+so on signoff's extraction (the decide row) the two holds can take different shares. The merged
+netlists of make pex (the offset row) keep the schematic's order, where both holds are sources.
+
+**GDS not redrawn after a schematic change.** The hold_cmp script reads the logic sizes from the
+schematic, but make only knew of the script, and LVS found the order delay at L = 1 in the layout
+against 0.5 in the schematic. The GDS now also depends on ip/hold_cmp.sp.
+
+**Smaller DRC failures.** Gate rails at 0.45 um pitch left 0.13 um of m2 between them; they are
+now at 0.48 um. The well taps of a logic row first stood wider than its well; the well now
+reaches 0.4 um past them. Where a latch NMOS gate stub ended beside a latch PMOS stub of the same
+net, Magic flagged the 0.1 um between them as m1 spacing; each NMOS gate now sits on the x of a
+PMOS finger of its net, so the two stubs meet end to end. The mirrored halves of the sampling
+control left 0.5 um between their wells at the axis; a strip of well joins them.
 
 **Tail junction counted twice.** The pair's end dummies first shared its diffusion, with all
 their terminals on tail. Magic gives a device whose source is its drain the whole area of that
@@ -547,53 +679,12 @@ own share. The dummies now stand on their own diffusion, on vss.
 **set and reset unequal.** With the SR latch in the logic rows, set and reset ran to it by
 different routes: set had 4.1 fF more to vdd, reset 3.1 fF more to cmp_clk and 2.3 fF more to
 swap. At 1.43 V and ss_cold the comparator then took in_p as the larger with the holds 3 mV the
-other way (decide bench, extracted, no mismatch). Averaging every mirrored pair of capacitances
-in the extracted netlist removed it. The SR latch now stands in the reset row, each NOR beside
-the buffer that sets it, and set and reset are mirror pieces of one track.
-
-**Comparator too slow at 0.68 V (open).** At ss_cold and 0.68 V, the low end of the nulled
-detector's range, the schematic's StrongARM resolves 3 mV 11.3 ns into its 12.5 ns evaluation.
-The drawn wiring on tail, x1, x2, out_p and out_n (19 to 27 fF each, against 2 fF of estimate)
-takes it past the end of the window, and the latch keeps its previous state. Hand runs of the
-decide deck at that level show the margin: the schematic with 5 fF more on each of those five
-nodes still decides, with 10 fF more it does not, and the extracted netlist with every wiring
-capacitance halved decides in clock 3 but not after the swap. No drawing of these devices comes
-near 5 fF, since the pair's strips alone give x1 and x2 about 4.5 fF each, so the fix lies in the
-design: more evaluation drive at low input levels, or a detector whose nulled level stays higher.
-Until then decisions_3mv stays pending at ss_cold, and the offset bench reads the low level
-through this delay (below).
-
-**Offset with the block drawn.** `signoff sim signoff/rein_tank.toml offset --corner ss_cold
---samples 30`, with hold_cmp extracted, misses the specification's row: the 3 sigma band is
--19.56 to 21.37 mV, against -7.54 to 6.27 mV on the schematic in the last release, and the
-settling figure is 1.88 ns against 1.74 ns. By level, over the 30 samples:
-
-| level | mean (mV) | sigma (mV) | sigma, schematic (mV) |
-|---|---|---|---|
-| 0.68 V | 1.96 | 5.77 | 1.65 |
-| 0.9 V | -0.33 | 2.31 | 2.06 |
-| 1.43 V | -2.72 | 3.99 | 1.85 |
-
-The schematic's sigmas come from 10 samples of the same bench with `--schematic`. The samples
-cannot be compared one by one, because the extracted netlist draws mismatch for each finger
-apart. The middle level is unchanged. At 0.68 V the bisection reads the comparator's delay as
-offset, since a trial left undecided keeps the previous state: the nominal circuit alone reads
-+6.0 mV there, against +0.08 mV on the schematic. At 1.43 V the nominal circuit reads -1.95 mV
-against -0.70 mV on the schematic, while the decide deck, which drives the controls through the
-kit's buffers, puts the nominal trip at that level within 0.5 mV of zero; the cause of that shift
-and of the larger sigma there was not found. So the offset row misses with hold_cmp drawn, and
-stays so until the comparator's speed at the lowest level is fixed in the design.
-
-**Smaller DRC failures.** Gate rails at 0.45 um pitch left 0.13 um of m2 between them; they are
-now at 0.48 um. The well taps of a logic row first stood wider than its well; the well now
-reaches 0.4 um past them. Where a latch NMOS gate stub ended beside a latch PMOS stub of the same
-net, Magic flagged the 0.1 um between them as m1 spacing; each NMOS gate now sits on the x of a
-PMOS finger of its net, so the two stubs meet end to end. The mirrored halves of the sampling
-control left 0.5 um between their wells at the axis; a strip of well joins them.
+other way (decide bench, extracted, no mismatch). The SR latch now stands in the reset row, each
+NOR beside the buffer that sets it, and set and reset are mirror pieces of one track.
 
 **Inputs uneven.** The first drawing gave in_p 26.0 fF and in_n 25.6 fF, in_p 0.8 fF more to
 tail, because the in_p rail lay nearer the pair. vss lines now stand on both sides of the two
-rails, and both rails run to the last finger: 27.23 against 27.09 fF.
+rails, and both rails run to the last finger.
 
 ## Layout of bias
 
