@@ -42,7 +42,7 @@ flow:
 
 # drawn core: one Magic script a cell, run in build/layout so that its
 # scratch files stay there
-LAYOUT_CELLS := lna_core tank_bank
+LAYOUT_CELLS := lna_core tank_bank hold_cmp bias
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 layout: $(LAYOUT_CELLS:%=build/layout/%.gds)
@@ -51,6 +51,9 @@ build/layout/%.gds: layout/%.tcl
 	mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl > $*.log 2>&1 < /dev/null
 	test -s $@
+
+# The hold_cmp script takes its logic sizes from the schematic.
+build/layout/hold_cmp.gds: ip/hold_cmp.sp
 
 # Netlists of the drawn cells for simulation: Magic's flat extraction with
 # wiring capacitance, then one device for the fingers and copies of each
