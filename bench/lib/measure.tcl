@@ -487,9 +487,6 @@ proc measure::track_ends {times sample threshold span} {
     return $ends
 }
 
-# Largest movement (highest less lowest sample) of a held node in the last
-# window seconds before each falling edge of its sample line, that is at the
-# end of each track. Returns the movement and the edge where it was largest.
 # Level of a hold over the last span of each of its tracks, as {edge level}
 # pairs in time order
 proc measure::held_levels {times held sample threshold span} {
@@ -500,6 +497,9 @@ proc measure::held_levels {times held sample threshold span} {
     return $levels
 }
 
+# Largest movement (highest less lowest sample) of a held node in the last
+# window seconds before each falling edge of its sample line, that is at the
+# end of each track. Returns the movement and the edge where it was largest.
 proc measure::track_settling {times held sample threshold window} {
     set worst ""
     foreach {start edge} [track_ends $times $sample $threshold $window] {
