@@ -76,7 +76,7 @@ XCA2 gate_n knob_n sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 103 fF, AC only, so no n
 XKN knob_p v_set knob_n vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ across the two knob nodes, about 0.3 kohm a side on
 XKL1 knob_p det_null vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ resets the knob node in every null
 XKL2 knob_n det_null vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ resets the knob node in every null
-XCV v_set vss sky130_fd_pr__cap_mim_m3_1 w=13.5 l=13.5 $ 0.37 pF holds the setting between det_set windows
+XCV v_set vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ 0.45 pF holds the setting between det_set windows
 XVL v_set enable_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ knob off with det_en low, long for little leakage
 XVPS preset_source enable_n vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ preset on with det_en only
 XVP preset pbias preset_source vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 10 uA into the replica
@@ -130,6 +130,7 @@ XNKS keep det_en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4
 XPM pair_drain sum_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.5 nf=4 ad=3.48 as=4.35 pd=25.74 ps=32.18 $ against XPS, leaves it about an eighth
 XTSN sum det_null sum_gate vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ conducts where the sum node sits low
 XTSP sum null_n sum_gate vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ smallest PMOS, whose release charge dominates
+XTSD sum_gate null_n sum_gate vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ dummy, takes back most of XTSN's charge, so the tone-off level stays within a few mV of the null
 XCS sum_gate vdd sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ held against vdd, as the source of XPM
 
 * output mirror
