@@ -23,10 +23,10 @@ set tone_frequency 2.44e9
 set step_limit 7.9e-12
 
 # The search raises det_en and det_null at the first clock edge after the
-# release, drops det_null three clocks later and holds det_set for four more.
+# release, drops det_null three clocks later and holds det_set for six more.
 set null_start 212.6e-9
 set null_end 287.6e-9
-set set_end 387.6e-9
+set set_end 437.6e-9
 
 # Detector reads after done, in the same transient: -30 dBm, then -33 dBm
 # two clocks after done, then no tone two clocks later. Each level is read
@@ -157,7 +157,7 @@ proc read_level {times level name t1 t2 vdd} {
 # c a block of six clocks (the setting made at c, then c-2 and c+2, two clocks
 # each and read over their last 15 ns). After a code change the bank's off
 # nodes take some ns to return to their holds, so each level gets two clocks.
-set stair_first 387.5e-9
+set stair_first 437.5e-9
 set stair_clocks 2
 set stair_read 15e-9
 

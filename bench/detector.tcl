@@ -33,7 +33,7 @@ set side_resistance 460
 set side_inductance 5e-9
 
 # Timing on the search's 40 MHz grid: null for three clocks, the first
-# setting for four, then the reads at -30 dBm, -33 dBm and no tone, two
+# setting for six, then the reads at -30 dBm, -33 dBm and no tone, two
 # clocks each with the hold tracking. det_set then returns for the steps,
 # 1 dB up and back, four clocks each, at a swing that puts the knob where
 # it is steepest.
@@ -41,10 +41,10 @@ set clock_period 25e-9
 set edge 200e-12
 set null_start 12.5e-9
 set null_end 87.5e-9
-set set_end 187.5e-9
-set read_end {on 237.5e-9 on33 287.5e-9 off 337.5e-9}
-set step_times {437.5e-9 537.5e-9}
-set stop_time 637.5e-9
+set set_end 237.5e-9
+set read_end {on 287.5e-9 on33 337.5e-9 off 387.5e-9}
+set step_times {487.5e-9 587.5e-9}
+set stop_time 687.5e-9
 set read_span 15e-9
 set block 1.6393e-9
 set settle_tolerance 1e-3

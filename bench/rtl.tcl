@@ -8,8 +8,8 @@ foreach library {measure netlist logic search_deck} {
 
 set clock_period $search_deck::period
 set clocks_allowed 48
-set wake_clocks_max 42
-set reset_clocks_max 40
+set wake_clocks_max 44
+set reset_clocks_max 42
 set tone_peak 28.28e-3
 
 # The front end's coil inductance moves its best code.
@@ -36,7 +36,7 @@ set fsm_outputs [concat $code_bits {det_en_d det_null_d det_set_d smp1_d smp2_d 
 set schedule_names [concat [lreverse $code_bits] {det_en_d det_null_d det_set_d smp1_d smp2_d swap_d cmp_en_d done_d}]
 set schedule {
     {16 11000000} {16 11000000} {16 11000000} {16 10100000} {16 10100000} {16 10100000}
-    {16 10100000} {14 10010000} {18 10001000} {18 10100010} {18 10100110} {16 10010000}
+    {16 10100000} {16 10100000} {16 10100000} {14 10010000} {18 10001000} {18 10100010} {18 10100110} {16 10010000}
     {20 10001000} {20 10100010} {20 10100110} {17 00000001}
 }
 
@@ -79,7 +79,7 @@ proc judge {result best tolerance limit} {
 
 # Null and level-set windows from the edge samples of det_en, det_null,
 # det_set and smp1: det_null rises with det_en and stays three clocks, det_set
-# follows for four, and smp1 rises at the next edge.
+# follows for six, and smp1 rises at the next edge.
 proc null_window {samples en_expected} {
     set en_edge 0
     set smp1_edge 0
@@ -110,14 +110,14 @@ proc null_window {samples en_expected} {
         return "det_null high on edges [join $null_edges {, }], $expected_null expected"
     }
     set expected_set {}
-    for {set edge [expr {$en_edge + 3}]} {$edge <= $en_edge + 6} {incr edge} {
+    for {set edge [expr {$en_edge + 3}]} {$edge <= $en_edge + 8} {incr edge} {
         lappend expected_set $edge
     }
     if {$set_edges ne $expected_set} {
         return "det_set high on edges [join $set_edges {, }] before smp1, $expected_set expected"
     }
-    if {$smp1_edge != $en_edge + 7} {
-        return "smp1 rose at edge $smp1_edge, [expr {$en_edge + 7}] expected"
+    if {$smp1_edge != $en_edge + 9} {
+        return "smp1 rose at edge $smp1_edge, [expr {$en_edge + 9}] expected"
     }
     return ""
 }
@@ -175,7 +175,7 @@ proc event_times {run which} {
 
 proc step_schedule {wave run} {
     global schedule schedule_names
-    set samples [logic::edge_samples $wave clk_d [dict get $run start_time] 16 $schedule_names 1e-9]
+    set samples [logic::edge_samples $wave clk_d [dict get $run start_time] 18 $schedule_names 1e-9]
     set index 0
     foreach row $samples expected $schedule {
         incr index
@@ -208,11 +208,11 @@ proc check {name plant run result wave} {
             return [step_schedule $wave $run]
         }
         null_from_reset {
-            return [null_window [null_samples $wave $run 11] 1]
+            return [null_window [null_samples $wave $run 13] 1]
         }
         null_after_wake {
             return [first_reason \
-                {null_window [null_samples $wave $run 15] 3} \
+                {null_window [null_samples $wave $run 17] 3} \
                 {judge $result $best 0 $wake_clocks_max}]
         }
         null_reset_mid_window {
@@ -220,7 +220,7 @@ proc check {name plant run result wave} {
             return [first_reason \
                 {expr {[levels_at $wave {det_en_d det_null_d} $at] eq {0 0} ? "" :
                     "det_null or det_en still high 1 ns into the reset"}} \
-                {null_window [null_samples $wave $run 11] 1} \
+                {null_window [null_samples $wave $run 13] 1} \
                 {judge $result $best 0 $reset_clocks_max}]
         }
         reset_mid_search {
@@ -240,7 +240,7 @@ proc check {name plant run result wave} {
         longest_search {
             return [first_reason \
                 {judge $result $best 0 $reset_clocks_max} \
-                {expr {$clocks == 40 ? "" : "$clocks clocks, 40 expected"}}]
+                {expr {$clocks == 42 ? "" : "$clocks clocks, 42 expected"}}]
         }
         dead_band {
             return [first_reason \
@@ -264,7 +264,7 @@ proc check {name plant run result wave} {
             set end [expr {[dict get $run end] - 1e-9}]
             return [first_reason \
                 {judge $result $best 0 $wake_clocks_max} \
-                {expr {$clocks == 22 ? "" : "$clocks clocks, 22 expected"}} \
+                {expr {$clocks == 24 ? "" : "$clocks clocks, 24 expected"}} \
                 {expr {[llength $rises] == 1 ? "" : "done rose [llength $rises] times while wake was high and after it fell"}} \
                 {level_check $wave done_d $end 1 "done fell after the search"} \
                 {expr {[logic::bus_at $wave $::code_bits $end] == $best ? "" : "the code moved after the search"}}]

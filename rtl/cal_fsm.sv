@@ -5,8 +5,8 @@
 // ends at c when they disagree.
 // A move that would undo the one before ends it at the odd code between the two centres,
 // and eight steps end it in any case, after which the code is held and done is raised.
-// The detector is nulled with det_null high for the first three of the seven settling
-// clocks, and det_set is high for the other four at code 16 and in the two compare clocks
+// The detector is nulled with det_null high for the first three of the nine settling
+// clocks, and det_set is high for the other six at code 16 and in the two compare clocks
 // of every step, while the detector sets its level on the tone and the holds are isolated.
 
 `timescale 1ns / 1ps
@@ -32,8 +32,8 @@ module cal_fsm (
     localparam logic [4:0] START_CODE  = 5'd16;
     localparam logic [4:0] LOW_CLAMP   = 5'd2;
     localparam logic [4:0] HIGH_CLAMP  = 5'd29;
-    localparam logic [2:0] NULL_CLOCKS = 3'd3;
-    localparam logic [2:0] WAIT_CLOCKS = 3'd7;
+    localparam logic [3:0] NULL_CLOCKS = 4'd3;
+    localparam logic [3:0] WAIT_CLOCKS = 4'd9;
     localparam logic [3:0] MAX_STEPS   = 4'd8;
 
     typedef enum logic [2:0] {
@@ -46,7 +46,7 @@ module cal_fsm (
     } state_t;
 
     state_t     state;
-    logic [2:0] wait_count;
+    logic [3:0] wait_count;
     logic [3:0] step_count;
     logic [4:0] centre;
     logic [4:0] previous;
@@ -104,7 +104,7 @@ module cal_fsm (
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             state       <= SETTLE;
-            wait_count  <= 3'd0;
+            wait_count  <= 4'd0;
             step_count  <= 4'd0;
             centre      <= START_CODE;
             previous    <= START_CODE;
@@ -122,7 +122,7 @@ module cal_fsm (
         end else if (wake_start) begin
             // wait_count starts at 1 here because det_en is already on for the first wait clock
             state       <= SETTLE;
-            wait_count  <= 3'd1;
+            wait_count  <= 4'd1;
             step_count  <= 4'd0;
             centre      <= START_CODE;
             previous    <= START_CODE;
@@ -148,9 +148,9 @@ module cal_fsm (
                         det_set  <= 1'b0;
                         smp1     <= 1'b1;
                     end else begin
-                        wait_count <= wait_count + 3'd1;
-                        det_null   <= (wait_count + 3'd1 <= NULL_CLOCKS);
-                        det_set    <= (wait_count + 3'd1 > NULL_CLOCKS);
+                        wait_count <= wait_count + 4'd1;
+                        det_null   <= (wait_count + 4'd1 <= NULL_CLOCKS);
+                        det_set    <= (wait_count + 4'd1 > NULL_CLOCKS);
                     end
                 end
 

@@ -22,16 +22,16 @@ namespace eval front_model {
     # swing, 3 dB and 6 dB below it, none, and none with a 10 uA test current
     # into det_out
     variable det_null {12.6e-9 87.6e-9}
-    variable det_set {87.6e-9 187.6e-9}
-    variable det_steps {250e-9 295e-9 340e-9 385e-9}
+    variable det_set {87.6e-9 237.6e-9}
+    variable det_steps {300e-9 345e-9 390e-9 435e-9}
     variable det_windows {
-        on {220e-9 250e-9}
-        on3 {265e-9 295e-9}
-        on6 {310e-9 340e-9}
-        off {355e-9 385e-9}
-        load {400e-9 430e-9}
+        on {270e-9 300e-9}
+        on3 {315e-9 345e-9}
+        on6 {360e-9 390e-9}
+        off {405e-9 435e-9}
+        load {450e-9 480e-9}
     }
-    variable det_stop 430e-9
+    variable det_stop 480e-9
     variable det_test_current 10e-6
     variable block 1.6393e-9
     variable tolerance 1e-3

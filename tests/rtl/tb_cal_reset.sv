@@ -110,13 +110,13 @@ module tb_cal_reset;
     always @(posedge done) rises++;
 
     // Release rst_n and wait for done and some clocks more. Exactly one
-    // search of at most 40 clocks must have run.
+    // search of at most 42 clocks must have run.
     task automatic single_search(input int after, output string outcome);
         rises = 0;
         release_reset();
         wait_done(clocks);
         repeat (after) @(posedge clk);
-        if (clocks == 0 || clocks > 40) outcome = $sformatf("%0d clocks to done", clocks);
+        if (clocks == 0 || clocks > 42) outcome = $sformatf("%0d clocks to done", clocks);
         else if (rises != 1) outcome = $sformatf("done rose %0d times", rises);
         else outcome = "";
     endtask
