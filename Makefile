@@ -42,7 +42,7 @@ flow:
 
 # drawn core: one Magic script a cell, run in build/layout so that its
 # scratch files stay there
-LAYOUT_CELLS := lna_core tank_bank
+LAYOUT_CELLS := lna_core tank_bank env_det
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 layout: $(LAYOUT_CELLS:%=build/layout/%.gds)
