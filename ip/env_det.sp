@@ -118,8 +118,8 @@ XKR2 replica vcas replica_drain vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 nf=2 a
 XMS tail det_en vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ tail switch, about 10 mV at 250 uA
 
 * quiescent removal
-XPR1 replica replica vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=2 nf=2 ad=6.96 as=13.92 pd=48.58 ps=97.16 $ long L, small error from the Vds difference
-XPR2 pair_drain replica vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=2 nf=2 ad=6.96 as=13.92 pd=48.58 ps=97.16 $ takes the pair's quiescent current off pair_drain
+XPR1 replica replica vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=2 nf=4 ad=6.96 as=13.92 pd=48.58 ps=97.16 $ long L, small error from the Vds difference
+XPR2 pair_drain replica vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=2 nf=4 ad=6.96 as=13.92 pd=48.58 ps=97.16 $ takes the pair's quiescent current off pair_drain
 XNK pair_drain vb_det keep vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 20 uA, more than three sigma of pair against replica
 XNKS keep det_en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ keeper switch
 
@@ -137,16 +137,16 @@ XCS sum_gate vdd sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ held against vdd, as the
 * memory holds three quarters of the fold's standing current, so det_out
 * carries about 200 uA of it while the signal passes at full gain.
 XPS sum sum vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small, keeps the sum node fast
-XP1 fold sum vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ gain of 6
+XP1 fold sum vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 nf=6 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ gain of 6
 XN1 fold fold vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fold diode, a quarter of the fold current
-XFM fold fold_gate vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ fold memory, three times XN1
+XFM fold fold_gate vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 nf=3 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ fold memory, three times XN1
 XTFN fold fold_track fold_gate vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fold switch
 XTFP fold fold_track_n fold_gate vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fold switch
 XDFN fold_gate fold_track_n fold_gate vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ half-size dummy, takes back XTFN's charge
 XCF fold_gate vss sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7 $ 0.5 pF
-XN2 return fold vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ gain of 4
+XN2 return fold vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ gain of 4
 XP3 return return vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ wide enough for a fast pole with XPO's gate on it
-XPO det_out return vdd vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=0.5 nf=12 ad=13.92 as=16.24 pd=99.48 ps=116.1 $ gain of 8, L=0.5 for output resistance
+XPO det_out return vdd vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=0.5 nf=16 ad=13.92 as=16.24 pd=99.48 ps=116.1 $ gain of 8, L=0.5 for output resistance
 
 * output source
 * Own bias diode, so the det_out swing that couples through the source gates
@@ -227,58 +227,5 @@ XOC1 ota_c ota_on vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.12
 XOC2 ota_a ota_on_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ off state: no subthreshold current out of v_set
 XOC3 ota_b ota_on_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ off state: mirror held off
 
-* wire estimates
-CW_gate_p gate_p vss 2f
-CW_gate_n gate_n vss 2f
-CW_tap_p tap_p vss 2f
-CW_tap_n tap_n vss 2f
-CW_knob_p knob_p vss 2f
-CW_knob_n knob_n vss 2f
-CW_vgate vgate vss 2f
-CW_replica_p replica_p vss 2f
-CW_replica_n replica_n vss 2f
-CW_replica_tap_p replica_tap_p vss 2f
-CW_replica_tap_n replica_tap_n vss 2f
-CW_replica_knob_p replica_knob_p vss 2f
-CW_replica_knob_n replica_knob_n vss 2f
-CW_pair_drain pair_drain vss 2f
-CW_tail tail vss 2f
-CW_replica replica vss 2f
-CW_pbias pbias vss 2f
-CW_source_bias source_bias vss 2f
-CW_enable_n enable_n vss 2f
-CW_null_n null_n vss 2f
-CW_fold_slow fold_slow vss 2f
-CW_fold_track fold_track vss 2f
-CW_fold_track_n fold_track_n vss 2f
-CW_null_slow null_slow vss 2f
-CW_null_late null_late vss 2f
-CW_null_late_n null_late_n vss 2f
-CW_null_last null_last vss 2f
-CW_sense_reset sense_reset vss 2f
-CW_step step vss 2f
-CW_step_n step_n vss 2f
-CW_input_open input_open vss 2f
-CW_sum_gate sum_gate vss 2f
-CW_fold_gate fold_gate vss 2f
-CW_out_gate out_gate vss 2f
-CW_sum sum vss 2f
-CW_fold fold vss 2f
-CW_v_set v_set vss 2f
-CW_preset preset vss 2f
-CW_sense sense vss 2f
-CW_sense_ref sense_ref vss 2f
-CW_set_n set_n vss 2f
-CW_set_slow set_slow vss 2f
-CW_ota_on_n ota_on_n vss 2f
-CW_ota_on ota_on vss 2f
-CW_ota_tail ota_tail vss 2f
-CW_ota_bias ota_bias vss 2f
-CW_ota_bias_switch ota_bias_switch vss 2f
-CW_ota_a ota_a vss 2f
-CW_ota_b ota_b vss 2f
-CW_ota_c ota_c vss 2f
-CW_return return vss 5f
-CW_det_out det_out vss 5f
 
 .ends env_det
