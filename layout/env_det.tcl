@@ -962,7 +962,12 @@ proc capacitor {below y x name} {
 
 # A resistor lying along x, its heads dropping to the channel in m1;
 # nx above 1 draws a snake of nx segments whose bends are made up for.
+# nx must be odd: an even snake has both heads at one end, one above the
+# other, and the drop of the upper one would cross the lower.
 proc resistor {below y x name nx} {
+    if {$nx % 2 == 0} {
+        error "$name: a snake of $nx segments has both heads at one end"
+    }
     set w [device $name w]
     set l [device $name l]
     set gen [expr {$w > 0.35 ? "sky130_fd_pr__res_high_po_1p41" : "sky130_fd_pr__res_high_po_0p35"}]
@@ -972,7 +977,7 @@ proc resistor {below y x name nx} {
     } else {
         set cell [generated $gen w $w l $l wmax $w guard 0]
     }
-    set body [extent_of [concat [turned $cell xpolycontact 0 0 90] [turned $cell xhrpoly 0 0 90]]]
+    set body [extent_of [concat [turned $cell xpolycontact 0 0 90] [turned $cell ppolyres 0 0 90]]]
     lassign $body a b c d
     set cx [expr {$x - $a}]
     set cy [expr {$y + 0.5 - $b}]
@@ -1095,6 +1100,11 @@ proc shared {a b} {
 # two fingers must be one net in both
 proc fingers {names {dummy vss}} {
     set first [lsearch -inline -not $names -]
+    if {$::dry} {
+        foreach name [lsearch -all -inline -not $names -] {
+            incr ::drawn($name)
+        }
+    }
     set model [device $first model]
     set w [finger $first]
     set l [device $first l]
@@ -1272,18 +1282,19 @@ proc logic_layer {lower upper y x} {
 set layers {
     row {{fingers {- XPR1 XPR1 XPR2 XPR2 XPR2 XPR2 XPR1 XPR1 -} vdd} {fingers {- XPM XPM XPM XPM -} vdd}
         {solo XTSP} {fingers {XP1 XP1 XP1}} {solo XPS} {fingers {XP1 XP1 XP1}} {solo XVPS} {solo XVP}}
-    row {{cap XCS} {solo XNK} {solo XNKS} {solo XTSN} {fingers {- XN2 XN2 XFM XN1 XFM XFM XN2 XN2 -}}
-        {solo XTFN} {solo XDFN} {singles XVD}}
-    row {{cap XCF} {solo XMM} {solo XTON} {solo XMB7}}
-    row {{fingers {- XPO XPO XPO XPO XPO XPO XPO XPO XP3 XP3 XPO XPO XPO XPO XPO XPO XPO XPO -} vdd}
-        {solo XTFP} {solo XTOP} {fingers {XL0 XL0 XL1 XL1}} {solo XMB8} {fingers {XL2 XL2 XL3 XL3}}
-        {singles XLS} {solo XMB8S}}
-    row {{cap XCO} {res XRL 1}}
-    row {{cap XCSN} {cap XCT} {solo XSR} {solo XRFD} {shared XOM1 XOM2} {shared XOM3 XOM4} {solo XOC2}
+    row {{cap XCS} {solo XNK} {solo XNKS} {solo XTSN}
+        {fingers {- XN2 XN2 XN2 XN2 XN2 XN2 XFM XN1 XFM XFM XN2 XN2 XN2 XN2 XN2 XN2 -}}
+        {singles XVD}}
+    row {{cap XCF} {fingers {- XMM XMM XMMB XMMB -}} {solo XTON} {solo XMB7} {solo XTFN} {solo XDFN}}
+    row {{fingers {- XPO XPOB XPO XPOB XPO XPOB XPO XPOB XPO XPOB XP3 XP3B XP3B XP3
+            XPOB XPO XPOB XPO XPOB XPO XPOB XPO XPOB XPO -} vdd}
+        {solo XTFP} {solo XTOP} {singles XLS} {solo XMB8S} {fingers {XL3 XL3 XL4 XL4 XL5 XL5}}}
+    row {{cap XCO} {res XRL 1} {solo XMB8} {fingers {XL0 XL0 XL1 XL1 XL2 XL2}}}
+    row {{cap XCSN} {cap XCSP} {cap XCT} {solo XSR} {solo XRFD} {shared XOM1 XOM2} {shared XOM3 XOM4} {solo XOC2}
         {solo XOC3} {solo XOBN} {solo XOBS} {solo XVL} {solo XVS}}
     row {{cap XCV} {cap XCRF} {solo XOA} {solo XOB} {shared XOP1 XOP2} {solo XOT} {solo XOBP} {solo XOE}
         {solo XOC1} {solo XRFS} {solo XRFP} {solo XMB2S}}
-    row {{cap XCOB} {res XODA 3} {res XODB 3}}
+    row {{cap XCOB} {res XODA 1} {res XODB 1}}
     logic {}
     row {{cap XCGC} {solo XKD} {singles XMD} {solo XMDS} {solo XMB1} {res XRC 1}}
     row {{cap XCG} {cap XCOF} {fingers {XMB3 XMB4}} {solo XMB2} {fingers {XMB5 XMB6}}}
@@ -1323,6 +1334,11 @@ foreach {kind specs} $layers {
     incr i
 }
 set dry 0
+foreach name [array names drawn] {
+    if {$drawn($name) != [device $name nf]} {
+        error "$name has [device $name nf] fingers in the schematic and $drawn($name) in its rows"
+    }
+}
 
 # Columns. The cluster's exits rise at the right edge to the lowest track
 # of their net, so the capacitors keep to the left below them; every net
