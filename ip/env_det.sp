@@ -6,13 +6,13 @@
 XMB1 pbias vb_det vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of the bias diode, 10 uA
 XMB2 pbias pbias bias_source vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ LVT keeps pbias near 0.75 V at ss_cold
 XMB2S bias_source vss vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same drop as the source switches
-XMB3 vcas pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 10 uA into the gate bias stack
-XMB4 vcas pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 10 uA into the gate bias stack
-XMB5 vcas pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 10 uA into the gate bias stack
-XMB6 vcas pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 10 uA into the gate bias stack
+XMB3 vcas pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=1.16 as=2.32 pd=8.29 ps=16.58 $ 10 uA into the gate bias stack
+XMB4 vcas pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=1.16 as=2.32 pd=8.29 ps=16.58 $ 10 uA into the gate bias stack
+XMB5 vcas pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=1.16 as=2.32 pd=8.29 ps=16.58 $ 10 uA into the gate bias stack
+XMB6 vcas pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=1.16 as=2.32 pd=8.29 ps=16.58 $ 10 uA into the gate bias stack
 XRC vcas vgate vss sky130_fd_pr__res_high_po w=0.35 l=7.5 $ 0.3 V at 40 uA, pair drains near 0.3 V
 XKD vgate vcas diode_drain vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ same cascode as the pair
-XMD diode_drain vgate diode_source vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ copy of one pair device, 40 uA
+XMD diode_drain vgate diode_source vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ copy of one pair device, 40 uA
 XMDS diode_source vdd vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ tail switch drop at the same density
 XCG vgate vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ holds vgate against gate kicks
 XCGC vcas vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ RF ground for the cascodes
@@ -80,7 +80,7 @@ XCV v_set vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ 0.3 pF holds the setting be
 XVL v_set enable_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ knob off with det_en low, long for little leakage
 XVPS preset_source enable_n vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ preset on with det_en only
 XVP preset pbias preset_source vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 10 uA into the replica
-XVD preset preset vss vss sky130_fd_pr__nfet_01v8_lvt w=75 l=0.15 nf=10 ad=10.88 as=13.05 pd=82.3 ps=98.76 $ knob replica 25 times wider, so v_set starts just below conduction
+XVD preset preset vss vss sky130_fd_pr__nfet_01v8_lvt w=75 l=0.15 nf=10 ad=21.75 as=21.75 pd=155.8 ps=155.8 $ knob replica 25 times wider, so v_set starts just below conduction
 XVS v_set det_null preset vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ preset switch, long for little leakage
 
 * replica gates
@@ -107,19 +107,19 @@ XKR5 replica_knob_n det_null vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.
 * Pair, replica and bias diode use one W=8 device, because the LVT model follows
 * total width rather than finger width. The cascodes keep the drains from
 * following the sum and replica nodes.
-XM1 pair_drain gate_p tail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ gate about Cc/2, moderate inversion
-XM2 pair_drain gate_n tail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ gate about Cc/2, moderate inversion
-XKP1 sum vcas pair_drain vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ carries only the sum current, so small
-XKP2 sum vcas pair_drain vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ carries only the sum current, so small
-XMR1 replica_drain replica_p tail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ two pair copies, no tone
-XMR2 replica_drain replica_n tail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ two pair copies, no tone
-XKR1 replica vcas replica_drain vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ replica cascode
-XKR2 replica vcas replica_drain vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ replica cascode
-XMS tail det_en vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ tail switch, about 10 mV at 250 uA
+XM1 pair_drain gate_p tail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.32 as=2.48 pd=8.58 ps=17.16 $ gate about Cc/2, moderate inversion
+XM2 pair_drain gate_n tail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.32 as=2.48 pd=8.58 ps=17.16 $ gate about Cc/2, moderate inversion
+XKP1 sum vcas pair_drain vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.29 pd=4.58 ps=2.29 $ carries only the sum current, so small
+XKP2 sum vcas pair_drain vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.29 pd=4.58 ps=2.29 $ carries only the sum current, so small
+XMR1 replica_drain replica_p tail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.32 as=2.48 pd=8.58 ps=17.16 $ two pair copies, no tone
+XMR2 replica_drain replica_n tail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.32 as=2.48 pd=8.58 ps=17.16 $ two pair copies, no tone
+XKR1 replica vcas replica_drain vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 nf=2 ad=1.74 as=1.16 pd=12.87 ps=8.58 $ replica cascode
+XKR2 replica vcas replica_drain vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 nf=2 ad=1.74 as=1.16 pd=12.87 ps=8.58 $ replica cascode
+XMS tail det_en vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=3.3 as=4.75 pd=21.16 ps=31.74 $ tail switch, about 10 mV at 250 uA
 
 * quiescent removal
-XPR1 replica replica vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=2 nf=4 ad=6.96 as=13.92 pd=48.58 ps=97.16 $ long L, small error from the Vds difference
-XPR2 pair_drain replica vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=2 nf=4 ad=6.96 as=13.92 pd=48.58 ps=97.16 $ takes the pair's quiescent current off pair_drain
+XPR1 replica replica vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=2 nf=4 ad=6.96 as=6.96 pd=49.16 ps=49.16 $ long L, small error from the Vds difference
+XPR2 pair_drain replica vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=2 nf=4 ad=6.96 as=6.96 pd=49.16 ps=49.16 $ takes the pair's quiescent current off pair_drain
 XNK pair_drain vb_det keep vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 20 uA, more than three sigma of pair against replica
 XNKS keep det_en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ keeper switch
 
@@ -127,7 +127,7 @@ XNKS keep det_en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4
 * While det_null is high XPM and XPS are diodes in parallel and share the
 * keeper's 20 uA and the pair's offset by their widths. Held, XPM keeps its
 * share, so XPS carries about 4 uA plus the tone's current.
-XPM pair_drain sum_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.5 nf=4 ad=3.48 as=4.35 pd=25.74 ps=32.18 $ against XPS, leaves it about an eighth
+XPM pair_drain sum_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.5 nf=4 ad=3.48 as=3.48 pd=25.16 ps=25.16 $ against XPS, leaves it about an eighth
 XTSN sum det_null sum_gate vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ conducts where the sum node sits low
 XTSP sum null_n sum_gate vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ smallest PMOS, whose release charge dominates
 XCS sum_gate vdd sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ held against vdd, as the source of XPM
@@ -137,18 +137,18 @@ XCS sum_gate vdd sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ held against vdd, as the
 * memory holds three quarters of the fold's standing current, so det_out
 * carries about 200 uA of it while the signal passes at full gain.
 XPS sum sum vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small, keeps the sum node fast
-XP1 fold sum vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 nf=6 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ gain of 6
-XN1 fold fold vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fold diode, a quarter of the fold current
-XFM fold fold_gate vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 nf=3 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ fold memory, three times XN1
+XP1 fold sum vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 nf=6 ad=1.16 as=1.16 pd=10.32 ps=10.32 $ gain of 6
+XN1 fold fold vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.145 as=0.145 pd=1.29 ps=1.29 $ fold diode, a quarter of the fold current
+XFM fold fold_gate vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 nf=3 ad=0.435 as=0.435 pd=3.87 ps=3.87 $ fold memory, three times XN1
 XTFN fold fold_track fold_gate vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fold switch
 XTFP fold fold_track_n fold_gate vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fold switch
-XDFN fold_gate fold_track_n fold_gate vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ half-size dummy, takes back XTFN's charge
+XDFN fold_gate fold_track_n fold_gate vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.3625 as=0.3625 pd=3.66 ps=3.66 $ half-size dummy, takes back XTFN's charge
 XCF fold_gate vss sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7 $ 0.5 pF
-XN2 return fold vss vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.5 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ gain of 12, so the return diode carries enough for a fast pole
-XP3 return return vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.5 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74 $ return diode
-XP3B return return vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.5 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74 $ copy of XP3
-XPO det_out return vdd vdd sky130_fd_pr__pfet_01v8_lvt w=120 l=0.5 nf=12 ad=17.4 as=20.3 pd=126.9 ps=148.1 $ gain of 5, wide for a low Vdsat at the top
-XPOB det_out return vdd vdd sky130_fd_pr__pfet_01v8_lvt w=120 l=0.5 nf=12 ad=17.4 as=20.3 pd=126.9 ps=148.1 $ copy of XPO
+XN2 return fold vss vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.5 nf=12 ad=1.74 as=1.74 pd=15.48 ps=15.48 $ gain of 12, so the return diode carries enough for a fast pole
+XP3 return return vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.5 nf=2 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ return diode
+XP3B return return vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.5 nf=2 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ copy of XP3
+XPO det_out return vdd vdd sky130_fd_pr__pfet_01v8_lvt w=120 l=0.5 nf=10 ad=17.4 as=17.4 pd=122.9 ps=122.9 $ gain of 5, wide for a low Vdsat at the top
+XPOB det_out return vdd vdd sky130_fd_pr__pfet_01v8_lvt w=120 l=0.5 nf=10 ad=17.4 as=17.4 pd=122.9 ps=122.9 $ copy of XPO
 
 * output source
 * Own bias diode, so the det_out swing that couples through the source gates
@@ -159,19 +159,19 @@ XMB8S source_switch vss vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.
 XCSB source_bias vdd sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ RF ground for the source gates
 XENP enable_n det_en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ own inverter for the source switches
 XENN enable_n det_en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ own inverter for the source switches
-XLS level_source enable_n vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=6 ad=1.74 as=2.03 pd=13.74 ps=16.03 $ one switch for six units
-XL0 det_out source_bias level_source vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ four units keep XMM on with the least standing current
-XL1 det_out source_bias level_source vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ level source unit
-XL2 det_out source_bias level_source vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ level source unit
-XL3 det_out source_bias level_source vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ level source unit
-XL4 det_out source_bias level_source vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ level source unit
-XL5 det_out source_bias level_source vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ level source unit
+XLS level_source enable_n vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=6 ad=3.48 as=3.48 pd=27.48 ps=27.48 $ one switch for six units
+XL0 det_out source_bias level_source vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=2 ad=2.9 as=3.867 pd=20.58 ps=27.44 $ four units keep XMM on with the least standing current
+XL1 det_out source_bias level_source vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=2 ad=2.9 as=3.867 pd=20.58 ps=27.44 $ level source unit
+XL2 det_out source_bias level_source vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=2 ad=2.9 as=3.867 pd=20.58 ps=27.44 $ level source unit
+XL3 det_out source_bias level_source vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=2 ad=2.9 as=3.867 pd=20.58 ps=27.44 $ level source unit
+XL4 det_out source_bias level_source vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=2 ad=2.9 as=3.867 pd=20.58 ps=27.44 $ level source unit
+XL5 det_out source_bias level_source vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=2 ad=2.9 as=3.867 pd=20.58 ps=27.44 $ level source unit
 
 * output memory
 * A diode on det_out during the null, then a current source that sinks
 * whatever the mirror, the source and the load left over with the tone off.
-XMM det_out out_gate vss vss sky130_fd_pr__nfet_01v8_lvt w=12 l=1 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ sets the null at 0.7 to 0.85 V
-XMMB det_out out_gate vss vss sky130_fd_pr__nfet_01v8_lvt w=12 l=1 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ copy of XMM
+XMM det_out out_gate vss vss sky130_fd_pr__nfet_01v8_lvt w=12 l=1 nf=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ sets the null at 0.7 to 0.85 V
+XMMB det_out out_gate vss vss sky130_fd_pr__nfet_01v8_lvt w=12 l=1 nf=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ copy of XMM
 XTON det_out null_late out_gate vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ output switch
 XTOP det_out null_late_n out_gate vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ output switch
 XCO out_gate vss sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7 $ 0.5 pF
@@ -223,12 +223,12 @@ XODA ota_tail ota_sa vss sky130_fd_pr__res_high_po w=0.35 l=8 $ 7.6 kohm source 
 XODB ota_tail ota_sb vss sky130_fd_pr__res_high_po w=0.35 l=8 $ 7.6 kohm source resistor
 XOA ota_a sense ota_sa vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sense input
 XOB ota_b sense_ref ota_sb vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ reference input
-XOM1 ota_a ota_a vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sink side diode
-XOM2 v_set ota_a vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sinks from v_set
-XOM3 ota_b ota_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ source side diode
-XOM4 ota_c ota_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ turns the source side up
-XOP1 ota_c ota_c vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ source side PMOS diode
-XOP2 v_set ota_c vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sources into v_set
+XOM1 ota_a ota_a vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.145 pd=2.58 ps=1.29 $ sink side diode
+XOM2 v_set ota_a vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.145 pd=2.58 ps=1.29 $ sinks from v_set
+XOM3 ota_b ota_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.145 pd=2.58 ps=1.29 $ source side diode
+XOM4 ota_c ota_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.145 pd=2.58 ps=1.29 $ turns the source side up
+XOP1 ota_c ota_c vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.145 pd=2.58 ps=1.29 $ source side PMOS diode
+XOP2 v_set ota_c vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.145 pd=2.58 ps=1.29 $ sources into v_set
 XOC1 ota_c ota_on vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ off state: no subthreshold current into v_set
 XOC2 ota_a ota_on_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ off state: no subthreshold current out of v_set
 XOC3 ota_b ota_on_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ off state: mirror held off
