@@ -63,11 +63,13 @@ build/pex/%.spice: build/layout/%.gds layout/pex.tcl layout/merge.tcl ip/%.sp
 	test -s build/pex/$*/$*.raw.spice
 	tclsh layout/merge.tcl build/pex/$*/$*.raw.spice ip/$*.sp $* $@
 
-# pictures of the drawn cells, committed beside their scripts
+# pictures of the drawn cells, committed beside their scripts; the detector
+# is five times taller than wide, so its picture is narrower
 layout-png: $(LAYOUT_CELLS:%=layout/%.png)
+PNG_WIDTH_env_det := 300
 
 layout/%.png: build/layout/%.gds layout/png.tcl
-	cd build/layout && GDS=$*.gds CELL=$* PNG=../../$@ magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/png.tcl > $*.png.log 2>&1 < /dev/null
+	cd build/layout && GDS=$*.gds CELL=$* PNG=../../$@ WIDTH=$(or $(PNG_WIDTH_$*),900) magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/png.tcl > $*.png.log 2>&1 < /dev/null
 	test -s $@
 
 synth-check:
