@@ -1285,15 +1285,16 @@ set layers {
     row {{cap XCS} {solo XNK} {solo XNKS} {solo XTSN}
         {fingers {- XN2 XN2 XN2 XN2 XN2 XN2 XFM XN1 XFM XFM XN2 XN2 XN2 XN2 XN2 XN2 -}}
         {singles XVD}}
-    row {{cap XCF} {fingers {- XMM XMM XMMB XMMB -}} {solo XTON} {solo XMB7} {solo XTFN} {solo XDFN}}
+    row {{cap XCF} {fingers {- XMM XMM XMMB XMMB -}} {solo XTON} {solo XMB7} {solo XTFN} {solo XDFN}
+        {solo XOBN} {solo XOBS}}
     row {{fingers {- XPO XPOB XPO XPOB XPO XPOB XPO XPOB XPO XPOB XP3 XP3B XP3B XP3
             XPOB XPO XPOB XPO XPOB XPO XPOB XPO XPOB XPO -} vdd}
-        {solo XTFP} {solo XTOP} {singles XLS} {solo XMB8S} {fingers {XL3 XL3 XL4 XL4 XL5 XL5}}}
+        {solo XTFP} {solo XTOP} {singles XLS} {solo XMB8S} {fingers {XL3 XL3 XL4 XL4 XL5 XL5}} {solo XMB2S}}
     row {{cap XCO} {res XRL 1} {solo XMB8} {fingers {XL0 XL0 XL1 XL1 XL2 XL2}}}
-    row {{cap XCSN} {cap XCSP} {cap XCT} {solo XSR} {solo XRFD} {shared XOM1 XOM2} {shared XOM3 XOM4} {solo XOC2}
-        {solo XOC3} {solo XOBN} {solo XOBS} {solo XVL} {solo XVS}}
+    row {{cap XCSN} {cap XCSP} {cap XCT} {solo XSR} {solo XRFD} {solo XOM1} {solo XOM2} {shared XOM3 XOM4} {solo XOC2}
+        {solo XOC3} {singles XOK} {solo XVL} {solo XVS}}
     row {{cap XCV} {cap XCRF} {solo XOA} {solo XOB} {shared XOP1 XOP2} {solo XOT} {solo XOBP} {solo XOE}
-        {solo XOC1} {solo XRFS} {solo XRFP} {solo XMB2S}}
+        {solo XOC1} {solo XRFS} {solo XRFP}}
     row {{cap XCOB} {res XODA 1} {res XODB 1}}
     logic {}
     row {{cap XCGC} {solo XKD} {singles XMD} {solo XMDS} {solo XMB1} {res XRC 1}}
