@@ -189,7 +189,7 @@ XCSP sense vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ halves the node's swing, so 
 XSR sense sense_reset sense_ref vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ sense reset
 XRFS ref_source enable_n vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ reference on with det_en only
 XRFP sense_ref pbias ref_source vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 10 uA
-XRFD sense_ref sense_ref vss vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 0.45 to 0.6 V, low enough for the reset switch and the OTA tail at 1.62 V
+XRFD sense_ref sense_ref vss vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.5 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ 0.45 to 0.6 V, low enough for the reset switch and the OTA tail at 1.62 V
 XCRF sense_ref vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ holds sense_ref through the reset
 
 * OTA enable
@@ -216,9 +216,9 @@ XOI2 ota_on ota_on_n vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.
 XOE ota_switch ota_on_n vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ tail switch
 XOBN ota_bias vb_det ota_bias_switch vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ own 10 uA: the tail's switching kicked pbias, and with it vcas and the pair, for 10 ns
 XOBS ota_bias_switch det_en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ on with det_en only
-XOBP ota_bias ota_bias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ tail bias diode
+XOBP ota_bias ota_bias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ tail bias diode
 XCOB ota_bias vdd sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ holds the tail bias through the switching
-XOT ota_tail ota_bias ota_switch vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 7.5 uA tail, wide for room at ss_cold
+XOT ota_tail ota_bias ota_switch vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=1 nf=3 ad=4.64 as=4.64 pd=33.16 ps=33.16 $ 7.5 uA tail, wide for room at ss_cold
 XODA ota_tail ota_sa vss sky130_fd_pr__res_high_po w=0.35 l=8 $ 7.6 kohm source resistor
 XODB ota_tail ota_sb vss sky130_fd_pr__res_high_po w=0.35 l=8 $ 7.6 kohm source resistor
 XOA ota_a sense ota_sa vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ sense input

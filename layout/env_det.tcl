@@ -1293,9 +1293,9 @@ set layers {
     row {{cap XCO} {res XRL 1} {solo XMB8} {fingers {XL0 XL0 XL1 XL1 XL2 XL2}}}
     row {{cap XCSN} {cap XCSP} {cap XCT} {solo XSR} {solo XRFD} {solo XOM1} {solo XOM2} {shared XOM3 XOM4} {solo XOC2}
         {solo XOC3} {singles XOK} {solo XVL} {solo XVS}}
-    row {{cap XCV} {cap XCRF} {solo XOA} {solo XOB} {shared XOP1 XOP2} {solo XOT} {solo XOBP} {solo XOE}
-        {solo XOC1} {solo XRFS} {solo XRFP}}
-    row {{cap XCOB} {res XODA 1} {res XODB 1}}
+    row {{cap XCV} {cap XCRF} {solo XOA} {solo XOB} {shared XOP1 XOP2} {solo XOC1}
+        {solo XRFS} {solo XRFP} {solo XOE} {solo XOT}}
+    row {{cap XCOB} {solo XOBP} {res XODA 1} {res XODB 1}}
     logic {}
     row {{cap XCGC} {solo XKD} {singles XMD} {solo XMDS} {solo XMB1} {res XRC 1}}
     row {{cap XCG} {cap XCOF} {fingers {XMB3 XMB4}} {solo XMB2} {fingers {XMB5 XMB6}}}
