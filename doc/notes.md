@@ -811,3 +811,129 @@ columns now reach into the lower plates, and the upper plates join them at the o
 
 **Mirror too far from a tap.** The middle of the 32 um NMOS mirror lay 16 um from the taps at its
 ends, over Magic's 15 um (LU.2). A substrate tap now runs between the two NMOS rows.
+
+## Layout of env_det
+
+`layout/env_det.tcl` draws the detector from the kit's generators and reads every device's
+model, size, finger count and nets from ip/env_det.sp, so a size change in the schematic only
+needs `make layout` (the GDS depends on the schematic). Rows name devices, never sizes. The
+cell is 55.0 by 284.2 um. The squaring pair, its replica and their gate networks sit in a
+substrate tap frame at the bottom, and the rest of the block stands above it in fifteen layers
+with m2 channels between them.
+
+**Pair and replica.** The pair and the replica form one row of six nf=2 islands, a dummy on
+vss at each end, then the replica, the pair, the pair and the replica again. Each island holds
+one top and one bottom finger, because at L = 0.15 um the generator puts the gate contacts of
+neighbouring fingers on opposite sides. The inner islands carry XM1 above and XM2 below, the
+outer ones XMR1 and XMR2, and the right half is the mirror image of the left, so every device
+has its centroid on the axis. Three m2 bands over the strips carry the replica's drains, the
+tail and the pair's drains. The knob devices and the tail switch stand left of the row and the
+cascodes right of it.
+
+**Gate networks.** Each of the four gates has its coupling capacitor, knob capacitor, gate
+resistor, gate hold and tank side switch in one quadrant, the pair's on the left and the
+replica's on the right, the top gates above the row. The coupling capacitor's bottom plate is
+the gate node itself and lies just above the row, over the riser from the fingers, with the
+resistor under it and the knob capacitor above it. gate_p and gate_n are mirror images about
+the row, and they share no parallel run (0.13 fF between them).
+
+**Layers above the frame.** From the frame up the layers hold the quiescent removal, sum
+memory and first mirror stage, then the fold mirror, the fold and output memories, the output
+mirror, the load and level source, the sensing capacitors with the OTA's sink side, v_set's
+capacitor with the OTA inputs and tail, the OTA's tail bias and source resistors, the control
+logic, the bias stack and at the top the delay capacitors and resistors. A net that joins
+channels takes an m3 column on a 0.35 um grid. The nets that leave the frame rise in columns
+at its right edge. Matched devices are interdigitated within their rows, with dummies at the
+row ends where the group is not symmetric by itself:
+
+| group | finger order |
+|---|---|
+| quiescent removal | dummy, XPR1 ×2, XPR2 ×4, XPR1 ×2, dummy |
+| fold mirror | dummy, XN2 ×6, XFM, XN1, XFM ×2, XN2 ×6, dummy |
+| output memory | dummy, XMM ×2, XMMB ×2, dummy |
+| output stage | dummy, XPO and XPOB alternating over ten fingers, XP3, XP3B ×2, XP3, XPOB and XPO alternating over ten fingers, dummy |
+
+DRC (KLayout's deck and Magic's full rules), LVS and extraction pass on all five cells
+(`signoff run signoff/rein_tank_core.toml --only drc,lvs,pex`). The cell is 15628 um2 (LVS
+figure) and extracts as 255 devices against 163 schematic instances, because fingers and
+copies come out one by one. The merged netlist of `make pex` has 150.
+
+**Wiring capacitance.** From `signoff extract signoff/rein_tank_core.toml env_det` (Magic's
+extraction of the drawn block). "Own capacitors" is the coupling to the other plate of the
+net's own MIM capacitors, which lies across those capacitors and mostly repeats the plates'
+fringe that the kit's model already holds. The estimates are the wire capacitors that the
+schematic carried before the block was drawn.
+
+| net | estimate (fF) | all wiring (fF) | to vss (fF) | own capacitors (fF) | the rest (fF) |
+|---|---|---|---|---|---|
+| gate_p | 2 | 9.74 | 1.98 | 6.25 | 3.49 |
+| gate_n | 2 | 9.84 | 2.05 | 6.25 | 3.59 |
+| outp | none | 3.39 | 0.71 | none | 3.39 |
+| outn | none | 3.36 | 0.72 | none | 3.36 |
+| det_out | 5 | 93.60 | 10.15 | 7.47 | 86.13 |
+| v_set | 2 | 78.21 | 51.75 | within vss | 78.21 |
+| sense | 2 | 36.38 | 14.48 | 8.94 | 27.44 |
+
+gate_p and gate_n are within 1 fF of their estimates and 0.07 fF apart in their capacitance to
+vss. Counting also their coupling to other nets, they carry 3.49 and 3.59 fF, which is 1.5 and
+1.6 fF above the estimate and 0.10 fF apart. The largest share of that is 0.79 and 0.83 fF to
+the replica gate next to each. Extractions of trial drawings put about 0.2 fF of it where the
+replica's m2 rail passes under the edge of the coupling capacitor and about 0.1 fF between the
+two networks' plates across the axis. About 0.75 fF of the capacitance to vss comes with the
+gate resistor, whose body and heads the kit's resistor model counts as well. v_set's figure
+holds the fringe of its own 0.37 pF capacitor, and det_out's is mostly its coupling to vdd,
+return and level_source inside the interdigitated output stage.
+
+The knob nodes matter as much as the gates. With the knob off, each knob capacitor loads its
+gate in series with the knob node, which carries 9.70 fF of wiring (knob_p, 4.45 fF of it to
+nets other than gate_p). The schematic no longer carries any wire estimate. At tt the level
+read 12 dB down with the knob off is 48.7 mV on the extracted block and 86.1 mV on the
+schematic. Taking the knob nodes' wiring out of the extracted netlist raises it to 61.6 mV,
+and taking out the gates' wiring to other nets (the 3.49 and 3.59 fF above) raises it to
+60.7 mV (hand runs of the bench's conversion deck). This is why knob_off_mv falls by 43 % at tt
+(below).
+
+**Detector rows, extracted and schematic.** `signoff sim signoff/rein_tank_core.toml detector
+--corner tt,ss_cold --samples 0`, on the extracted block and with `--schematic`:
+
+| figure | tt, schematic | tt, extracted | ss_cold, schematic | ss_cold, extracted |
+|---|---|---|---|---|
+| det_mv, row det_block_level (at least 150 mV) | 373.9 | 346.2 | 393.5 | not measured |
+| set_overshoot_pct, row det_level_set_overshoot (at most 10 %) | 0.016 | 1.161 | 0.005 | not measured |
+| det_null_v (V) | 0.7587 | 0.7589 | 0.7526 | |
+| det_set_mv | 370.7 | 423.6 | 409.1 | |
+| det_off_shift_mv | −4.84 | 23.69 | −10.44 | |
+| knob_off_mv | 1363 | 774.1 | 3945 | |
+| hold_settle_mv | 0.0105 | 3.731 | 0.023 | |
+| set_settle_ns | 18.88 | 32.58 | 21.82 | |
+| v_set_v (V) | 0.7464 | 0.7191 | 0.93 | |
+
+ss_hot and ff_cold were not run on this drawing.
+
+**First setting not settled at ss_cold.** On the extracted block at ss_cold the bench stops,
+because the on level of det_out (1.470 V) lies within 0.15 V of the rail. v_set reaches only
+0.776 V by the end of the first setting, against 0.935 V on the schematic. In hand runs of the
+bench's deck the OTA is enabled at about 153 ns against 134 ns, and v_set starts to move about
+19 ns after that against 7 ns. The delay adds up along the timing chain. null_last carries
+72.3 fF of wiring (14.4 fF of it to the pbias column beside its exit column) and falls from 127
+to 140 ns against 120 to 125 ns. null_slow, the node of the 0.3 pF delay ahead of it, carries
+45.6 fF, and input_open (11.1 fF) takes 23 ns on its weak pull-up against 19 ns. Inside the
+OTA, ota_a, ota_b, ota_c and ota_tail carry 12 to 17 fF each, several times the small devices'
+own capacitance. With all of null_last's wiring taken out of the netlist, v_set still ends the
+setting at 0.820 V, so no change to that net alone is enough. The drawing from before the OTA
+was widened fails in the same way (1.509 V). One redraw placed the logic next to the frame. It
+cut null_last to 43.5 fF but ran control lines beside the memory gates (3.18 fF from null_late
+to out_gate, 2.87 fF from step to fold_gate). At tt the tone-off level then lay 149.6 mV from
+the null, and ss_cold still did not settle, so that redraw was not kept. The first setting needs
+more time on the drawn block than the schematic's timing gives it, and both detector rows stand
+in the pending list for ss_cold until the timing changes.
+
+**PMOS too far from a tap.** After the OTA was widened, XOBP (32 um) and XOT (24 um) came out as
+single fingers, and Magic found their diffusion more than 15 um from the taps at the row's foot
+(LU.3). They are now four and three 8 um fingers, and the sense reference diode XRFD two 6 um
+fingers, with the schematic giving the finger counts and junctions as drawn. The OTA row then
+reached 32.9 um past the axis, beyond the frame, so XOBP moved to the row of its capacitor XCOB
+and the source resistors, one layer above XOT, and XOE and XOT to the end of the OTA row.
+
+**GDS not redrawn after a schematic change.** make knew only of the script, so after the
+schematic's OTA grew it took the old GDS as fresh. The GDS now also depends on ip/env_det.sp.
