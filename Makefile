@@ -42,7 +42,7 @@ flow:
 
 # drawn core: one Magic script a cell, run in build/layout so that its
 # scratch files stay there
-LAYOUT_CELLS := lna_core tank_bank hold_cmp bias
+LAYOUT_CELLS := lna_core tank_bank env_det hold_cmp bias
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 layout: $(LAYOUT_CELLS:%=build/layout/%.gds)
@@ -52,8 +52,9 @@ build/layout/%.gds: layout/%.tcl
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl > $*.log 2>&1 < /dev/null
 	test -s $@
 
-# The hold_cmp script takes its logic sizes from the schematic.
+# The hold_cmp and env_det scripts take their sizes from the schematics.
 build/layout/hold_cmp.gds: ip/hold_cmp.sp
+build/layout/env_det.gds: ip/env_det.sp
 
 # Netlists of the drawn cells for simulation: Magic's flat extraction with
 # wiring capacitance, then one device for the fingers and copies of each
@@ -66,11 +67,13 @@ build/pex/%.spice: build/layout/%.gds layout/pex.tcl layout/merge.tcl ip/%.sp
 	test -s build/pex/$*/$*.raw.spice
 	tclsh layout/merge.tcl build/pex/$*/$*.raw.spice ip/$*.sp $* $@
 
-# pictures of the drawn cells, committed beside their scripts
+# pictures of the drawn cells, committed beside their scripts; the detector
+# is five times taller than wide, so its picture is narrower
 layout-png: $(LAYOUT_CELLS:%=layout/%.png)
+PNG_WIDTH_env_det := 300
 
 layout/%.png: build/layout/%.gds layout/png.tcl
-	cd build/layout && GDS=$*.gds CELL=$* PNG=../../$@ magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/png.tcl > $*.png.log 2>&1 < /dev/null
+	cd build/layout && GDS=$*.gds CELL=$* PNG=../../$@ WIDTH=$(or $(PNG_WIDTH_$*),900) magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/png.tcl > $*.png.log 2>&1 < /dev/null
 	test -s $@
 
 synth-check:
