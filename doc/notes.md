@@ -563,6 +563,27 @@ edge of det_set. pbias settles in about 5 ns, and with it vcas and the pair, so 
 to 20 mV in the last 5 ns of every track that followed a setting (calib, tt). The tail has its own
 bias diode now, and those tracks move by about 1 mV.
 
+**Tone-off level below the null at ss_cold.** After the search the tone-off level sat 12 mV below
+the nulled level at ss_cold (calib) and 11.6 mV below it in the block bench, with or without a
+tone. The sum memory's switch left sum_gate 1.3 mV low at its release. The fold memory passes a
+quarter of that on, and the output memory is a diode until it opens, so it holds det_out where the
+error put it rather than taking it up. A larger sum_gate capacitor did not help, because the
+memory then did not settle within the null. A small LVT dummy on sum_gate, driven by null_n,
+takes back most of XTSN's charge. The block bench with wire estimates then gave 2.2, -3.9, -0.3
+and 6.1 mV at tt, ss_cold, ss_hot and ff_cold (schematic).
+
+**Level set overshoot at ff_cold.** Widening the OTA's input pair for room at ss_cold raised its gm,
+and the level-set step overshot by 11.1 % at ff_cold (block bench, schematic). v_set's capacitor
+went from 0.37 to 0.45 pF, and the overshoot fell to 2.4 %.
+
+**First setting short at ss_cold.** The null's release chain runs on RC delays that are slowest at
+ss_cold, where the output memory opened 32 ns after det_null fell and the tone came back about
+15 ns later still (block bench, schematic). Of the four set clocks the loop then had about 50 ns on
+the schematic, and about 30 ns on the drawn block, whose control wiring adds about 19 ns. There
+v_set ended 0.16 V short of its level and det_out's on level came within 0.15 V of the rail. The
+search now holds det_set for six clocks after the null (nine settling clocks in all), and the
+schematic's first setting ends at the target at every corner.
+
 ## Layout of hold_cmp
 
 `make layout` draws the hold and comparator from the kit's generators in `layout/hold_cmp.tcl`,
