@@ -116,7 +116,7 @@ datasheet-table:
 	tclsh doc/datasheet_table.tcl
 
 # detector level against code at each corner, the corners side by side
-det-sweep: build
+det-sweep: build layout pex
 	signoff sim bench/sweep/det_sweep.toml detsweep --corner $(subst $(space),$(comma),$(CORNERS)) -j 4
 
 # Corners crossed beyond the locked four, outside CI, three runs at a time.
@@ -126,7 +126,7 @@ CROSSED_CORNERS := ss_cold_hv,ss_cold_lowpass,ss_hot_lowpass,ff_hot_lv_lowpass,f
 CROSSED_BENCHES := tune bank_q s11 noise lowmode power stab
 CROSSED_FLAGS :=
 
-crossed: build layout
+crossed: build layout pex
 	signoff sim bench/sweep/crossed.toml $(CROSSED_BENCHES) --corner $(CROSSED_CORNERS) \
 		-j 3 $(CROSSED_FLAGS) --out build/crossed 2>&1 | tee build/crossed.log
 
@@ -135,7 +135,7 @@ crossed: build layout
 # The old runs are removed first so that a failed run can't leave stale data.
 PLOT_BENCHES := curves detsweep compression
 
-plots: build layout
+plots: build layout pex
 	rm -rf build/plots
 	signoff sim bench/sweep/plots.toml $(PLOT_BENCHES) --corner $(subst $(space),$(comma),$(CORNERS)) \
 		-j 2 --out build/plots 2>&1 | tee build/plots.log
