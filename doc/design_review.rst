@@ -474,3 +474,56 @@ against the netlists, the search logic and the recorded results.
      - bank_gain_2405 moved to a short bench (the lock changed with it), the drawn blocks run
        from merged netlists, and the reads follow done in the search transient.
      - The wall and CPU time of a clean-clone ``.ci/run``, given in the README.
+
+Review of the level-set detector
+--------------------------------
+
+Before the detector was given its level set, the plan for it (a knob on the squaring pair's
+gates, sense capacitors on det_out, an OTA onto a held control v_set, and the search's det_set
+clocks) was given with the specification to one reviewer who had no part in it. The reviewer
+worked cases at the worst corners by hand and with operating-point runs of the kit's devices.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 34 26 26
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - test or run that covers it
+   * - R8-1
+     - high
+     - A knob made as one triode device across the two gates has its source at the gate bias,
+       about 0.75 V. With body effect at ss_cold and 1.62 V it cannot turn on before v_set
+       reaches the rail, so the strongest corner would keep the full conversion.
+     - The knob device sits between two knob nodes, each coupled to its gate by a MIM
+       capacitor and reset to vss in every null, so its terminals are near vss and v_set
+       needs only 0.55 to 1.2 V.
+     - ``det_block_level`` and ``det_level_set_overshoot`` at ss_cold; det_level,
+       det_ratio and ``held_headroom`` at ss_cold in calib.
+   * - R8-2
+     - high
+     - A level set made once, at code 16, leaves the level at the best code to the tank's
+       peak-to-code-16 ratio, which spans 1.09 to 2.5 over the corners, so the held levels
+       near the peak would again spread over the corners and could run into the rail.
+     - det_set is also high in the two compare clocks of every step, with both holds isolated
+       from det_out, so each step's two tracks share a setting made at the previous step's
+       last code.
+     - Logic bench protocol rules on det_set (``rtl``, test case ``rtl_protocol_set``);
+       own rows ``set_window`` and ``held_headroom``; ``make crossed``.
+   * - R8-3
+     - medium
+     - The level set is a feedback loop through the pair's square law, whose gain changes
+       with the level, and the plan gave no evidence of its stability at any corner.
+     - The OTA's gm is set by source resistors and v_set sits on 0.37 pF, for a phase
+       margin near 60 degrees where the knob is steepest.
+     - Own row ``det_level_set_overshoot`` (at most 10 %, a phase margin near 60 degrees) on
+       env_det alone at every corner.
+   * - R8-4
+     - low
+     - The calib bench kept det_en high after done by an OR of done and det_en, which glitches
+       where the two cross at done, so the detector could lose its null before the reads.
+     - The bench's latch is set at the first fall of det_set instead, well before done.
+     - calib's tone-off read after done (``det_off_shift``) and the null level, at every
+       corner.
