@@ -516,7 +516,7 @@ worked cases at the worst corners by hand and with operating-point runs of the k
      - medium
      - The level set is a feedback loop through the pair's square law, whose gain changes
        with the level, and the plan gave no evidence of its stability at any corner.
-     - The OTA's gm is set by source resistors and v_set sits on 0.37 pF, for a phase
+     - The OTA's gm is set by source resistors and v_set sits on 0.45 pF, for a phase
        margin near 60 degrees where the knob is steepest.
      - Own row ``det_level_set_overshoot`` (at most 10 %, a phase margin near 60 degrees) on
        env_det alone at every corner.
