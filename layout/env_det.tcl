@@ -917,6 +917,9 @@ proc unit {below above y x model w l strips gates} {
     put $cell $cx $cy 0 0
     set xs [lmap r [placed $cell ${diff}c $cx $cy 0 0] {centre_x $r}]
     set pads [lmap r [placed $cell polycont $cx $cy 0 0] {list [centre_x $r] [centre_y $r]}]
+    if {$diff eq "pdiff"} {
+        set ::well_top [expr {max($::well_top, [lindex [extent $cell nwell $cx $cy 0 0] 3])}]
+    }
     foreach sx $xs net $strips {
         drop $below $net $sx $y
     }
@@ -1014,6 +1017,7 @@ proc extent_of {list} {
 # capacitors and resistors between the runs. Returns the row's right end and
 # height.
 proc place_row {below above y x specs} {
+    set ::well_top -1e9
     set height 1.0
     set run ""
     set since 0.0
@@ -1062,9 +1066,12 @@ proc close_run {below y x run height} {
     tap $body $x $y [expr {$y + 1.0}]
     drop $below [expr {$body eq "n" ? "vdd" : "vss"}] $x [expr {$y + 0.5}]
     set x [expr {$x + 0.6}]
+    # The generator's own well stands 0.4 um above a tall device, so a row
+    # no taller than its PMOS needs the run's well raised to meet it.
     if {$body eq "n"} {
-        rect nwell [expr {$start - 0.3}] [expr {$y - 0.5}] $x [expr {$y + $height - 0.35}]
+        rect nwell [expr {$start - 0.3}] [expr {$y - 0.5}] $x [expr {max($y + $height - 0.35, $::well_top)}]
     }
+    set ::well_top -1e9
     expr {$x + 0.6}
 }
 
@@ -1282,7 +1289,7 @@ proc logic_layer {lower upper y x} {
 set layers {
     row {{fingers {- XPR1 XPR1 XPR2 XPR2 XPR2 XPR2 XPR1 XPR1 -} vdd} {fingers {- XPM XPM XPM XPM -} vdd}
         {solo XTSP} {fingers {XP1 XP1 XP1}} {solo XPS} {fingers {XP1 XP1 XP1}} {solo XVPS} {solo XVP}}
-    row {{cap XCS} {solo XNK} {solo XNKS} {solo XTSN}
+    row {{cap XCS} {solo XNK} {solo XNKS} {solo XTSD} {solo XTSN}
         {fingers {- XN2 XN2 XN2 XN2 XN2 XN2 XFM XN1 XFM XFM XN2 XN2 XN2 XN2 XN2 XN2 -}}
         {singles XVD}}
     row {{cap XCF} {fingers {- XMM XMM XMMB XMMB -}} {solo XTON} {solo XMB7} {solo XTFN} {solo XDFN}
@@ -1294,8 +1301,8 @@ set layers {
     row {{cap XCSN} {cap XCSP} {cap XCT} {solo XSR} {solo XRFD} {solo XOM1} {solo XOM2} {shared XOM3 XOM4} {solo XOC2}
         {solo XOC3} {singles XOK} {solo XVL} {solo XVS}}
     row {{cap XCV} {cap XCRF} {solo XOA} {solo XOB} {shared XOP1 XOP2} {solo XOC1}
-        {solo XRFS} {solo XRFP} {solo XOE} {solo XOT}}
-    row {{cap XCOB} {solo XOBP} {res XODA 1} {res XODB 1}}
+        {solo XRFS} {solo XRFP}}
+    row {{cap XCOB} {solo XOBP} {solo XOT} {solo XOE} {res XODA 3} {res XODB 3}}
     logic {}
     row {{cap XCGC} {solo XKD} {singles XMD} {solo XMDS} {solo XMB1} {res XRC 1}}
     row {{cap XCG} {cap XCOF} {fingers {XMB3 XMB4}} {solo XMB2} {fingers {XMB5 XMB6}}}
