@@ -130,7 +130,7 @@ XNKS keep det_en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4
 XPM pair_drain sum_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.5 nf=4 ad=3.48 as=3.48 pd=25.16 ps=25.16 $ against XPS, leaves it about an eighth
 XTSN sum det_null sum_gate vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ conducts where the sum node sits low
 XTSP sum null_n sum_gate vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ smallest PMOS, whose release charge dominates
-XTSD sum_gate null_n sum_gate vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ dummy, takes back most of XTSN's charge, so the tone-off level stays within a few mV of the null
+XTSD sum_gate null_n sum_gate vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.3277 as=0.3277 pd=3.42 ps=3.42 $ dummy, takes back most of XTSN's charge, so the tone-off level stays within a few mV of the null
 XCS sum_gate vdd sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ held against vdd, as the source of XPM
 
 * output mirror
