@@ -817,7 +817,7 @@ ends, over Magic's 15 um (LU.2). A substrate tap now runs between the two NMOS r
 `layout/env_det.tcl` draws the detector from the kit's generators and reads every device's
 model, size, finger count and nets from ip/env_det.sp, so a size change in the schematic only
 needs `make layout` (the GDS depends on the schematic). Rows name devices, never sizes. The
-cell is 55.0 by 284.2 um. The squaring pair, its replica and their gate networks sit in a
+cell is 55.0 by 286.7 um. The squaring pair, its replica and their gate networks sit in a
 substrate tap frame at the bottom, and the rest of the block stands above it in fifteen layers
 with m2 channels between them.
 
@@ -837,14 +837,15 @@ the gate node itself and lies just above the row, over the riser from the finger
 resistor under it and the knob capacitor above it. gate_p and gate_n are mirror images about
 the row, and they share no parallel run (0.13 fF between them).
 
-**Layers above the frame.** From the frame up the layers hold the quiescent removal, sum
-memory and first mirror stage, then the fold mirror, the fold and output memories, the output
-mirror, the load and level source, the sensing capacitors with the OTA's sink side, v_set's
-capacitor with the OTA inputs and tail, the OTA's tail bias and source resistors, the control
-logic, the bias stack and at the top the delay capacitors and resistors. A net that joins
-channels takes an m3 column on a 0.35 um grid. The nets that leave the frame rise in columns
-at its right edge. Matched devices are interdigitated within their rows, with dummies at the
-row ends where the group is not symmetric by itself:
+**Layers above the frame.** From the frame up the layers hold the quiescent removal, sum memory
+and first mirror stage, then the sum memory's switch and dummy with the fold mirror, the fold
+and output memories, the output mirror, the load and level source, the sensing capacitors with
+the OTA's sink side, v_set's capacitor with the OTA inputs and the sense reference source, the
+OTA's tail mirror with its switch and source resistors, the control logic, the bias stack and at
+the top the delay capacitors and resistors. A net that joins channels takes an m3 column on a
+0.35 um grid. The nets that leave the frame rise in columns at its right edge. Matched devices
+are interdigitated within their rows, with dummies at the row ends where the group is not
+symmetric by itself:
 
 | group | finger order |
 |---|---|
@@ -853,10 +854,19 @@ row ends where the group is not symmetric by itself:
 | output memory | dummy, XMM ×2, XMMB ×2, dummy |
 | output stage | dummy, XPO and XPOB alternating over ten fingers, XP3, XP3B ×2, XP3, XPOB and XPO alternating over ten fingers, dummy |
 
+The sum memory's dummy XTSD stands just left of its switch XTSN, so that their sum_gate strips
+face each other across the gap, and both gates rise to the same channel above. The two differ
+in width (0.42 against 1 um), so they cannot share a diffusion or be mirror images. XTSD's drain
+is its source, and Magic charges such a device with the net's whole diffusion once more. The
+schematic's junctions as drawn (0.3277 um2 and 3.42 um each side, as for the fold memory's
+dummy XDFN) therefore count about 0.41 um2 more on sum_gate than is drawn, beside the 0.2 pF
+that holds it.
+
 DRC (KLayout's deck and Magic's full rules), LVS and extraction pass on all five cells
-(`signoff run signoff/rein_tank_core.toml --only drc,lvs,pex`). The cell is 15628 um2 (LVS
-figure) and extracts as 255 devices against 163 schematic instances, because fingers and
-copies come out one by one. The merged netlist of `make pex` has 150.
+(`signoff run signoff/rein_tank_core.toml --only drc,lvs,pex`, after `make layout pex
+layout-png` from an empty build folder). The cell is 15765 um2 (LVS figure) and extracts as 256
+devices against 164 schematic instances, because fingers and copies come out one by one. The
+merged netlist of `make pex` has 151.
 
 **Wiring capacitance.** From `signoff extract signoff/rein_tank_core.toml env_det` (Magic's
 extraction of the drawn block). "Own capacitors" is the coupling to the other plate of the
@@ -870,9 +880,9 @@ schematic carried before the block was drawn.
 | gate_n | 2 | 9.84 | 2.05 | 6.25 | 3.59 |
 | outp | none | 3.39 | 0.71 | none | 3.39 |
 | outn | none | 3.36 | 0.72 | none | 3.36 |
-| det_out | 5 | 93.60 | 10.15 | 7.47 | 86.13 |
-| v_set | 2 | 78.21 | 51.75 | within vss | 78.21 |
-| sense | 2 | 36.38 | 14.48 | 8.94 | 27.44 |
+| det_out | 5 | 93.25 | 10.52 | 7.45 | 85.79 |
+| v_set | 2 | 81.75 | 56.06 | within vss | 81.75 |
+| sense | 2 | 36.83 | 14.33 | 8.92 | 27.91 |
 
 gate_p and gate_n are within 1 fF of their estimates and 0.07 fF apart in their capacitance to
 vss. Counting also their coupling to other nets, they carry 3.49 and 3.59 fF, which is 1.5 and
@@ -881,7 +891,7 @@ the replica gate next to each. Extractions of trial drawings put about 0.2 fF of
 replica's m2 rail passes under the edge of the coupling capacitor and about 0.1 fF between the
 two networks' plates across the axis. About 0.75 fF of the capacitance to vss comes with the
 gate resistor, whose body and heads the kit's resistor model counts as well. v_set's figure
-holds the fringe of its own 0.37 pF capacitor, and det_out's is mostly its coupling to vdd,
+holds the fringe of its own 0.45 pF capacitor, and det_out's is mostly its coupling to vdd,
 return and level_source inside the interdigitated output stage.
 
 The knob nodes matter as much as the gates. With the knob off, each knob capacitor loads its
@@ -890,25 +900,26 @@ nets other than gate_p). The schematic no longer carries any wire estimate. At t
 read 12 dB down with the knob off is 48.7 mV on the extracted block and 86.1 mV on the
 schematic. Taking the knob nodes' wiring out of the extracted netlist raises it to 61.6 mV,
 and taking out the gates' wiring to other nets (the 3.49 and 3.59 fF above) raises it to
-60.7 mV (hand runs of the bench's conversion deck). This is why knob_off_mv falls by 43 % at tt
-(below).
+60.7 mV (hand runs of the bench's conversion deck on the drawing before the sum memory's
+dummy, whose gate networks are the same). This is why knob_off_mv falls by 45 % at tt (below).
 
 **Detector rows, extracted and schematic.** `signoff sim signoff/rein_tank_core.toml detector
---corner tt,ss_cold --samples 0`, on the extracted block and with `--schematic`:
+--corner C --samples 0` at each corner, one corner a run, on the extracted block (ext) and with
+`--schematic` (sch), with the first setting six clocks long:
 
-| figure | tt, schematic | tt, extracted | ss_cold, schematic | ss_cold, extracted |
-|---|---|---|---|---|
-| det_mv, row det_block_level (at least 150 mV) | 373.9 | 346.2 | 393.5 | not measured |
-| set_overshoot_pct, row det_level_set_overshoot (at most 10 %) | 0.016 | 1.161 | 0.005 | not measured |
-| det_null_v (V) | 0.7587 | 0.7589 | 0.7526 | |
-| det_set_mv | 370.7 | 423.6 | 409.1 | |
-| det_off_shift_mv | −4.84 | 23.69 | −10.44 | |
-| knob_off_mv | 1363 | 774.1 | 3945 | |
-| hold_settle_mv | 0.0105 | 3.731 | 0.023 | |
-| set_settle_ns | 18.88 | 32.58 | 21.82 | |
-| v_set_v (V) | 0.7464 | 0.7191 | 0.93 | |
+| figure | tt sch | tt ext | ss_cold sch | ss_cold ext | ss_hot sch | ss_hot ext | ff_cold sch | ff_cold ext |
+|---|---|---|---|---|---|---|---|---|
+| det_mv, row det_block_level (at least 150 mV) | 374.5 | 392.5 | 375.5 | 449.0 | 350.7 | 358.1 | 397.2 | 430.3 |
+| set_overshoot_pct, row det_level_set_overshoot (at most 10 %) | 0.019 | 0.423 | 0.007 | 0.412 | 0.131 | 0.721 | 5.078 | 7.356 |
+| det_null_v (V) | 0.7587 | 0.7590 | 0.7526 | 0.7351 | 0.7439 | 0.7279 | 0.7780 | 0.7942 |
+| det_set_mv | 377.6 | 426.0 | 374.5 | 465.3 | 352.0 | 410.5 | 403.9 | 467.1 |
+| det_off_shift_mv | 1.66 | 35.08 | −4.03 | 0.14 | −0.81 | 46.67 | 5.50 | 40.07 |
+| knob_off_mv | 1372 | 756.4 | 3957 | 2209 | 737.9 | 406.6 | 2609 | 1428 |
+| hold_settle_mv | 0.009 | 0.866 | 0.023 | 0.759 | 0.025 | 0.865 | 0.015 | 0.640 |
+| set_settle_ns | 26.06 | 35.44 | 28.66 | 31.82 | 54.20 | 73.56 | 12.30 | 25.80 |
+| v_set_v (V) | 0.7468 | 0.7091 | 0.9483 | 0.8830 | 0.7382 | 0.6089 | 0.7470 | 0.7205 |
 
-ss_hot and ff_cold were not run on this drawing.
+Both rows are met on the extracted block at all four corners. No mismatch was simulated.
 
 **First setting not settled at ss_cold.** On the extracted block at ss_cold the bench stops,
 because the on level of det_out (1.470 V) lies within 0.15 V of the rail. v_set reaches only
@@ -924,9 +935,47 @@ setting at 0.820 V, so no change to that net alone is enough. The drawing from b
 was widened fails in the same way (1.509 V). One redraw placed the logic next to the frame. It
 cut null_last to 43.5 fF but ran control lines beside the memory gates (3.18 fF from null_late
 to out_gate, 2.87 fF from step to fold_gate). At tt the tone-off level then lay 149.6 mV from
-the null, and ss_cold still did not settle, so that redraw was not kept. The first setting needs
-more time on the drawn block than the schematic's timing gives it, and both detector rows stand
-in the pending list for ss_cold until the timing changes.
+the null, and ss_cold still did not settle, so that redraw was not kept. The first setting needed
+more time on the drawn block than the schematic's timing gave it. The search and the detector
+bench now hold det_set for six clocks in place of four. On this drawing the bench then runs
+through at ss_cold, with v_set at 0.883 V at the end of the first setting against 0.948 V on the
+schematic, and both rows are met there (table above).
+
+**Tone-off level above the null on the drawn block.** On the schematic the tone-off level lies
+within 5.5 mV of the null at every corner, with the sum memory's dummy XTSD taking back most of
+its switch's charge. On the drawn block it lies 35.1 mV above the null at tt, 46.7 mV at ss_hot
+and 40.1 mV at ff_cold, and 0.14 mV at ss_cold (table above). The drawing before XTSD gave
+23.7 mV at tt with the same bench. To find where it comes from, we ran a deck at tt with no tone
+and det_set low, and read det_out at 250 ns against its level at the end of the null (hand runs,
+not kept):
+
+| netlist | det_out after the null less at its end (mV) |
+|---|---|
+| schematic | 1.25 |
+| extracted | 38.63 |
+| extracted, XTSD taken out | 34.18 |
+| extracted, every wiring capacitor taken out | 1.42 |
+| extracted, wiring of the timing nets taken out | 2.37 |
+| extracted, wiring of null_last and det_null taken out | 15.56 |
+| extracted, wiring of null_n, null_late and null_late_n taken out | 86.68 |
+
+The timing nets are null_n, null_late, null_late_n, null_last, det_null, fold_track,
+fold_track_n, fold_slow, null_slow, step, step_n, input_open and sense_reset. The shift therefore
+comes from the drawn timing chain, whose delays change when each memory holds against the
+releases after it, and no single net explains it. XTSD itself adds about 4.4 mV to it. No row
+of the specification reads this shift, and it is still open on this drawing.
+
+**OTA row beyond the frame.** With XCV at 15 um the OTA row reached x = 27.2 um, 1.2 um past the
+last place inside the frame. The OTA's tail XOT and its switch XOE moved one layer up, beside
+the tail bias diode XOBP, and the two source resistors in that layer are now folded in three
+segments each (7.995 um extracted against 8 um). The OTA row now ends at 21.4 um and the tail
+row at 11.1 um. ota_tail's wiring fell from 17.4 to 7.5 fF. The cell grew 2.5 um taller, 1.5 um
+of it from XCV.
+
+**Notched well.** With XOT beside XOBP in a row no taller than the two, the run's n-well ended
+0.4 um below the top of the generator's own wells, which left a 0.09 um notch between the two
+devices' wells (nwell.2a in both decks, hvi.5 in Magic's). A run's well now reaches the top of
+its devices' own wells.
 
 **PMOS too far from a tap.** After the OTA was widened, XOBP (32 um) and XOT (24 um) came out as
 single fingers, and Magic found their diffusion more than 15 um from the taps at the row's foot
