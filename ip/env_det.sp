@@ -76,7 +76,7 @@ XCA2 gate_n knob_n sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 103 fF, AC only, so no n
 XKN knob_p v_set knob_n vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ across the two knob nodes, about 0.3 kohm a side on
 XKL1 knob_p det_null vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ resets the knob node in every null
 XKL2 knob_n det_null vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ resets the knob node in every null
-XCV v_set vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ 0.45 pF holds the setting between det_set windows
+XCV v_set vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.51 pF holds the setting between det_set windows
 XVL v_set enable_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ knob off with det_en low, long for little leakage
 XVPS preset_source enable_n vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ preset on with det_en only
 XVP preset pbias preset_source vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 10 uA into the replica
@@ -134,9 +134,9 @@ XTSD sum_gate null_n sum_gate vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0
 XCS sum_gate vdd sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ held against vdd, as the source of XPM
 
 * output mirror
-* Gain 6 into the fold, 4 into the return diode and 8 into det_out. The fold
+* Gain 6 into the fold, 12 into the return diode and 10 into det_out. The fold
 * memory holds three quarters of the fold's standing current, so det_out
-* carries about 200 uA of it while the signal passes at full gain.
+* carries only a share of it while the signal passes at full gain.
 XPS sum sum vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small, keeps the sum node fast
 XP1 fold sum vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 nf=6 ad=1.16 as=1.16 pd=10.32 ps=10.32 $ gain of 6
 XN1 fold fold vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.145 as=0.145 pd=1.29 ps=1.29 $ fold diode, a quarter of the fold current
@@ -147,7 +147,7 @@ XDFN fold_gate fold_track_n fold_gate vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.
 XCF fold_gate vss sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7 $ 0.5 pF
 XN2 return fold vss vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.5 nf=12 ad=1.74 as=1.74 pd=15.48 ps=15.48 $ gain of 12, so the return diode carries enough for a fast pole
 XP3 return return vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.5 nf=2 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ return diode
-XP3B return return vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.5 nf=2 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ copy of XP3
+XP3B return vdd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.5 nf=2 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ off, keeps XP3's surroundings: XP3 alone gives the output its gain of 10
 XPO det_out return vdd vdd sky130_fd_pr__pfet_01v8_lvt w=120 l=0.5 nf=10 ad=17.4 as=17.4 pd=122.9 ps=122.9 $ gain of 5, wide for a low Vdsat at the top
 XPOB det_out return vdd vdd sky130_fd_pr__pfet_01v8_lvt w=120 l=0.5 nf=10 ad=17.4 as=17.4 pd=122.9 ps=122.9 $ copy of XPO
 
@@ -178,7 +178,7 @@ XTOP det_out null_late_n out_gate vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=
 XCO out_gate vss sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7 $ 0.5 pF
 
 * load
-XRL det_out vss vss sky130_fd_pr__res_high_po w=2 l=10.5 $ about 1.9 kohm, so det_out recovers from a hold's pull in a few ns
+XRL det_out vss vss sky130_fd_pr__res_high_po w=2 l=5.25 $ about 0.95 kohm with the output at a gain of 10, so det_out settles in about 1 ns with a hold on it
 
 * sensing
 * The sense node is reset to sense_ref in the null and floats after it. The
