@@ -38,24 +38,67 @@ lo_n low.
 The search runs as in the plan. The rising edge of wake sets a capture flop asynchronously,
 the capture passes through a two-flop synchronizer, and the start pulse clears it again. So one
 search runs for each wake edge whatever the pulse length, even a pulse that falls between two
-clock edges, and a long pulse starts at the same clock as before. There are seven settling
-clocks at code 16: det_null is high for the first three and det_set for the other four, and
+clock edges, and a long pulse starts at the same clock as before. There are nine settling
+clocks at code 16: det_null is high for the first three and det_set for the other six, and
 det_set is high again in the two compare clocks of every step, while both holds are isolated
-from det_out. The longest search is 40 clocks from rst_n release and 42 from a wake edge,
+from det_out. The longest search is 42 clocks from rst_n release and 44 from a wake edge,
 against 48.
 
+### Detector
+
 The envelope detector is an LVT pair behind 14 fF couplings whose drains are summed, with a
-replica that takes off the quiescent current. Its output would carry the pair's mismatch
-amplified by the mirror, so it is nulled before the first comparison in two steps. While
-det_null is high, the pair's gates are shorted together (the tone is differential, so it is
-removed), a PMOS current memory at the summing node takes up the pair's offset, and a second
-NMOS memory at det_out sinks whatever the mirror and the level source leave over. The output
-memory closes about 7 ns after the sum memory (4 to 12 ns over the corners) so that it also
-stores the sum memory's charge error, and the gate shorts open last. The difference current is
-mirrored with a gain of 120 in three fast stages into 1.9 kohm, so det_out sits near 0.8 to
-0.9 V with the tone off and rises with the tone. The low load lets a hold that starts a volt
-away from det_out settle within its first 25 ns track. The null is driven by the FSM's det_null
-output, so the calib bench's level reads apply exactly the same sequence as the search.
+replica that takes off the quiescent current. The difference current is mirrored into det_out
+in three stages (gains of 6, 12 and 10) and a 0.95 kohm load, and a level source keeps the output
+memory on. The pair squares the tank's swing, and the swing itself moves by 7.6 dB over the
+crossed corners, so no fixed conversion keeps the held levels both above the comparator's offset
+and below the rail. The detector therefore sets its own conversion from the tone before the
+search uses it.
+
+Nulling comes first. While det_null is high the tank-side PMOS switches cut the tone, the
+gates are pinned to vgate, and three current memories track: a PMOS memory at the summing
+node takes up the pair's offset, an NMOS memory in the fold takes three quarters of the fold's
+standing current, and an NMOS memory at det_out sinks what the mirror, the level source and the
+load leave over. They are released in that order by RC delays (about 9 and 20 ns after
+det_null falls at tt, up to 32 ns at ss_cold), so each stores what the one before it left, and
+the input opens last. det_out then sits near 0.78 to 0.83 V with the tone off (block bench,
+schematic).
+
+The level set works on the pair's gates. Each gate has a 103 fF MIM to a knob node, and one
+LVT device across the two knob nodes, whose gate is v_set, shunts the tone from one side to the
+other. Off, the knob adds only its bottom plate and junctions to the gates. Fully on, it divides
+the tone at the gates by up to 4, and the level by up to 16. The knob is AC-coupled, so a
+setting cannot move the nulled level, and its nodes are reset to vss in every null, so v_set
+needs only 0.55 to 1.2 V even at 1.62 V. A 103 fF sensing capacitor from det_out to a node that
+is reset to sense_ref in the null, with a 21.6 fF capacitor stepped from vdd to 0 at the end of
+the null, brings that node back to sense_ref when det_out stands T = 0.209 vdd above its null
+(339, 376 and 414 mV at 1.62, 1.8 and 1.98 V). While det_set is high a small OTA with degenerated
+inputs integrates the difference onto v_set's 0.51 pF. It starts about 2 ns after det_set
+rises, because hold 2 opens on the same edge, and not before the input has opened. Between
+settings v_set holds, and with det_en low it is pulled to vss, so every other bench sees the
+knob off. v_set is preset in the null to a copy of the knob's turn-on, so the first setting
+starts with no attenuation.
+
+The first setting is made at code 16 in the six det_set clocks after the null. Each step of the
+search then tracks c-2 and c+2 with the setting made at the previous step's c+2, and makes a new
+setting at c+2 in its two compare clocks. So the held levels stay near T through the search at
+every corner, and the held difference next to the peak is a fixed fraction of T. With the
+setting frozen the pair is a square law, so the level at -33 dBm is about half that at -30 dBm
+(det_ratio near 1.9). The reads after done (det_mv, det_ratio and the tone-off level) use the
+search's own null and its last setting, in the same transient.
+
+| figure (block bench, schematic, v_set loop steps of 1 dB) | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|
+| nulled det_out | 0.803 V | 0.790 V | 0.783 V | 0.828 V |
+| level at the tone after the first setting | 381 mV | 394 mV | 358 mV | 409 mV |
+| level with the knob off, at the tone | 1525 mV | 4457 mV | 819 mV | 2909 mV |
+| det_ratio | 1.904 | 1.894 | 1.873 | 1.918 |
+| tone-off level less the null | 4.2 mV | -3.0 mV | 0.3 mV | 8.8 mV |
+| v_set step overshoot | 0.01 % | 0.01 % | 0.28 % | 3.2 % |
+
+The knob-off level is the conversion that the knob can take down, and it is lowest at ss_hot.
+The load is low so that det_out settles within a few ns of a hold's pull and of the tank's own
+transient after a code change. With 1.9 kohm and a gain of 5 the last 5 ns of the first tracks
+at ss_hot still moved by 1.1 to 3.3 mV (calib, design notes).
 
 The hold takes det_out onto two 0.5 pF MIM holds through LVT transmission gates (8/0.35 um with
 half-size dummies), because the nulled det_out spans about 0.6 to 1.5 V over the corners and
