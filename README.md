@@ -136,7 +136,7 @@ the analog nodes. Digital inputs are 0/vdd levels from the search logic.
 | wake | in | a rising edge starts one search, however short the pulse |
 | cmp_out | in | comparator decision |
 | mode_lo | in | low-gain mode after done |
-| code[4:0], det_en, det_null, det_set, smp1, smp2, swap, cmp_en, lo_n | out | to the analog inputs of the same names; det_null is high for the first three of the seven settling clocks and det_set for the other four, and det_set again in the two compare clocks of every step |
+| code[4:0], det_en, det_null, det_set, smp1, smp2, swap, cmp_en, lo_n | out | to the analog inputs of the same names; det_null is high for the first three of the nine settling clocks and det_set for the other six, and det_set again in the two compare clocks of every step |
 | done | out | the search has ended and the code is held |
 
 ## Commands
