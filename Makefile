@@ -52,8 +52,9 @@ build/layout/%.gds: layout/%.tcl
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl > $*.log 2>&1 < /dev/null
 	test -s $@
 
-# The hold_cmp script takes its logic sizes from the schematic.
+# The hold_cmp and bias scripts take sizes from their schematics.
 build/layout/hold_cmp.gds: ip/hold_cmp.sp
+build/layout/bias.gds: ip/bias.sp
 
 # Netlists of the drawn cells for simulation: Magic's flat extraction with
 # wiring capacitance, then one device for the fingers and copies of each
