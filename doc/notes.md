@@ -734,3 +734,35 @@ columns now reach into the lower plates, and the upper plates join them at the o
 
 **Mirror too far from a tap.** The middle of the 32 um NMOS mirror lay 16 um from the taps at its
 ends, over Magic's 15 um (LU.2). A substrate tap now runs between the two NMOS rows.
+
+**GDS not redrawn after a change of a small device.** The bias script reads the sizes of the
+small devices (XMcgr, XMskc, XMskr and XMdet) from the schematic, but its GDS depended on the
+script alone, so a new size in ip/bias.sp left the old drawing in build/layout. The GDS now also
+depends on ip/bias.sp, as hold_cmp's does.
+
+**Planted bias fault no longer caught.** The planted fault that makes the sink replica XMskr ten
+times too wide changed only the schematic. Once rein_tank took bias from the merged netlist of
+make pex, signoff compared that netlist with the drawing, found W=20 um in the schematic against
+2 um in the layout and refused it, so s11_high gave no value at any corner and the fault check
+failed. The patch now widens XMskr in the schematic and in the drawing together, and its build
+remakes the GDS and the merged netlist (`make build/pex/bias.spice`). A 20 um device does not
+fit in the row of small devices, where it reaches up into the NMOS mirror and shorts vb_sink to
+vss, so the patch draws it in the free space to the right of the NMOS rows. The patched cell
+passes DRC and LVS (`signoff run signoff/rein_tank_core.toml --only drc,lvs` on a patched copy).
+
+All figures below are with bias extracted. In the fault's own run within `signoff run
+signoff/rein_tank.toml --only faults -j 2`, make rebuilt only the bias GDS and its merged
+netlist, and s11_high failed at every corner. The clean figures come from `signoff sim
+signoff/rein_tank.toml s11 --corner tt,ss_cold,ss_hot,ff_cold`, and the power from the power
+bench at tt on a clean and a patched copy.
+
+| figure | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|
+| s11_high, clean (dB) | -14.56 | -14.04 | -14.54 | -13.24 |
+| s11_high, fault (dB) | -4.04 | -4.36 | -3.52 | -4.70 |
+| sink gate, clean (V) | 1.010 | 1.021 | 1.041 | 0.984 |
+| sink gate, fault (V) | 0.715 | 0.763 | 0.706 | 0.734 |
+| power, high mode, clean / fault (mW) | 6.32 / 1.03 | | | |
+
+The faults check as a whole did not finish in that run. Its clean run of the specification rows
+went on one core past signoff's 60-minute time-out, so all three faults ended in an error.
