@@ -584,6 +584,20 @@ v_set ended 0.16 V short of its level and det_out's on level came within 0.15 V 
 search now holds det_set for six clocks after the null (nine settling clocks in all), and the
 schematic's first setting ends at the target at every corner.
 
+**Tracks still moving at ss_hot.** With hold_cmp drawn, the last 5 ns of the first tracks of a
+step moved by up to 3.3 mV at ss_hot (calib, env_det schematic, the rest extracted), against
+1 mV. After a code change the tank's swing takes about 7 ns to settle (it dips to about half),
+and det_out then approached its level with a time constant of about 2.5 ns. Two causes were
+found. det_out's own node settled with about 1.6 ns (a 1.9 kohm load with a hold and the output
+devices on it), so the load is now 0.95 kohm with the output mirror's gain doubled to 10, which
+keeps the conversion. Then the tracks after the first of each step still moved by 1.3 mV: the
+swing's dip pumps the pair's gates up by about 30 uV against the replica's, and the 19 kohm gate
+resistors brought them back with 1.6 ns, which det_out follows by several mV. The gate resistors
+are now 6 kohm (0.5 ns), which costs about 12 % of the conversion with the knob off. The worst
+track then moved 0.47 mV at ss_hot (calib, env_det schematic). A faster restore in the bank,
+tried first on the same transient, left the swing's dip as it was, because the dip is the tank
+settling to its new tuning and not the bank's switch nodes.
+
 ## Layout of hold_cmp
 
 `make layout` draws the hold and comparator from the kit's generators in `layout/hold_cmp.tcl`,
