@@ -97,13 +97,21 @@ every corner with its view, the curves and the model's figures.
 
 ## Layout
 
-lna_core and tank_bank are drawn by `layout/lna_core.tcl` and `layout/tank_bank.tcl` from the
-kit's device generators. Both pass DRC and LVS in `signoff run signoff/rein_tank_core.toml`, and
-every row of the whole circuit is simulated with their extracted capacitance.
+Every block is drawn by its own Magic script in `layout/` from the kit's device generators:
+lna_core, tank_bank, env_det (squaring pair and replica in one common-centroid row with
+dummies, memories and output mirror interdigitated), hold_cmp (common-centroid StrongARM pair
+and latch pairs, the two holds and their switches mirror images) and bias (mirrors
+interdigitated with their masters). All five pass DRC and LVS in `signoff run
+signoff/rein_tank_core.toml`, and every row of the whole circuit is simulated on their merged
+extractions with wiring capacitance (`make pex`).
 
-| lna_core | tank_bank |
+| lna_core | tank_bank | env_det |
+|---|---|---|
+| ![lna_core](layout/lna_core.png) | ![tank_bank](layout/tank_bank.png) | ![env_det](layout/env_det.png) |
+
+| hold_cmp | bias |
 |---|---|
-| ![lna_core](layout/lna_core.png) | ![tank_bank](layout/tank_bank.png) |
+| ![hold_cmp](layout/hold_cmp.png) | ![bias](layout/bias.png) |
 
 ## Ports
 
@@ -145,7 +153,7 @@ the analog nodes. Digital inputs are 0/vdd levels from the search logic.
 |---|---|
 | `make calib` | the main job: calibration from power-up at tt, whole circuit on transistors with the drawn core extracted and the search in d_cosim; prints cal_code, cal_clocks, cal_err_db, gain_2405_db, gain_2480_db, det_mv and the track figures |
 | `make test` | the tests: builds the search logic, the Verilog-A models, the layout and its merged netlists, runs the project's own tests (measurement code, post scripts, reset test of the search, Yosys check), then `signoff run` on both configurations in `signoff/` side by side, and fails unless each ends in SIGNOFF PASS or SIGNOFF OPEN |
-| `make layout` | draws lna_core and tank_bank in Magic into build/layout; `make layout-png` redraws the pictures |
+| `make layout` | draws the five blocks in Magic into build/layout; `make layout-png` redraws the pictures |
 | `make pex` | extracts each drawn cell with its wiring capacitance and writes the netlist that rein_tank simulates into build/pex, with the fingers and copies of each device merged (design description, netlists for simulation) |
 | `make flow` | the search logic through the stock OpenROAD flow into build/flow, with its slacks at the slow and fast Liberty corners and the route's DRC count (also a bench of `make test`) |
 | `make plots` | the datasheet's curves at the four locked corners into doc/img (outside CI, about 20 to 30 minutes); needs gnuplot |
@@ -171,7 +179,7 @@ SIGNOFF FAIL fails CI. `.ci/run` installs make and Tcl and calls `make test`.
 | `rtl/` | `cal_fsm.sv`, the search |
 | `flow/` | the OpenROAD configuration, constraints and timing scripts of the search, and `run.tcl`, which runs them |
 | `model/` | Verilog-A models: the front end against code, mode and amplitude (`rein_tank.va`), and the dual hold and comparator preamp of the logic bench (`hold_cmp.va`) |
-| `layout/` | the Magic scripts of lna_core and tank_bank, the picture script and the pictures, and the extraction and merging scripts of `make pex` |
+| `layout/` | the Magic scripts of the five blocks, the picture script and the pictures, and the extraction and merging scripts of `make pex` |
 | `bench/` | ngspice decks, the calibration command (`calib.tcl`), the logic bench (`rtl.tcl`) and its deck generator (`lib/search_deck.tcl`), the source network and mixer load, the measurement code in Tcl (`lib/`, `post/`) and the design-record sweeps (`sweep/`) |
 | `signoff/` | both configurations, the locked limits (equal copies) and the pending list |
 | `tests/` | own tests of the measurement code and post scripts, the reset test of the search, test inputs and the planted faults |
