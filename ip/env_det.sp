@@ -60,8 +60,8 @@ XSP1 outp null_last tap_p vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32
 XSP2 outn null_last tap_n vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ on outside the null, about 0.5 kohm at ss_cold
 XCC1 tap_p gate_p sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 $ 14 fF, the most the tank budget allows
 XCC2 tap_n gate_n sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 $ 14 fF, the most the tank budget allows
-XRG1 vgate gate_p vss sky130_fd_pr__res_high_po w=0.35 l=6.3 $ 6 kohm, restores the gates' common mode within about 0.5 ns after a code change
-XRG2 vgate gate_n vss sky130_fd_pr__res_high_po w=0.35 l=6.3 $ 6 kohm, restores the gates' common mode within about 0.5 ns after a code change
+XRG1 vgate gate_p vss sky130_fd_pr__res_high_po w=0.69 l=20 $ about 10 kohm, restores the gates' common mode within about 0.8 ns after a code change
+XRG2 vgate gate_n vss sky130_fd_pr__res_high_po w=0.69 l=20 $ about 10 kohm, restores the gates' common mode within about 0.8 ns after a code change
 XSH1 gate_p null_last vgate vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ pins the gate to vgate in the null
 XSH2 gate_n null_last vgate vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ pins the gate to vgate in the null
 
@@ -93,8 +93,8 @@ XSR1 vdd null_last replica_tap_p vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 
 XSR2 vdd null_last replica_tap_n vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ copy of XSP2
 XCR1 replica_tap_p replica_p sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 $ copy of XCC1
 XCR2 replica_tap_n replica_n sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 $ copy of XCC2
-XRR1 vgate replica_p vss sky130_fd_pr__res_high_po w=0.35 l=6.3 $ copy of XRG1
-XRR2 vgate replica_n vss sky130_fd_pr__res_high_po w=0.35 l=6.3 $ copy of XRG2
+XRR1 vgate replica_p vss sky130_fd_pr__res_high_po w=0.69 l=20 $ copy of XRG1
+XRR2 vgate replica_n vss sky130_fd_pr__res_high_po w=0.69 l=20 $ copy of XRG2
 XHR1 replica_p null_last vgate vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ copy of XSH1
 XHR2 replica_n null_last vgate vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ copy of XSH2
 XCK1 replica_p replica_knob_p sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ copy of XCA1

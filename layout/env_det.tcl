@@ -511,7 +511,8 @@ proc network {m s coupling knob switch resistor hold} {
     fvia 2 $riser_x $stack_y
 
     # gate resistor under the plate, its head on the riser
-    set cell [generated sky130_fd_pr__res_high_po_0p35 w [device $resistor w] l [device $resistor l] guard 0]
+    set gen [expr {[device $resistor w] > 0.35 ? "sky130_fd_pr__res_high_po_0p69" : "sky130_fd_pr__res_high_po_0p35"}]
+    set cell [generated $gen w [device $resistor w] l [device $resistor l] guard 0]
     set heads [dict get [lindex $cell 1] xpolycontact]
     set reach [tcl::mathfunc::max {*}[lmap r $heads {lindex $r 3}]]
     set inner [tcl::mathfunc::max {*}[lmap r $heads {lindex $r 1}]]
