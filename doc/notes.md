@@ -598,6 +598,23 @@ track then moved 0.47 mV at ss_hot (calib, env_det schematic). A faster restore 
 tried first on the same transient, left the swing's dip as it was, because the dip is the tank
 settling to its new tuning and not the bank's switch nodes.
 
+**Drawn detector: the tracks moved again.** With env_det simulated from its extraction, the last
+5 ns of the tracks moved by 4.3, 4.5 and 22.6 mV at tt, ss_cold and ss_hot (calib, every block
+extracted), and det_out rang for about 30 ns after each hold joined it (block bench, ss_hot).
+Removing the extracted coupling capacitors group by group from a copy of the netlist found
+pbias: 7 fF from null_last, 4.5 fF from the sensing node and a few fF from the OTA reach it,
+and pbias feeds vcas and vgate, so every swing of det_out moved the pair's and replica's gate
+bias, and the replica's slow mirror turned that into a tail at det_out. A capacitor on pbias only
+traded the kick for a slower tail. The pbias diode and its source now carry 20 uA, twice the
+current at the same density, so pbias comes back within a few ns.
+
+**Drawn detector: tone-off level off the null.** On the drawn block the tone-off level after the
+null sits tens of mV from the nulled level, against under 10 mV on the schematic (block bench).
+The null's releases kick det_out through the drawing's coupling, and the output memory, which is
+a diode until it opens, stores det_out while the fold memory's release is still settling. Three
+attempts are recorded with their figures (records of the attempts on det_off_shift), and the row
+stays open.
+
 ## Layout of hold_cmp
 
 `make layout` draws the hold and comparator from the kit's generators in `layout/hold_cmp.tcl`,
