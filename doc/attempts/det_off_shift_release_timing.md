@@ -10,8 +10,8 @@ level after the setting less the level in the null), with the tone held at 0 whe
 
 | change | corner | before | after |
 |---|---|---|---|
-| delay capacitor 15 um, no tone | ss_hot | -27.3 | 25.2 |
-| delay capacitor 18 um, no tone | ss_hot | -27.3 | 11.6 |
+| delay capacitor 15 um, no tone | ss_hot | -26.6 | 26.6 |
+| delay capacitor 18 um, no tone | ss_hot | -26.6 | 11.6 |
 | delay capacitor 15 um | tt | 35.1 | 19.6 |
 | holding capacitor doubled | tt | 35.1 | 49.2 |
 | holding capacitor doubled, delay capacitor 15 um | tt | 35.1 | 15.5 |
