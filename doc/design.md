@@ -60,8 +60,8 @@ node takes up the pair's offset, an NMOS memory in the fold takes three quarters
 standing current, and an NMOS memory at det_out sinks what the mirror, the level source and the
 load leave over. They are released in that order by RC delays (about 9 and 20 ns after
 det_null falls at tt, up to 32 ns at ss_cold), so each stores what the one before it left, and
-the input opens last. det_out then sits near 0.78 to 0.83 V with the tone off (block bench,
-schematic).
+the input opens last. det_out then sits near 0.77 to 0.85 V with the tone off (block bench,
+env_det extracted).
 
 The level set works on the pair's gates. Each gate has a 103 fF MIM to a knob node, and one
 LVT device across the two knob nodes, whose gate is v_set, shunts the tone from one side to the
@@ -86,19 +86,24 @@ setting frozen the pair is a square law, so the level at -33 dBm is about half t
 (det_ratio near 1.9). The reads after done (det_mv, det_ratio and the tone-off level) use the
 search's own null and its last setting, in the same transient.
 
-| figure (block bench, schematic, v_set loop steps of 1 dB) | tt | ss_cold | ss_hot | ff_cold |
+| figure (block bench, env_det extracted, v_set loop steps of 1 dB) | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| nulled det_out | 0.803 V | 0.790 V | 0.783 V | 0.828 V |
-| level at the tone after the first setting | 381 mV | 394 mV | 358 mV | 409 mV |
-| level with the knob off, at the tone | 1525 mV | 4457 mV | 819 mV | 2909 mV |
-| det_ratio | 1.904 | 1.894 | 1.873 | 1.918 |
-| tone-off level less the null | 4.2 mV | -3.0 mV | 0.3 mV | 8.8 mV |
-| v_set step overshoot | 0.01 % | 0.01 % | 0.28 % | 3.2 % |
+| nulled det_out | 0.806 V | 0.772 V | 0.766 V | 0.851 V |
+| level at the tone after the first setting | 366 mV | 391 mV | 364 mV | 398 mV |
+| level with the knob off, at the tone | 788 mV | 2355 mV | 427 mV | 1475 mV |
+| det_ratio | 1.923 | 1.923 | 1.915 | 1.932 |
+| tone-off level less the null | 45.6 mV | 18.0 mV | 8.3 mV | 62.2 mV |
+| v_set step overshoot | 0.19 % | 0.15 % | 0.60 % | 3.4 % |
 
 The knob-off level is the conversion that the knob can take down, and it is lowest at ss_hot.
-The load is low so that det_out settles within a few ns of a hold's pull and of the tank's own
-transient after a code change. With 1.9 kohm and a gain of 5 the last 5 ns of the first tracks
-at ss_hot still moved by 1.1 to 3.3 mV (calib, design notes).
+The drawing costs about 45 % of it against the schematic, mostly in the wiring of the knob
+nodes and the gates. The load is low so that det_out settles within a few ns of a hold's pull.
+The pbias diode runs at 20 uA, because the drawing couples the sensing node and the null's
+controls into pbias, which sets the pair's gate bias. The tone-off level after the null lies 8 to
+62 mV from the nulled level on the drawn block, against under 10 mV on the schematic, because the
+output memory opens while the drawn fold memory's release is still settling (design notes). It
+costs headroom only, since the reads after done are taken against the tone-off level after the
+search.
 
 The hold takes det_out onto two 0.5 pF MIM holds through LVT transmission gates (8/0.35 um with
 half-size dummies), because the nulled det_out spans about 0.6 to 1.5 V over the corners and
