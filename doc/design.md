@@ -275,6 +275,10 @@ a clock of its own, asynchronous to clk, in the constraints.
 | gain at the peak 17 dB at tt | about 20 dB at tt and 23 dB at the cold corners | The input is overmatched on purpose for noise, and the detector is sized for the higher swing. |
 | NF 3.5 dB at tt | 4.8 dB at tt, 5.8 dB at ss_hot, core extracted (noise bench in CI) | The kit's short LVT device has a noise factor near 1.5. The terms are about 0.75 from the CG device, 0.43 from the coil loss and 0.5 from the sink. |
 | a PMOS-input StrongARM below about 0.75 V of det_out | LVT NMOS input pair | The null keeps det_out above about 0.68 V at ss_cold in every sample, where the LVT pair's offset is still that of the middle of the range (offset bench). |
+| det_set in settling clocks 4 to 7 | det_set in settling clocks 4 to 9, nine settling clocks | The null's RC delays are slowest at ss_cold, and on the drawn block the first setting had about 30 ns of four clocks and ended 0.16 V short (design notes). The longest search is 42 clocks from rst_n. |
+| a knob device from each gate's knob node to vss | one device across the two knob nodes, which are reset to vss in every null | A device to vss on each side moved both gates together whenever v_set moved, through its gate capacitance and its rectification of the tone, and the loop oscillated in calib at tt (design notes). |
+| gate_p and gate_n within 1 fF of the schematic's estimate | 1.98 and 2.05 fF of wiring to vss against 2 fF; 3.5 and 3.6 fF with the coupling to other nets counted (extracted) | The largest share is 0.8 fF to the neighbouring replica gate, and moving the replica's networks away saved only 0.1 fF in a trial drawing. The knob-off conversion still leaves the level set its range at ss_hot. |
+| a tone-off level within 10 mV of the null after the search, and tracks settled to 1 mV | met on the schematic; 11 to 66 mV and 3.6 mV at ss_hot with env_det drawn (calib) | The drawing couples the null's controls and the sensing node into the memories and bias nodes. Both rows stand pending with three recorded attempts each. |
 | held difference near the best code at least 3 times the comparator's 3 sigma offset | met at tt, ss_cold and ff_cold; 23.5 and 16.6 mV against 23.7 mV at ss_hot (record of the detector sweep) | The level is lowest at ss_hot and the peak is flat with Q near 6. A wrong decision there costs at most 0.35 dB, and the search ends at its best code at ss_hot in the calib runs. The item stays pending. |
 | det_mv of at least 150 mV, also at the crossed corners | 80.0 mV at ff_hot_lv_lowpass and 88.3 mV at ss_hot_lowpass (record of crossed corners) | The level follows the load resistor and the square of the coupling capacitance, and those corners put both low at 85 C. The search still ends at or next to its best code there. A gain that tracks this spread is not in the plan yet, and the item stays pending. |
 | det_ratio of at least 1.8 at every corner | 1.605 at ss_cold, 1.586 to 1.648 over its samples, and 1.59 and 1.62 at the two coldest crossed corners | The level at ss_cold is about 3.5 times that at ss_hot, and the output mirror compresses at its top. The row stays pending. |
