@@ -2,17 +2,17 @@
 
 namespace eval datasheet {
     # Views of a kind-models configuration. signoff's netlist column reads
-    # schematic there even where lna_core and tank_bank are extracted, so the
-    # view is taken from the bench instead.
+    # schematic there even where every block is extracted, so the view is
+    # taken from the bench instead.
     variable views {
-        calib    "extracted core"
-        s11      "extracted core"
-        noise    "extracted core"
-        lowmode  "extracted core"
-        power    "extracted core"
-        stab     "extracted core"
-        model    "extracted core"
-        offset   "schematic"
+        calib    "extracted"
+        s11      "extracted"
+        noise    "extracted"
+        lowmode  "extracted"
+        power    "extracted"
+        stab     "extracted"
+        model    "extracted"
+        offset   "extracted"
         model_mc "model"
         rtl      "RTL"
         flow     "routed logic"

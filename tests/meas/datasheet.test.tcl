@@ -26,23 +26,23 @@ test datasheet_header {
 }
 test datasheet_min_row {
     equal [sheet_line [sheet_table datasheet_known sheet] "Gain at the calibrated code"] \
-        "| Gain at the calibrated code | >= 13 dB | 19.55 | 22.78 | 16.83 | 9.877 | extracted core | calib |"
+        "| Gain at the calibrated code | >= 13 dB | 19.55 | 22.78 | 16.83 | 9.877 | extracted | calib |"
 }
 test datasheet_max_row {
     equal [sheet_line [sheet_table datasheet_known sheet] "S11, worst over the band"] \
-        "| S11, worst over the band | <= -8 dB | -14.55 | -14.04 | -7.25 | -13.24 | extracted core | s11 |"
+        "| S11, worst over the band | <= -8 dB | -14.55 | -14.04 | -7.25 | -13.24 | extracted | s11 |"
 }
 test datasheet_range_limit {
     equal [sheet_line [sheet_table datasheet_known sheet] "Low mode step"] \
-        "| Low mode step | 10 to 18 dB | 13.94 | 14.35 | 11.43 | 16.98 | extracted core | lowmode |"
+        "| Low mode step | 10 to 18 dB | 13.94 | 14.35 | 11.43 | 16.98 | extracted | lowmode |"
 }
 test datasheet_out_of_reach_marked {
     equal [sheet_line [sheet_table datasheet_known sheet] "Detector ratio (out of reach, unmet)"] \
-        "| Detector ratio (out of reach, unmet) | >= 1.8 | 1.912 | 1.605 | 1.943 | 1.847 | extracted core | calib |"
+        "| Detector ratio (out of reach, unmet) | >= 1.8 | 1.912 | 1.605 | 1.943 | 1.847 | extracted | calib |"
 }
 test datasheet_stretch_kept_once {
     equal [sheet_line [sheet_table datasheet_known sheet] "Noise figure, typical (stretch)"] \
-        "| Noise figure, typical (stretch) | <= 5 dB | 4.803 |  |  |  | extracted core | noise |"
+        "| Noise figure, typical (stretch) | <= 5 dB | 4.803 |  |  |  | extracted | noise |"
 }
 test datasheet_stretch_added_and_not_run {
     equal [sheet_line [sheet_table datasheet_known sheet] "Model yield (stretch)"] \
@@ -66,19 +66,19 @@ test datasheet_analog_netlist_view {
 # Samples and a statistic, least and greatest in both orders
 test datasheet_samples_least_first {
     equal [sheet_line [sheet_table datasheet_known sheet] "Detector level with mismatch"] \
-        "| Detector level with mismatch | >= 150 mV |  |  | 181.3 to 193.1 (3 samples) | 402.6 to 455.5 (3 samples) | extracted core | calib |"
+        "| Detector level with mismatch | >= 150 mV |  |  | 181.3 to 193.1 (3 samples) | 402.6 to 455.5 (3 samples) | extracted | calib |"
 }
 test datasheet_samples_greatest_first {
     equal [sheet_line [sheet_table datasheet_swapped sheet] "Detector level with mismatch"] \
-        "| Detector level with mismatch | >= 150 mV |  |  | 181.3 to 193.1 (3 samples) | 402.6 to 455.5 (3 samples) | extracted core | calib |"
+        "| Detector level with mismatch | >= 150 mV |  |  | 181.3 to 193.1 (3 samples) | 402.6 to 455.5 (3 samples) | extracted | calib |"
 }
 test datasheet_statistic_low_first {
     equal [sheet_line [sheet_table datasheet_known sheet] "Comparator offset, 3 sigma"] \
-        "| Comparator offset, 3 sigma | -12 to 12 mV |  | -7.537 to 6.267 (3sigma of 30 samples) |  |  | schematic | offset |"
+        "| Comparator offset, 3 sigma | -12 to 12 mV |  | -7.537 to 6.267 (3sigma of 30 samples) |  |  | extracted | offset |"
 }
 test datasheet_statistic_high_first {
     equal [sheet_line [sheet_table datasheet_swapped sheet] "Comparator offset, 3 sigma"] \
-        "| Comparator offset, 3 sigma | -12 to 12 mV |  | -7.537 to 6.267 (3sigma of 30 samples) |  |  | schematic | offset |"
+        "| Comparator offset, 3 sigma | -12 to 12 mV |  | -7.537 to 6.267 (3sigma of 30 samples) |  |  | extracted | offset |"
 }
 
 # Quoted fields
