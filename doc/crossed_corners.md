@@ -20,16 +20,18 @@ other way. They are defined in `bench/sweep/crossed.toml` and run outside CI by 
 
 ## What was run
 
-Every figure below comes from `signoff sim bench/sweep/crossed.toml BENCH --corner X` (what
-`make crossed` runs), with lna_core and tank_bank extracted from their layouts with wiring
-capacitance, the bank with its restore devices, and env_det, hold_cmp and bias on their
-schematics. The calib and offset runs are of the design as it stands. The tank, signal-path
-and stability runs were made before the detector's load was halved to 1.9 kohm. That change
-touches only the detector's output stage, which none of those benches drives (the detector is
-off and its 14 fF couplings are unchanged), and they were not run again. Each bench ran once
-at each corner, without mismatch. The locked four are in CI and in the README; they appear here only where a
-table compares them. The noise figure's stretch row and the power row belong to tt alone, so
-their values at other corners are only for information.
+The calibration figures below come from `signoff sim bench/sweep/crossed.toml calib --corner
+ss_cold_hv,ss_cold_lowpass,ss_hot_lowpass,ff_hot_lv_lowpass,ff_hot_lv_highpass,ff_cold_highpass,ff_hot_highpass,sf_hot,fs_cold
+-j 5` (what `make crossed CROSSED_BENCHES=calib` runs, five at a time) on the design as it
+stands, with every block simulated from its merged extraction (lna_core, tank_bank, env_det,
+hold_cmp and bias). The tank, signal-path, stability and offset tables are older: they were run
+with env_det, hold_cmp and bias on their schematics, before the detector got its level set, and
+were not run again. Their benches hold the detector off, and its input path is unchanged but for
+the gate resistors (about 10 kohm now, 19 kohm then), which load the tank through the 14 fF
+couplings. Each bench ran once at each corner, without mismatch. The locked four are in CI and
+in the README; they appear here only where a table compares them. The noise figure's stretch row
+and the power row belong to tt alone, so their values at other corners are only for
+information.
 
 ## Tank
 
@@ -81,21 +83,33 @@ and the worst NF 6.03 dB (ss_hot_lowpass).
 ## Calibration and comparator
 
 The calib bench runs the whole search from power-up, then reads the detector at the calibrated
-code (`make crossed CROSSED_BENCHES=calib`). The offset bench ran once at each corner without
-mismatch, so it shows that the comparator decides and the holds settle there. Its 3 sigma figure
-needs samples and is taken at the locked corners (record of the detector sweep).
+code after done, in the same transient.
 
-| corner | calibrated / best code | cal_err (dB) | clocks | gain 2.405 GHz (dB) | gain 2.480 GHz (dB) | det_mv | det_ratio | track settling (mV) |
-|---|---|---|---|---|---|---|---|---|
-| ss_cold_hv | 9 / 9 | 0.00 | 25 | 23.49 | 23.76 | 844.3 | 1.591 | 0.47 |
-| ss_cold_lowpass | 21 / 22 | 0.08 | 21 | 21.62 | 22.52 | 385.9 | 1.863 | 0.21 |
-| ss_hot_lowpass | 21 / 20 | 0.01 | 21 | 16.22 | 16.54 | 88.3 | 1.976 | 0.06 |
-| ff_hot_lv_lowpass | 21 / 21 | 0.00 | 21 | 16.77 | 17.21 | 80.0 | 1.974 | 0.05 |
-| ff_hot_lv_highpass | 9 / 9 | 0.00 | 25 | 17.70 | 18.01 | 167.7 | 1.938 | 0.25 |
-| ff_cold_highpass | 9 / 10 | 0.14 | 25 | 23.42 | 24.43 | 734.0 | 1.620 | 0.45 |
-| ff_hot_highpass | 9 / 9 | 0.00 | 25 | 18.30 | 18.62 | 214.6 | 1.943 | 0.27 |
-| sf_hot | 9 / 9 | 0.00 | 25 | 17.42 | 17.83 | 185.5 | 1.941 | 0.33 |
-| fs_cold | 21 / 22 | 0.06 | 21 | 22.44 | 23.26 | 471.4 | 1.841 | 0.08 |
+| corner | calibrated / best code | cal_err (dB) | clocks | gain 2.405 GHz (dB) | gain 2.480 GHz (dB) | det_mv | det_ratio | track settling (mV) | tone-off less null (mV) | held headroom (mV) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| ss_cold_hv | 7 / 7 | 0.00 | 34 | 22.94 | 23.86 | 398.3 | 1.936 | 1.06 | 50.6 | 247.9 |
+| ss_cold_lowpass | 21 / 21 | 0.00 | 26 | 21.79 | 21.93 | 366.2 | 1.909 | 0.43 | 32.8 | 536.1 |
+| ss_hot_lowpass | 18 / 18 | 0.00 | 18 | 16.01 | 16.49 | 205.5 | 1.977 | 0.94 | -41.4 | 759.2 |
+| ff_hot_lv_lowpass | 19 / 19 | 0.00 | 22 | 16.64 | 17.11 | 201.5 | 1.962 | 0.61 | -30.9 | 651.3 |
+| ff_hot_lv_highpass | 7 / 7 | 0.00 | 34 | 17.46 | 18.05 | 352.5 | **1.711** | 0.49 | 28.3 | 357.0 |
+| ff_cold_highpass | 9 / 9 | 0.00 | 30 | 23.69 | 23.92 | 428.8 | 1.912 | 0.70 | 35.8 | 233.9 |
+| ff_hot_highpass | 7 / 7 | 0.00 | 34 | 18.07 | 18.68 | 394.0 | 1.894 | 1.05 | 51.2 | 474.7 |
+| sf_hot | 7 / 8 | 0.00 | 34 | 17.10 | 17.78 | 365.1 | 1.883 | 2.10 | 37.4 | 395.7 |
+| fs_cold | 19 / 20 | 0.07 | 22 | 22.24 | 23.13 | 427.5 | 1.912 | 0.52 | 19.9 | 634.6 |
+
+The search ends within 0.07 dB of its best code at every crossed corner. det_mv is at least
+201.5 mV everywhere (ff_hot_lv_lowpass, against at least 150 mV), where the first detector gave
+80 mV, because the level set takes the conversion down by up to 5 at the strong corners and
+leaves it whole at the weak ones. det_ratio is at least 1.883 everywhere but at ff_hot_lv_highpass,
+where it is 1.711 against at least 1.8 and stays a pending item of our own. There the fast,
+hot pair at 1.62 V converts least with high passives and the knob is nearly off, so the gates
+carry the largest swing of any corner and the pair leaves its square law. The tracks and the
+tone-off level miss as at the locked corners with the detector drawn (pending, with the records
+of the attempts).
+
+The offset bench ran once at each corner without mismatch in the earlier design, so it shows
+that the comparator decides and the holds settle there. Its 3 sigma figure needs samples and is
+taken at the locked corners (record of the detector sweep).
 
 | corner | offset, worst of three levels (mV) | hold time constant (ns) |
 |---|---|---|
@@ -108,13 +122,3 @@ needs samples and is taken at the locked corners (record of the detector sweep).
 | ff_hot_highpass | -1.17 | 0.63 |
 | sf_hot | -0.86 | 1.12 |
 | fs_cold | 0.08 | 0.51 |
-
-The search ends within 0.14 dB of its best code at every crossed corner, in at most 25 clocks,
-and every track settles. Two detector figures miss there, and both are listed as pending
-items of our own. det_mv is 80.0 mV at ff_hot_lv_lowpass and 88.3 mV at ss_hot_lowpass
-against at least 150 mV. Those corners put the low-resistance load and the low coupling
-capacitance at 85 C, where the pair converts least, and the level follows the load resistor
-and the square of the coupling. A detector gain that tracks that spread (a trim from the level
-of the first comparison, or a load that tracks the coupling) is not in the plan yet. det_ratio
-is 1.591 at ss_cold_hv and 1.620 at ff_cold_highpass, the cold corners with the highest levels,
-the same compression as at the locked ss_cold.
