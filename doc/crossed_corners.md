@@ -99,11 +99,11 @@ code after done, in the same transient.
 
 The search ends within 0.07 dB of its best code at every crossed corner. det_mv is at least
 201.5 mV everywhere (ff_hot_lv_lowpass, against at least 150 mV), where the first detector gave
-80 mV, because the level set takes the conversion down by up to 5 at the strong corners and
+80 mV, because the level set takes the conversion down by up to about 6 at the strong corners and
 leaves it whole at the weak ones. det_ratio is at least 1.883 everywhere but at ff_hot_lv_highpass,
-where it is 1.711 against at least 1.8 and stays a pending item of our own. There the fast,
-hot pair at 1.62 V converts least with high passives and the knob is nearly off, so the gates
-carry the largest swing of any corner and the pair leaves its square law. The tracks and the
+where it is 1.711 against at least 1.8 and stays a pending item of our own. Its cause was not
+run down; the level there is near the others, so the compression lies in the pair or the output
+stage at 1.62 V and 85 C rather than at the top of det_out's range. The tracks and the
 tone-off level miss as at the locked corners with the detector drawn (pending, with the records
 of the attempts).
 
