@@ -14,7 +14,7 @@ same design, extracted (det_off_shift_mv, mV).
 | first | -0.5 | -20.1 | -9.5 | 3.2 |
 | second | 23.1 | -4.3 | | |
 | third | 23.8 | -3.6 | | 29.0 |
-| last, timing nets between vss shields | 0.5 | -21.6 | -7.0 | 3.4 |
+| last, timing nets between vss shields, design before the 10 kohm gate resistors and 20 uA pbias | 0.5 | -21.6 | -7.0 | 3.4 |
 | schematic, same design | 3.8 | -3.2 | 0.1 | 8.3 |
 
 The last redrawing cut the held nodes' coupling to other nets to 0.6 to 1.7 fF (from 2.5 to
