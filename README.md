@@ -25,75 +25,70 @@ comparator judge a -30 dBm tone, and a search in SystemVerilog at 40 MHz picks t
 ## Results
 
 Figures from one run of `.ci/run` (`make test`: `signoff run` of both configurations in
-`signoff/`, signoff 1.6c) on a clean clone of revision 2a600c6, green in 3001 s on 8 cores
-(2334 s for the same benches on 16d14a2). The revision after it changes documents only. lna_core and tank_bank are simulated from their extracted layouts (wiring capacitance)
-and env_det, hold_cmp and bias from their schematics. Where a core row also has a schematic
-figure, it comes from `signoff sim signoff/rein_tank.toml BENCH --schematic` on the design of
-the previous release, which this revision does not change, and stands beside it as "sch".
-Corners: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C), ff_cold (1.98 V,
--40 C), with capacitor, resistor and coil spread as locked. The [datasheet](doc/datasheet.md) has every row.
+`signoff/`, signoff 1.6c) on a clean clone of revision ecba03c, CI_RESULT. Every block (lna_core,
+tank_bank, env_det, hold_cmp and bias) is simulated from its merged extraction with wiring
+capacitance. Where a row has a figure with env_det on its schematic and the other blocks
+extracted, it comes from `signoff sim signoff/rein_tank.toml calib` with env_det's layout key
+left out, on the schematic before the drawing's last three changes (6 kohm gate resistors,
+pbias at 10 uA and 0.51 pF on v_set, revision e22ad36), and stands beside it as "sch". Corners: tt (1.8 V, 27 C), ss_cold
+(1.62 V, -40 C), ss_hot (1.62 V, 85 C), ff_cold (1.98 V, -40 C), with capacitor, resistor and coil
+spread as locked. The [datasheet](doc/datasheet.md) has every row.
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | bench |
 |---|---|---|---|---|---|---|
-| gain at 2.405 GHz, calibrated code | >= 13 dB | 19.55 (sch 19.78) | 22.78 (sch 22.77) | 16.83 (sch 16.81) | 22.88 (sch 22.41) | calib |
-| gain at 2.480 GHz, calibrated code | >= 13 dB | 20.28 (sch 20.19) | 23.03 (sch 23.18) | 17.43 (sch 17.43) | 23.26 (sch 23.55) | calib |
-| S11, high mode, band | <= -8 dB | -14.55 (sch -15.43) | -14.04 (sch -14.82) | -14.54 (sch -15.90) | -13.24 (sch -13.71) | s11 |
-| S11, low mode, band | <= -8 dB | -14.59 (sch -15.37) | -14.09 (sch -14.71) | -14.77 (sch -16.21) | -12.97 (sch -13.29) | s11 |
-| NF at 2.44 GHz | <= 6.5 dB (5 stretch at tt) | 4.80 (sch 4.66) | 3.91 (sch 3.80) | 5.82 (sch 5.63) | 3.84 (sch 3.75) | noise |
-| low-mode step | 10 to 18 dB | 13.94 (sch 13.84) | 14.35 (sch 14.26) | 11.43 (sch 11.30) | 16.98 (sch 16.94) | lowmode |
-| low-mode input P1dB | >= -20 dBm | -5.82 (sch -5.72) | -6.37 (sch -6.18) | -6.34 (sch -6.14) | -5.62 (sch -5.59) | lowmode |
-| cal_err, gain below the best code | <= 0.5 dB | 0.05 | 0 | 0 | 0 | calib |
-| calibrated code / best code | | 13 / 14 (sch 21 / 21) | 9 / 9 (sch 15 / 15) | 7 / 7 (sch 13 / 14) | 23 / 23 (sch 29 / 31) | calib |
-| cal_clocks | <= 48 | 17 | 25 | 29 | 25 | calib |
-| detector level, tone on less off | >= 150 mV | 281.6 | 666.2 | 189.6 | 442.7 | calib |
-| hold and comparator offset, 3 sigma of 30 samples | <= 12 mV | | -7.54 to 6.27 | | | offset |
-| power, high mode | <= 15 mW | 6.34 | | | | power |
-| least mu, 0.1 to 10 GHz | >= 1 | 1.015 | 1.013 | 1.015 | 1.014 | stab |
-| model gain against the transistors, 32 codes (model) | <= 0.5 dB | 0.0074 | 0.0046 | 0.0131 | 0.0094 | model |
+| gain at 2.405 GHz, calibrated code | >= 13 dB | 19.63 | 22.21 | 16.53 | 22.67 | calib |
+| gain at 2.480 GHz, calibrated code | >= 13 dB | 19.88 | 23.09 | 17.27 | 23.12 | calib |
+S11_ROWS
+| cal_err, gain below the best code | <= 0.5 dB | 0 | 0 | 0.07 | 0 | calib |
+| calibrated code / best code | | 13 / 13 | 7 / 7 | 5 / 6 | 21 / 21 | calib |
+| cal_clocks | <= 48 | 22 | 34 | 38 | 26 | calib |
+| detector level, tone on less off | >= 150 mV | 334.9 (sch 385.2) | 357.5 (sch 387.5) | 394.6 (sch 383.4) | 386.3 (sch 452.3) | calib |
+| model gain against the transistors, 32 codes (model) | <= 0.5 dB | 0.0251 | 0.0117 | 0.0212 | 0.0130 | model |
 | model runs within 0.25 dB of the best code, 500 dies (model, stretch) | >= 95 % | | 100 | 100 | | model_mc |
 | logic bench failures and unknown outputs after reset (RTL) | 0 | 0 and 0 | | | | rtl |
-| routed logic, setup / hold slack, slow corner | >= 0 ns | 3.66 / 0.51 | | | | flow |
-| routed logic, setup / hold slack, fast corner | >= 0 ns | 6.21 / 0.16 | | | | flow |
+| routed logic, setup / hold slack, slow corner | >= 0 ns | 2.84 / 0.55 | | | | flow |
+| routed logic, setup / hold slack, fast corner | >= 0 ns | 5.99 / 0.16 | | | | flow |
 | routed logic, detailed-route DRC violations | 0 | 0 | | | | flow |
-
-The schematic core has no wiring capacitance, so its best codes lie 6 to 8 codes higher, and
-at ff_cold its search stops at the clamp (29 against 31, 0.27 dB). The bank is centred for the
-drawn core, whose extracted figures are the ones judged.
 
 Rows of our own, same run:
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | bench |
 |---|---|---|---|---|---|---|
-| common-mode mu, 0.01 to 20 GHz | >= 1 | 1.018 | 1.017 | 1.017 | 1.019 | stab |
-| differential mu, 0.01 to 20 GHz | >= 1 | 1.008 | 1.008 | 1.008 | 1.008 | stab |
-| clock periods with det_null high | exactly 3 | 3 | 3 | 3 | 3 | calib |
-| hold move in the last 5 ns of a track | <= 1 mV | 0.17 | 0.48 | 0.49 | 0.10 | calib |
-| hold against det_out at the end of a track | <= 1 mV | 0.02 | 0.06 | 0.07 | 0.00 | calib |
-| det_ratio, level at -30 over -33 dBm | >= 1.8 | 1.912 | **1.605** | 1.943 | 1.847 | calib |
-| hold switch time constant | <= 5 ns | | 1.74 | | | offset |
+| clock periods with det_null / det_set high | exactly 3 / 6 | 3 / 6 | 3 / 6 | 3 / 6 | 3 / 6 | calib |
+| hold move in the last 5 ns of a track | <= 1 mV | 0.52 (sch 0.11) | 0.70 (sch 0.19) | **3.60** (sch 0.47) | 0.39 (sch 0.29) | calib |
+| hold against det_out at the end of a track | <= 1 mV | 0.10 | 0.13 | 0.33 | 0.04 | calib |
+| det_ratio, level at -30 over -33 dBm | >= 1.8 | 1.916 | 1.913 | 1.878 | 1.909 | calib |
+| tone-off level after the search less the null | -10 to 10 mV | **48.7** (sch 4.1) | **28.4** (sch -2.4) | **11.3** (sch 1.7) | **66.3** (sch 8.2) | calib |
+| vdd less the highest held level | >= 150 mV | 461.4 | 167.7 | 401.9 | 656.2 | calib |
+| env_det alone: level at the tone after its null and setting (extracted) | >= 150 mV | 322.1 | 350.4 | 345.8 | 337.6 | detector |
+| env_det alone: level-set step overshoot (extracted) | <= 10 % | 0.19 | 0.15 | 0.60 | 3.35 | detector |
+| hold_cmp alone: wrong decisions at 3 mV (extracted) | 0 | 0 | 0 | 0 | 0 | decide |
+| bias alone: largest output current error (extracted) | <= 25 % | 11.27 | 2.12 | 3.20 | 20.03 | mirror |
+OWN_ROWS
 
-Calibration with mismatch, 6 fixed-seed samples at each corner (same run):
+MISMATCH_TABLE
 
-| corner | calibrated code, every sample | cal_err | det_mv | det_ratio |
+CI_PARAGRAPH
+
+## Crossed corners
+
+`make crossed CROSSED_BENCHES=calib` on the same design (every block extracted), once at each
+corner without mismatch (record of crossed corners):
+
+| corner | calibrated / best code | cal_err (dB) | det_mv | det_ratio |
 |---|---|---|---|---|
-| ss_hot | 7, the best code | 0 dB | 181.3 to 193.1 mV | 1.937 to 1.949 |
-| ss_cold | 9, the best code | 0 dB | 623.6 to 686.9 mV | **1.586 to 1.648** |
-| ff_cold | 23, the best code | 0 dB | 402.6 to 455.5 mV | 1.842 to 1.863 |
+| ss_cold_hv | 7 / 7 | 0.00 | 398.3 | 1.936 |
+| ss_cold_lowpass | 21 / 21 | 0.00 | 366.2 | 1.909 |
+| ss_hot_lowpass | 18 / 18 | 0.00 | 205.5 | 1.977 |
+| ff_hot_lv_lowpass | 19 / 19 | 0.00 | 201.5 | 1.962 |
+| ff_hot_lv_highpass | 7 / 7 | 0.00 | 352.5 | **1.711** |
+| ff_cold_highpass | 9 / 9 | 0.00 | 428.8 | 1.912 |
+| ff_hot_highpass | 7 / 7 | 0.00 | 394.0 | 1.894 |
+| sf_hot | 7 / 8 | 0.00 | 365.1 | 1.883 |
+| fs_cold | 19 / 20 | 0.07 | 427.5 | 1.912 |
 
-The drawn core passes DRC and LVS and is extracted in `signoff run
-signoff/rein_tank_core.toml` (lna_core 5439 um2, tank_bank 10035 um2), and its planted layout
-fault is caught by LVS. The three planted faults of the whole circuit (a bias slip caught by
-S11, the two top bank bits crossed at the level above, caught by the model's agreement, and
-the reversal compare turned round in the search, caught by the logic bench) are caught too.
-Both configurations end SIGNOFF OPEN, and only what stands in `signoff/pending` is open:
-det_ratio at ss_cold (bold above), which three recorded attempts show out of reach with the
-detector's present architecture and which is marked so; the core's two rows, core_nf and
-bank_gain_2405, which the sign-off command itself holds on the schematic while the bench also
-holds blocks that the specification does not draw (the same figures with the core extracted
-are the rows nf and gain_2405 above); and three findings outside CI, the detector level and
-det_ratio at some crossed corners (record of crossed corners) and the held difference at
-ss_hot (record of the detector sweep). The [datasheet](doc/datasheet.md) has every row at
-every corner with its view, the curves and the model's figures.
+det_mv holds at least 150 mV at every crossing (the first detector gave 80 mV), and det_ratio
+holds 1.8 at all but ff_hot_lv_highpass, which stays a pending item of our own.
 
 ## Layout
 

@@ -7,6 +7,14 @@ tank_bank extracted with wiring capacitance, env_det, hold_cmp and bias on their
 without mismatch), with the offsets from `signoff sim signoff/rein_tank.toml offset --corner
 tt,ss_cold,ss_hot,ff_cold --samples 30`.
 
+This record is of the first detector (no level set) and was not run again for the detector
+with its level set and every block drawn. With the level set, the held levels near the peak stand
+near T = 0.209 vdd above the null at every corner, so the held difference next to the peak is a
+fixed fraction of T that follows the tank's Q. Three times the offset's 3 sigma is now 17.4,
+16.9 and 18.1 mV at tt, ss_hot and ff_cold (`signoff sim signoff/rein_tank.toml offset --corner
+tt,ss_hot,ff_cold --samples 30` with hold_cmp extracted and env_det on its schematic, offset
+3 sigma 5.81, 5.64 and 6.04 mV) and follows the offset row at ss_cold in CI.
+
 ## How the sweep runs
 
 The bench first takes the gain at 2.44 GHz of all 32 codes from the same .ac deck as calib. It
