@@ -38,7 +38,13 @@ spread as locked. The [datasheet](doc/datasheet.md) has every row.
 |---|---|---|---|---|---|---|
 | gain at 2.405 GHz, calibrated code | >= 13 dB | 19.63 | 22.21 | 16.53 | 22.67 | calib |
 | gain at 2.480 GHz, calibrated code | >= 13 dB | 19.88 | 23.09 | 17.27 | 23.12 | calib |
-S11_ROWS
+| S11, high mode, band | <= -8 dB | -14.52 | -14.23 | -14.53 | -13.28 | s11 |
+| S11, low mode, band | <= -8 dB | -14.59 | -14.10 | -14.77 | -12.97 | s11 |
+| NF at 2.44 GHz | <= 6.5 dB (5 stretch at tt) | 4.81 | 3.91 | 5.84 | 3.85 | noise |
+| low-mode step | 10 to 18 dB | 13.80 | 14.08 | 11.31 | 16.82 | lowmode |
+| low-mode input P1dB | >= -20 dBm | -5.85 | -6.46 | -6.39 | -5.63 | lowmode |
+| power, high mode | <= 15 mW | 6.34 | | | | power |
+| least mu, 0.1 to 10 GHz | >= 1 | 1.029 | 1.028 | 1.030 | 1.020 | stab |
 | cal_err, gain below the best code | <= 0.5 dB | 0 | 0 | 0.07 | 0 | calib |
 | calibrated code / best code | | 13 / 13 | 7 / 7 | 5 / 6 | 21 / 21 | calib |
 | cal_clocks | <= 48 | 22 | 34 | 38 | 26 | calib |
@@ -64,11 +70,30 @@ Rows of our own, same run:
 | env_det alone: level-set step overshoot (extracted) | <= 10 % | 0.19 | 0.15 | 0.60 | 3.35 | detector |
 | hold_cmp alone: wrong decisions at 3 mV (extracted) | 0 | 0 | 0 | 0 | 0 | decide |
 | bias alone: largest output current error (extracted) | <= 25 % | 11.27 | 2.12 | 3.20 | 20.03 | mirror |
-OWN_ROWS
+| common-mode / differential mu, 0.01 to 20 GHz | >= 1 | 1.031 / 1.018 | 1.029 / 1.016 | 1.029 / 1.016 | 1.034 / 1.017 | stab |
 
-MISMATCH_TABLE
+Calibration with mismatch, 6 fixed-seed samples at each corner (same run):
 
-CI_PARAGRAPH
+| corner | calibrated / best code, every sample | cal_err | det_mv | det_ratio |
+|---|---|---|---|---|
+| ss_hot | 5 / 6 | 0.073 to 0.074 dB | 323.3 to 418.8 mV | 1.814 to 1.919 |
+| ss_cold | 7 / 7 in samples 2 to 6; sample 1 stops in the null read | 0 dB | 312.3 to 440.0 mV | 1.868 to 1.927 |
+| ff_cold | FFCOLD_CODES | FFCOLD_ERR | FFCOLD_MV | FFCOLD_RATIO |
+
+In ss_cold sample 1 the detector's null level still moves in the null's last clock (settled over
+7 of 15 blocks), so the bench stops before the search's reads, and the three mismatch rows have no
+value there. They stand pending.
+
+The drawn blocks pass DRC, LVS and PEX in `signoff run signoff/rein_tank_core.toml`, which ends
+SIGNOFF PASS (lna_core 5439, tank_bank 10035, env_det 15510, hold_cmp 6916 and bias 5272 um2),
+also with `--release` (run separately on the same revision); its planted layout faults are caught
+by LVS. signoff/rein_tank.toml ends REIN_VERDICT. What stands open is in `signoff/pending`: the
+tracks at ss_hot (3.60 mV against 1 mV) and the tone-off level (11 to 66 mV against 10 mV), which
+are met on the schematic and missed with env_det drawn, each with three recorded attempts; the
+three mismatch rows at ss_cold for the sample above; det_ratio at ff_hot_lv_highpass among the
+crossed corners; and the held difference, whose record was not run for this detector.
+
+CI_TIME
 
 ## Crossed corners
 
