@@ -19,20 +19,18 @@ set side_resistance 460
 set side_inductance 5e-9
 
 # Detector run on the search's 40 MHz grid: null for three clocks with the
-# tone on, level set for six, then the level at the tone two clocks later,
-# then no tone. The drawn detector takes most of a clock to settle after a
-# setting at ss_cold with mismatch.
+# tone on, level set for six, then the level at the tone, then no tone.
 # Each level is read over the last 15 ns of its window in blocks of four
 # tone periods.
 set null_start 12.5e-9
 set null_end 87.5e-9
 set set_end 237.5e-9
-set tone_end 287.5e-9
-set detector_stop 337.5e-9
+set tone_end 262.5e-9
+set detector_stop 312.5e-9
 set windows {
     null {72.5e-9 87.5e-9}
-    on {272.5e-9 287.5e-9}
-    off {322.5e-9 337.5e-9}
+    on {247.5e-9 262.5e-9}
+    off {297.5e-9 312.5e-9}
 }
 set block 1.6393e-9
 set settle_tolerance 1e-3
