@@ -25,7 +25,7 @@ comparator judge a -30 dBm tone, and a search in SystemVerilog at 40 MHz picks t
 ## Results
 
 Figures from one run of `.ci/run` (`make test`: `signoff run` of both configurations in
-`signoff/`, signoff 1.6c) on a clean clone of revision ecba03c, CI_RESULT. Every block (lna_core,
+`signoff/`, signoff 1.6c) on a clean clone of revision ecba03c, which ended SIGNOFF FAIL for rein_tank (errors in the rows listed below as pending since) and SIGNOFF PASS for rein_tank_core. Every block (lna_core,
 tank_bank, env_det, hold_cmp and bias) is simulated from its merged extraction with wiring
 capacitance. Where a row has a figure with env_det on its schematic and the other blocks
 extracted, it comes from `signoff sim signoff/rein_tank.toml calib` with env_det's layout key
@@ -78,7 +78,7 @@ Calibration with mismatch, 6 fixed-seed samples at each corner (same run):
 |---|---|---|---|---|
 | ss_hot | 5 / 6 | 0.073 to 0.074 dB | 323.3 to 418.8 mV | 1.814 to 1.919 |
 | ss_cold | 7 / 7 in samples 2 to 6; sample 1 stops in the null read | 0 dB | 312.3 to 440.0 mV | 1.868 to 1.927 |
-| ff_cold | FFCOLD_CODES | FFCOLD_ERR | FFCOLD_MV | FFCOLD_RATIO |
+| ff_cold | 21 / 21 | 0 dB | 307.6 to 475.9 mV | 1.878 to 1.924 |
 
 In ss_cold sample 1 the detector's null level still moves in the null's last clock (settled over
 7 of 15 blocks), so the bench stops before the search's reads, and the three mismatch rows have no
@@ -87,13 +87,20 @@ value there. They stand pending.
 The drawn blocks pass DRC, LVS and PEX in `signoff run signoff/rein_tank_core.toml`, which ends
 SIGNOFF PASS (lna_core 5439, tank_bank 10035, env_det 15510, hold_cmp 6916 and bias 5272 um2),
 also with `--release` (run separately on the same revision); its planted layout faults are caught
-by LVS. signoff/rein_tank.toml ends REIN_VERDICT. What stands open is in `signoff/pending`: the
+by LVS. signoff/rein_tank.toml ended SIGNOFF FAIL in that run, because rows without a value (the
+ss_cold mismatch sample and half of the offset samples) were not yet in the pending list; they
+are now. What stands open is in `signoff/pending`: the
 tracks at ss_hot (3.60 mV against 1 mV) and the tone-off level (11 to 66 mV against 10 mV), which
 are met on the schematic and missed with env_det drawn, each with three recorded attempts; the
-three mismatch rows at ss_cold for the sample above; det_ratio at ff_hot_lv_highpass among the
+three mismatch rows at ss_cold for the sample above; the offset rows at ss_cold, where 15 of 30
+samples stop because the drawn detector's level still moves in the bench's read (the other 15
+give -3.44 to 3.44 mV); det_ratio at ff_hot_lv_highpass among the
 crossed corners; and the held difference, whose record was not run for this detector.
 
-CI_TIME
+`.ci/run` took 3642 s of wall time (60.7 minutes) and 22223 CPU-seconds (370 minutes, 21953 s
+user and 270 s system) on 8 cores. For its first quarter the machine also ran four crossed-corner
+calibrations and two detector bench runs, so the wall time is an upper bound; the CPU time is
+that of CI alone.
 
 ## Crossed corners
 
