@@ -6,9 +6,11 @@ source [file join $here lib measure.tcl]
 source [file join $here lib netlist.tcl]
 source [file join $here lib level_set.tcl]
 
-# Gain from the pins to the tank at 2.44 GHz at the best code, in dB, from
-# the whole circuit's code sweep at each corner (design description,
-# detector). The tank then carries 14.14 mV times this gain at -30 dBm.
+# Gain from the pins to the tank at 2.44 GHz at the best code, in dB, typed
+# from calib's code sweep at each corner with the core extracted, before
+# hold_cmp, bias and env_det were drawn. The drawn design's best gains lie
+# within about 0.2 dB of these. The tank then carries 14.14 mV times this
+# gain at -30 dBm.
 set tank_gain_db {
     tt 20.04
     ss_cold 23.09

@@ -59,7 +59,8 @@ gates are pinned to vgate, and three current memories track: a PMOS memory at th
 node takes up the pair's offset, an NMOS memory in the fold takes three quarters of the fold's
 standing current, and an NMOS memory at det_out sinks what the mirror, the level source and the
 load leave over. They are released in that order by RC delays (about 9 and 20 ns after
-det_null falls at tt, up to 32 ns at ss_cold), so each stores what the one before it left, and
+det_null falls at tt, up to 32 ns at ss_cold on the schematic, and up to about 19 ns more on
+the first drawing of the block), so each stores what the one before it left, and
 the input opens last. det_out then sits near 0.77 to 0.85 V with the tone off (block bench,
 env_det extracted).
 

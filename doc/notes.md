@@ -615,6 +615,20 @@ a diode until it opens, stores det_out while the fold memory's release is still 
 attempts are recorded with their figures (records of the attempts on det_off_shift), and the row
 stays open.
 
+**Drawn detector: reads that do not settle with mismatch.** In the clean-clone CI run of the
+design with every block extracted, the detector's level still moved where the benches read it in
+some ss_cold mismatch samples: in calib sample 1 during the null's last clock (settled over 7 of
+15 blocks), and in 15 of the 30 offset samples in the read one clock after the setting. Those
+runs stop by design rather than report an unsettled level, so the offset rows and the ss_cold
+mismatch rows have no value there and stand pending. A hand run of the offset bench that read two
+clocks after the setting left 1 of 17 samples stopping, in the null read instead; it was not
+kept. The slow null and the slow recovery after a setting are the same coupling of the drawing
+into the memories and bias nodes that moves the tone-off level.
+
+**det_ratio at ff_hot_lv_highpass.** With every block extracted, det_ratio is 1.711 at this crossed
+corner against at least 1.8, and 1.883 or more at every other crossing and locked corner
+(record of crossed corners). Its cause was not run down, and no fix was tried.
+
 ## Layout of hold_cmp
 
 `make layout` draws the hold and comparator from the kit's generators in `layout/hold_cmp.tcl`,
