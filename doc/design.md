@@ -87,7 +87,7 @@ setting frozen the pair is a square law, so the level at -33 dBm is about half t
 (det_ratio near 1.9). The reads after done (det_mv, det_ratio and the tone-off level) use the
 search's own null and its last setting, in the same transient.
 
-| figure (block bench, env_det extracted, v_set loop steps of 1 dB) | tt | ss_cold | ss_hot | ff_cold |
+| figure (detector bench of signoff/rein_tank_core.toml on revision cc267d3, env_det extracted, v_set loop steps of 1 dB) | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
 | nulled det_out | 0.806 V | 0.772 V | 0.766 V | 0.851 V |
 | level at the tone after the first setting | 366 mV | 391 mV | 364 mV | 398 mV |
