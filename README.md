@@ -95,7 +95,8 @@ are met on the schematic and missed with env_det drawn, each with three recorded
 three mismatch rows at ss_cold for the sample above; the offset rows at ss_cold, where 15 of 30
 samples stop because the drawn detector's level still moves in the bench's read (the other 15
 give -3.44 to 3.44 mV); det_ratio at ff_hot_lv_highpass among the
-crossed corners; and the held difference, whose record was not run for this detector.
+crossed corners; the held difference, whose record was not run for this detector; the gate
+nodes' coupling to other nets (0.5 fF over the plan's window); and the CI time.
 
 `.ci/run` took 3642 s of wall time (60.7 minutes) and 22223 CPU-seconds (370 minutes, 21953 s
 user and 270 s system) on 8 cores. For its first quarter the machine also ran four crossed-corner
