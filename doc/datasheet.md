@@ -125,12 +125,18 @@ below the best code of the .ac sweep (0.05 dB).
 
 ## Layout
 
-lna_core (5439 um2) and tank_bank (10035 um2) are drawn by one Magic script each from the
-kit's device generators, and both pass DRC and LVS in `signoff run signoff/rein_tank_core.toml`.
+All five blocks are drawn, each by its own Magic script from the kit's device generators:
+lna_core (5439 um2), tank_bank (10035 um2), env_det (15765 um2), hold_cmp (6916 um2) and bias
+(5272 um2). All pass DRC and LVS in `signoff run signoff/rein_tank_core.toml`, and every row of
+the whole circuit is simulated on their merged extractions.
 
-| lna_core | tank_bank |
+| lna_core | tank_bank | env_det |
+|---|---|---|
+| ![lna_core](../layout/lna_core.png) | ![tank_bank](../layout/tank_bank.png) | ![env_det](../layout/env_det.png) |
+
+| hold_cmp | bias |
 |---|---|
-| ![lna_core](../layout/lna_core.png) | ![tank_bank](../layout/tank_bank.png) |
+| ![hold_cmp](../layout/hold_cmp.png) | ![bias](../layout/bias.png) |
 
 ## Model against the transistors
 
@@ -181,13 +187,17 @@ slack 0.16 ns at the fast corner (flow record).
 
 ## Not met
 
+Every block extracted: the locked corners from the run named under the results table, the crossed
+corners from the record of crossed corners. The rows follow the pending list.
+
 | item | figure | reason |
 |---|---|---|
-| det_ratio at ss_cold, nominal and over 6 samples | 1.586 to 1.648 against at least 1.8 | The detector compresses at ss_cold, where its level is about 3.5 times that at ss_hot. Three recorded attempts on its output stage reached 1.616 at best (design notes, det_ratio at ss_cold), and the row is marked out of reach. The search still ends at its best code there. |
-| detector level at two crossed corners (outside CI) | 80.0 mV at ff_hot_lv_lowpass, 88.3 mV at ss_hot_lowpass, against at least 150 mV | Low-resistance load and low coupling capacitance at 85 C (record of crossed corners). The search still ends within 0.01 dB of its best code there. |
-| det_ratio at two crossed corners (outside CI) | 1.591 at ss_cold_hv, 1.620 at ff_cold_highpass | The same compression as at ss_cold. |
-| held difference next to the detector peak at ss_hot (outside CI) | 23.5 and 16.6 mV against three times the offset's 3 sigma (23.7 mV) | See the record of the detector sweep. The model's 500 mismatch runs at ss_hot all end on their best code. |
-
-The two rows of the core configuration, core_nf and bank_gain_2405, stay open because the
-sign-off command judges them on the schematic. Their figures with the core extracted are met
-in the rows nf and gain_2405.
+| Track settling, ss_hot | 3.60 mV against at most 1 (calib) | Out of reach after three recorded attempts; best 0.47 mV with env_det on its schematic. The search still ends within 0.1 dB of its best code. |
+| Tone-off level after the search less the null | 48.7, 28.4, 11.3 and 66.3 mV at tt, ss_cold, ss_hot and ff_cold against at most 10 (calib) | Out of reach after three recorded attempts; within 10 mV on the schematic. It costs headroom only (held_headroom is met). |
+| Calibration, det_mv and det_ratio with mismatch, ss_cold sample 1 of 6 | fails: the bench stops before its reads, so the three rows have no value | The detector's null level still moves in the null's last clock. The other 17 samples calibrate within 0.08 dB with det_mv and det_ratio met. |
+| Offset, its one-draw row and hold settling, ss_cold | fails: 15 of 30 samples and the nominal run stop in the detector run; the other 15 give -3.44 to 3.44 mV (sigma 2.46 mV) | The drawn detector's level still moves in the read after its setting. |
+| det_ratio at ff_hot_lv_highpass (crossed, outside CI) | 1.711 against at least 1.8 | Cause not run down. Every other crossing gives 1.883 or more, and the search ends at its best code there. |
+| Track settling and tone-off level at crossed corners (outside CI) | 1.06, 1.05 and 2.10 mV at ss_cold_hv, ff_hot_highpass and sf_hot; tone-off level 20 to 51 mV from the null | As at the locked corners with env_det drawn. |
+| Held difference next to the detector peak | not recorded | make det-sweep was not run on the present detector. |
+| gate_p and gate_n capacitance | 3.5 and 3.6 fF with coupling counted, 0.5 fF over the 1 fF window (1.98 and 2.05 fF to vss against 2 fF) | See the design notes, layout of env_det. |
+| CI time | 3642 s, 42 s over 60 minutes | Other runs shared the machine for its first quarter. |

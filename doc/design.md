@@ -3,9 +3,8 @@
 rein-tank is a common-gate LNA whose LC tank is tuned by a 5-bit capacitor bank, and a small
 calibration loop that picks the bank code at every wake from the level of a -30 dBm tone. This
 page explains how each block works as built, for a colleague who has read the specification
-and the plan, and where the built circuit departs from the plan. lna_core, tank_bank, hold_cmp
-and bias are drawn in Magic and every whole-circuit row is simulated with their extracted
-capacitance; env_det is simulated from its schematic. The search logic is judged in d_cosim around the Verilog-A model of the front end
+and the plan, and where the built circuit departs from the plan. All five blocks are drawn in
+Magic, and every whole-circuit row is simulated on their merged extractions. The search logic is judged in d_cosim around the Verilog-A model of the front end
 (see Logic bench below), and the model's own equations and parameters are described in the
 model description.
 
@@ -280,9 +279,8 @@ a clock of its own, asynchronous to clk, in the constraints.
 | a knob device from each gate's knob node to vss | one device across the two knob nodes, which are reset to vss in every null | A device to vss on each side moved both gates together whenever v_set moved, through its gate capacitance and its rectification of the tone, and the loop oscillated in calib at tt (design notes). |
 | gate_p and gate_n within 1 fF of the schematic's estimate | 1.98 and 2.05 fF of wiring to vss against 2 fF; 3.5 and 3.6 fF with the coupling to other nets counted (extracted) | The largest share is 0.8 fF to the neighbouring replica gate, and moving the replica's networks away saved only 0.1 fF in a trial drawing. The knob-off conversion still leaves the level set its range at ss_hot. |
 | a tone-off level within 10 mV of the null after the search, and tracks settled to 1 mV | met on the schematic; 11 to 66 mV and 3.6 mV at ss_hot with env_det drawn (calib) | The drawing couples the null's controls and the sensing node into the memories and bias nodes. Both rows stand pending with three recorded attempts each. |
-| held difference near the best code at least 3 times the comparator's 3 sigma offset | met at tt, ss_cold and ff_cold; 23.5 and 16.6 mV against 23.7 mV at ss_hot (record of the detector sweep) | The level is lowest at ss_hot and the peak is flat with Q near 6. A wrong decision there costs at most 0.35 dB, and the search ends at its best code at ss_hot in the calib runs. The item stays pending. |
-| det_mv of at least 150 mV, also at the crossed corners | 80.0 mV at ff_hot_lv_lowpass and 88.3 mV at ss_hot_lowpass (record of crossed corners) | The level follows the load resistor and the square of the coupling capacitance, and those corners put both low at 85 C. The search still ends at or next to its best code there. A gain that tracks this spread is not in the plan yet, and the item stays pending. |
-| det_ratio of at least 1.8 at every corner | 1.605 at ss_cold, 1.586 to 1.648 over its samples, and 1.59 and 1.62 at the two coldest crossed corners | The level at ss_cold is about 3.5 times that at ss_hot, and the output mirror compresses at its top. The row stays pending. |
+| held difference near the best code at least 3 times the comparator's 3 sigma offset | not recorded for the present detector: make det-sweep was not run on it | The level is lowest at ss_hot and the peak is flat with Q near 6. The search ends within 0.08 dB of its best code at ss_hot (calib, CI). The item stays pending. |
+| det_ratio of at least 1.8 at every corner | 1.878 to 1.916 at the locked corners (1.913 at ss_cold, CI); 1.711 at ff_hot_lv_highpass, 1.883 or more at every other crossing (record of crossed corners) | Cause not run down (design notes). The search ends at its best code there. The item stays pending. |
 
 ## Simulation notes that bear on every transient
 
