@@ -126,9 +126,9 @@ below the best code of the .ac sweep (0.05 dB).
 ## Layout
 
 All five blocks are drawn, each by its own Magic script from the kit's device generators:
-lna_core (5439 um2), tank_bank (10035 um2), env_det (15765 um2), hold_cmp (6916 um2) and bias
-(5272 um2). All pass DRC and LVS in `signoff run signoff/rein_tank_core.toml`, and every row of
-the whole circuit is simulated on their merged extractions.
+lna_core (5439 um2), tank_bank (10035 um2), env_det (15510 um2), hold_cmp (6916 um2) and bias
+(5272 um2), the areas that `signoff run signoff/rein_tank_core.toml` prints. All pass DRC and LVS
+there, and every row of the whole circuit is simulated on their merged extractions.
 
 | lna_core | tank_bank | env_det |
 |---|---|---|
