@@ -279,8 +279,8 @@ a clock of its own, asynchronous to clk, in the constraints.
 | a knob device from each gate's knob node to vss | one device across the two knob nodes, which are reset to vss in every null | A device to vss on each side moved both gates together whenever v_set moved, through its gate capacitance and its rectification of the tone, and the loop oscillated in calib at tt (design notes). |
 | gate_p and gate_n within 1 fF of the schematic's estimate | 1.98 and 2.05 fF of wiring to vss against 2 fF; 3.5 and 3.6 fF with the coupling to other nets counted (extracted) | The largest share is 0.8 fF to the neighbouring replica gate, and moving the replica's networks away saved only 0.1 fF in a trial drawing. The knob-off conversion still leaves the level set its range at ss_hot. |
 | a tone-off level within 10 mV of the null after the search, and tracks settled to 1 mV | met on the schematic; 11 to 66 mV and 3.6 mV at ss_hot with env_det drawn (calib) | The drawing couples the null's controls and the sensing node into the memories and bias nodes. Both rows stand pending with three recorded attempts each. |
-| held difference near the best code at least 3 times the comparator's 3 sigma offset | not recorded for the present detector: make det-sweep was not run on it | The level is lowest at ss_hot and the peak is flat with Q near 6. The search ends within 0.08 dB of its best code at ss_hot (calib, CI). The item stays pending. |
-| det_ratio of at least 1.8 at every corner | 1.878 to 1.916 at the locked corners (1.913 at ss_cold, CI); 1.711 at ff_hot_lv_highpass, 1.883 or more at every other crossing (record of crossed corners) | Cause not run down (design notes). The search ends at its best code there. The item stays pending. |
+| held difference near the best code at least 3 times the comparator's 3 sigma offset | not recorded for the present detector: make det-sweep was not run on it | The peak is flat with Q near 6, so the held difference next to it is small. The search ends within 0.08 dB of its best code at ss_hot (calib, extracted, CI run of ecba03c). The item stays pending. |
+| det_ratio of at least 1.8 at every corner | extracted: 1.878 to 1.916 at the locked corners (1.913 at ss_cold; calib, CI run of ecba03c); 1.711 at ff_hot_lv_highpass, 1.883 or more at every other crossing (record of crossed corners) | Cause not run down (design notes). The search ends at its best code there. The item stays pending. |
 
 ## Simulation notes that bear on every transient
 
