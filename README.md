@@ -88,20 +88,20 @@ The drawn blocks pass DRC, LVS and PEX in `signoff run signoff/rein_tank_core.to
 SIGNOFF PASS (lna_core 5439, tank_bank 10035, env_det 15510, hold_cmp 6916 and bias 5272 um2),
 also with `--release` (run separately on the same revision); its planted layout faults are caught
 by LVS. signoff/rein_tank.toml ended SIGNOFF FAIL in that run, because rows without a value (the
-ss_cold mismatch sample and half of the offset samples) were not yet in the pending list; they
-are now. What stands open is in `signoff/pending`: the
+ss_cold mismatch sample and half of the offset samples) were not yet in the pending list; with
+them in it, the CI run of adf2559 ends SIGNOFF OPEN (29 of 37 spec items met). What stands open is in `signoff/pending`: the
 tracks at ss_hot (3.60 mV against 1 mV) and the tone-off level (11 to 66 mV against 10 mV), which
 are met on the schematic and missed with env_det drawn, each with three recorded attempts; the
 three mismatch rows at ss_cold for the sample above; the offset rows at ss_cold, where 15 of 30
 samples stop because the drawn detector's level still moves in the bench's read (the other 15
 give -3.44 to 3.44 mV); det_ratio at ff_hot_lv_highpass among the
 crossed corners; the held difference, whose record was not run for this detector; the gate
-nodes' coupling to other nets (0.5 fF over the plan's window); and the CI time.
+nodes' coupling to other nets (0.5 fF over the plan's window).
 
-`.ci/run` took 3642 s of wall time (60.7 minutes) and 22223 CPU-seconds (370 minutes, 21953 s
-user and 270 s system) on 8 cores. For its first quarter the machine also ran four crossed-corner
-calibrations and two detector bench runs, so the wall time is an upper bound; the CPU time is
-that of CI alone.
+`.ci/run` on a clean clone of adf2559 (which differs from ecba03c in documents and the pending
+list only, and reproduced every figure of the results table) took 3336 s of wall time (55.6
+minutes) and 22458 CPU-seconds (22304 s user and 154 s system) on 8 cores, with nothing else
+running on the machine.
 
 ## Crossed corners
 

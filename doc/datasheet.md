@@ -200,4 +200,3 @@ corners from the record of crossed corners. The rows follow the pending list.
 | Track settling and tone-off level at crossed corners (outside CI) | 1.06, 1.05 and 2.10 mV at ss_cold_hv, ff_hot_highpass and sf_hot; tone-off level 20 to 51 mV from the null | As at the locked corners with env_det drawn. |
 | Held difference next to the detector peak | not recorded | make det-sweep was not run on the present detector. |
 | gate_p and gate_n capacitance | 3.5 and 3.6 fF with coupling counted, 0.5 fF over the 1 fF window (1.98 and 2.05 fF to vss against 2 fF) | See the design notes, layout of env_det. |
-| CI time | 3642 s, 42 s over 60 minutes | Other runs shared the machine for its first quarter. |
